@@ -1,0 +1,38 @@
+# pigeon-gray build and test entry points
+PYTHON ?= /usr/bin/python3
+CONFIG := signoff/pigeon_gray.toml
+BUILD := build
+
+.PHONY: all rtl logic converter unit test clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/correction_cosim.vvp
+
+$(BUILD)/rtl/correction_cosim.vvp: rtl/correction.sv rtl/correction_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/rtl/tb_correction.vvp: rtl/correction.sv benches/logic/tb_correction.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# self-checking RTL bench; prints failures and codes_walked
+logic: $(BUILD)/rtl/tb_correction.vvp
+	vvp -n $<
+
+# one converter transient at the typical corner
+converter: rtl
+	signoff sim $(CONFIG) converter --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# the project's test command: measurement tests, then the whole sign-off
+test: unit rtl
+	@cat signoff/pending
+	signoff run $(CONFIG) | tee $(BUILD)/signoff.log
+	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off verdict is neither PASS nor OPEN"; exit 1; }
+
+clean:
+	rm -rf $(BUILD) spec

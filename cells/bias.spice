@@ -1,0 +1,84 @@
+* bias cell: PTAT reference, NBIAS and PBIAS mirrors, VCM buffer
+.subckt bias AVDD VSS NBIAS PBIAS VCM
+
+* delta-VBE core, 1 against 8
+* separate instances draw their own area mismatch, and the eight average it down
+xq_unit base base VSS VSS npn13G2 Nx=1
+xq_big1 pgate base emitter VSS npn13G2 Nx=1
+xq_big2 pgate base emitter VSS npn13G2 Nx=1
+xq_big3 pgate base emitter VSS npn13G2 Nx=1
+xq_big4 pgate base emitter VSS npn13G2 Nx=1
+xq_big5 pgate base emitter VSS npn13G2 Nx=1
+xq_big6 pgate base emitter VSS npn13G2 Nx=1
+xq_big7 pgate base emitter VSS npn13G2 Nx=1
+xq_big8 pgate base emitter VSS npn13G2 Nx=1
+* VT*ln(8)/R, sized for 25 uA in NU at 27 C
+xr_ptat emitter VSS VSS rppd w=2u l=17u b=0
+* l=2u for low supply dependence of the mirror
+xp_core pgate pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_unit base pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* holds the mirror gate-source voltage when AVDD moves
+xc_core pgate AVDD cap_cmim w=10u l=10u
+* estimated wiring
+Cw_pgate pgate VSS 20f
+Cw_base base VSS 15f
+Cw_emitter emitter VSS 10f
+
+* start-up
+* long channel for about 0.5 uA of standing current
+xp_pullup kick VSS AVDD AVDD sg13_hv_pmos w=0.45u l=20u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* hv because kick sits at AVDD until the core runs, minimum size since it only tips the core over
+xn_kick pgate kick base VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_shield kick AVDD sense VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NU copy, sinks far more than the pull-up once NBIAS is up
+xn_sense sense NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* NBIAS
+* two core copies into two NU diodes
+xp_nout1 ndrop pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_nout2 ndrop pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* about 0.5 V drop keeps the copies below 1.3 V from source to drain
+xr_ndrop ndrop NBIAS VSS rppd w=1u l=38u b=0
+xn_diode1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xn_diode2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* PBIAS
+* two NU copies into two PU diodes
+xn_pout1 pdrop NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xn_pout2 pdrop NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* puts the NU copies at the drain voltage of the NBIAS diodes, because NU current rises
+* about 6% per 100 mV of drain voltage
+xr_pdrop PBIAS pdrop VSS rppd w=1u l=64u b=0
+xp_diode1 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_diode2 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* VCM gate reference
+* a PTAT gate voltage offsets the falling source-gate voltage of the hv follower
+xp_ref refgate pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* sets VCM to 1.30 V at 0.75 mA load
+xr_refgate refgate VSS VSS rppd w=1u l=81u b=0
+* about 10 pF, several times the follower gate, so the gate stays put when VCM moves
+xc_refgate1 refgate VSS cap_cmim w=40u l=40u
+xc_refgate2 refgate VSS cap_cmim w=40u l=40u
+xc_refgate3 refgate VSS cap_cmim w=40u l=40u
+xc_refgate4 refgate VSS cap_cmim w=40u l=40u
+
+* VCM follower
+* eight PU units hold the follower near 300 ohm with no load current
+xp_vcm1 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm2 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm3 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm4 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm5 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm6 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm7 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm8 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* hv since VCM sits across it, wide for about 80 ohm at 1.5 mA
+xp_follow VSS refgate VCM VCM sg13_hv_pmos w=800u l=0.45u ng=80 as=155p ad=155p ps=850u pd=850u
+* about 10 pF, takes over from the follower above a few MHz
+xc_vcm1 VCM VSS cap_cmim w=40u l=40u
+xc_vcm2 VCM VSS cap_cmim w=40u l=40u
+xc_vcm3 VCM VSS cap_cmim w=40u l=40u
+xc_vcm4 VCM VSS cap_cmim w=40u l=40u
+
+.ends bias

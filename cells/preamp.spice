@@ -1,0 +1,29 @@
+* preamplifier of a fine comparator, two npn13G2 pairs summed on rppd loads
+.subckt preamp INAP INAN INBP INBN OUTP OUTN DVDD VSS NBIAS
+
+* pair A
+* Each transistor is two Nx=1 instances, which averages the kit's per-instance area
+* draw (offset sigma 2.1 mV instead of 2.9 mV over 48 preamps).
+XQA1 OUTN INAP TAILA VSS npn13G2 Nx=1
+XQA2 OUTN INAP TAILA VSS npn13G2 Nx=1
+XQA3 OUTP INAN TAILA VSS npn13G2 Nx=1
+XQA4 OUTP INAN TAILA VSS npn13G2 Nx=1
+
+* pair B
+XQB1 OUTN INBP TAILB VSS npn13G2 Nx=1
+XQB2 OUTN INBP TAILB VSS npn13G2 Nx=1
+XQB3 OUTP INBN TAILB VSS npn13G2 Nx=1
+XQB4 OUTP INBN TAILB VSS npn13G2 Nx=1
+
+* tails
+* 5 NU per pair, 0.25 mA in all. The tails are kept equal, so an odd comparator
+* crosses midway between phase k and k+1.
+XMTA TAILA NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMTB TAILB NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* loads
+* The gain is the load drop over VT. We chose 1.33 kohm (175 mV drop, gain 6.4) as a
+* compromise with the forward base-collector bias at DVDD = 1.14 V and 1.45 V input.
+XRP DVDD OUTP VSS rppd w=2u l=10u b=0
+XRN DVDD OUTN VSS rppd w=2u l=10u b=0
+.ends preamp

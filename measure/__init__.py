@@ -1,0 +1,1 @@
+"""Measurements of the pigeon-gray benches."""

@@ -1,0 +1,67 @@
+"""Running ngspice for the command benches, with the corner that signoff hands over."""
+
+import os
+import subprocess
+from pathlib import Path
+
+from .data import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def environment():
+    """Run folder, kit header and cell netlist given by signoff."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise MeasureError(f"{missing} is not set; run this bench through signoff") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasureError(f"no file at {path}")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, header, netlist
+
+
+def write_spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {kit / name}" for name in KIT_OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(template, header, netlist, replacements=()):
+    """A deck from a bench template: kit header and cells first, $ROOT resolved."""
+    text = Path(template).read_text().replace("$ROOT", str(ROOT))
+    for old, new in replacements:
+        if old not in text:
+            raise MeasureError(f"{template} has no line '{old}' to replace")
+        text = text.replace(old, new)
+    title, _, body = text.partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def start(folder, name, text):
+    """Start one ngspice run in its own subfolder; returns (process, subfolder)."""
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(run)
+    (run / "run.sp").write_text(text)
+    log = open(run / "run.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    return process, run
+
+
+def finish(process, run, timeout):
+    try:
+        code = process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise MeasureError(f"ngspice in {run} ran past {timeout} s") from None
+    log = (run / "run.log").read_text(errors="replace")
+    errors = [line for line in log.splitlines() if line.lower().startswith("error") or "simulation(s) aborted" in line]
+    if code != 0 or errors:
+        raise MeasureError(f"ngspice in {run} failed (exit {code}): {'; '.join(errors[:3])}")
+    return log

@@ -1,0 +1,60 @@
+"""Supply rejection: the converter bench clean and disturbed, run side by side."""
+
+import random
+import sys
+
+from . import converter, spice
+from .data import MeasureError
+
+TEMPLATE = spice.ROOT / "benches/converter.sp"
+CLEAN_AVDD = "VAVDD avdd 0 {vdd}"
+CLEAN_DVDD = "VDVDD dvdd 0 {dvdd}"
+PERIOD = 2.5e-9
+FIRST = 2 * PERIOD
+STOP = 352e-9
+SEED = 1
+
+
+def dvdd_steps(seed=SEED, step=0.1, edge=50e-12):
+    """DVDD with 100 mV steps a short time after random clock edges, from a fixed seed."""
+    generator = random.Random(seed)
+    points = ["0 {dvdd}"]
+    level = 0.0
+    time = FIRST + 100e-12
+    while time < STOP:
+        new = -step if generator.random() < 0.5 else 0.0
+        if new != level:
+            points.append(f"{time:.4e} {{dvdd{level:+.3f}}}")
+            points.append(f"{time + edge:.4e} {{dvdd{new:+.3f}}}")
+            level = new
+        time += PERIOD
+    return "VDVDD dvdd 0 PWL(" + " ".join(points) + ")"
+
+
+def main():
+    try:
+        folder, header, netlist = spice.environment()
+        disturbed = [
+            (CLEAN_AVDD, "VAVDD avdd 0 DC {vdd} SIN({vdd} 0.01 {15/128*fs} 0 0 0)"),
+            (CLEAN_DVDD, dvdd_steps()),
+        ]
+        runs = [
+            spice.start(folder, "clean", spice.deck(TEMPLATE, header, netlist)),
+            spice.start(folder, "disturbed", spice.deck(TEMPLATE, header, netlist, disturbed)),
+        ]
+        figures = []
+        for process, run in runs:
+            spice.finish(process, run, timeout=2400)
+            figures.append(converter.measure(run / "converter.txt"))
+    except MeasureError as error:
+        print(f"measure.supply: {error}", file=sys.stderr)
+        return 1
+    clean, noisy = figures
+    print(f"sndr_clean_db = {clean['sndr_db']:.4g}")
+    print(f"sndr_disturbed_db = {noisy['sndr_db']:.4g}")
+    print(f"sndr_drop_db = {clean['sndr_db'] - noisy['sndr_db']:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
