@@ -12,8 +12,10 @@ VREFP refp 0 1.65
 VREFN refn 0 1.05
 
 * one differential input for both copies, 50 ohm each side
-VSP sp 0 {vcm}
-VSN sn 0 {vcm}
+VDIFF vd 0 0
+VCM cm 0 {vcm}
+ESP sp cm vd 0 0.5
+ESN sn cm vd 0 -0.5
 RSP sp vinp 50
 RSN sn vinn 50
 VCK clk 0 0

@@ -1,7 +1,7 @@
 * fine comparator, preamplifier and StrongARM latch
-.subckt comparator INAP INAN INBP INBN CLK PREP PREN OUTP OUTN DVDD VSS NBIAS
+.subckt comparator INAP INAN INBP INBN CLK PREP PREN OUTP OUTN DVDD VSS NBIAS na=5 nb=5
 
-Xpre INAP INAN INBP INBN PREP PREN DVDD VSS NBIAS preamp
+Xpre INAP INAN INBP INBN PREP PREN DVDD VSS NBIAS preamp na={na} nb={nb}
 Xlatch PREP PREN CLK OUTP OUTN DVDD VSS latch
 
 * estimated wiring

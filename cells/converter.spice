@@ -17,23 +17,30 @@ XFI VINP VINN VREFN TAP2 TAP4 TAP6 TAP8 TAP10 VREFP IP IN AVDD VSS NBIAS PBIAS V
 * interpolator ring
 XRING QP QN IP IN PH1P PH2P PH3P PH5P PH6P PH7P PH1N PH2N PH3N PH5N PH6N PH7N VSS interpolator
 
+* Q and I reach their comparators about 60 ps ahead of the ring taps, so the fine
+* comparators take them through about 750 ohm into 80 fF of preamplifier inputs.
+XDQP QP QPD VSS rppd w=1u l=2.8u b=0
+XDQN QN QND VSS rppd w=1u l=2.8u b=0
+XDIP IP IPD VSS rppd w=1u l=2.8u b=0
+XDIN IN IND VSS rppd w=1u l=2.8u b=0
+
 * fine comparators: even ones decide a phase, odd ones the mean of two neighbours
-XC0 QP QN QP QN CLK PRE_P0 PRE_N0 D0 DB0 DVDD VSS NBIAS comparator
-XC1 QP QN PH1P PH1N CLK PRE_P1 PRE_N1 D1 DB1 DVDD VSS NBIAS comparator
+XC0 QPD QND QPD QND CLK PRE_P0 PRE_N0 D0 DB0 DVDD VSS NBIAS comparator
+XC1 QPD QND PH1P PH1N CLK PRE_P1 PRE_N1 D1 DB1 DVDD VSS NBIAS comparator na=4 nb=5
 XC2 PH1P PH1N PH1P PH1N CLK PRE_P2 PRE_N2 D2 DB2 DVDD VSS NBIAS comparator
 XC3 PH1P PH1N PH2P PH2N CLK PRE_P3 PRE_N3 D3 DB3 DVDD VSS NBIAS comparator
 XC4 PH2P PH2N PH2P PH2N CLK PRE_P4 PRE_N4 D4 DB4 DVDD VSS NBIAS comparator
 XC5 PH2P PH2N PH3P PH3N CLK PRE_P5 PRE_N5 D5 DB5 DVDD VSS NBIAS comparator
 XC6 PH3P PH3N PH3P PH3N CLK PRE_P6 PRE_N6 D6 DB6 DVDD VSS NBIAS comparator
-XC7 PH3P PH3N IN IP CLK PRE_P7 PRE_N7 D7 DB7 DVDD VSS NBIAS comparator
-XC8 IN IP IN IP CLK PRE_P8 PRE_N8 D8 DB8 DVDD VSS NBIAS comparator
-XC9 IN IP PH5P PH5N CLK PRE_P9 PRE_N9 D9 DB9 DVDD VSS NBIAS comparator
+XC7 PH3P PH3N IND IPD CLK PRE_P7 PRE_N7 D7 DB7 DVDD VSS NBIAS comparator na=5 nb=4
+XC8 IND IPD IND IPD CLK PRE_P8 PRE_N8 D8 DB8 DVDD VSS NBIAS comparator
+XC9 IND IPD PH5P PH5N CLK PRE_P9 PRE_N9 D9 DB9 DVDD VSS NBIAS comparator na=4 nb=5
 XC10 PH5P PH5N PH5P PH5N CLK PRE_P10 PRE_N10 D10 DB10 DVDD VSS NBIAS comparator
 XC11 PH5P PH5N PH6P PH6N CLK PRE_P11 PRE_N11 D11 DB11 DVDD VSS NBIAS comparator
 XC12 PH6P PH6N PH6P PH6N CLK PRE_P12 PRE_N12 D12 DB12 DVDD VSS NBIAS comparator
 XC13 PH6P PH6N PH7P PH7N CLK PRE_P13 PRE_N13 D13 DB13 DVDD VSS NBIAS comparator
 XC14 PH7P PH7N PH7P PH7N CLK PRE_P14 PRE_N14 D14 DB14 DVDD VSS NBIAS comparator
-XC15 PH7P PH7N QN QP CLK PRE_P15 PRE_N15 D15 DB15 DVDD VSS NBIAS comparator
+XC15 PH7P PH7N QND QPD CLK PRE_P15 PRE_N15 D15 DB15 DVDD VSS NBIAS comparator na=5 nb=4
 
 * coarse comparators
 XC16 QP QN QP QN CLK PRE_P16 PRE_N16 D16 DB16 DVDD VSS NBIAS comparator

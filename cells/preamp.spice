@@ -1,5 +1,5 @@
 * preamplifier of a fine comparator, two npn13G2 pairs summed on rppd loads
-.subckt preamp INAP INAN INBP INBN OUTP OUTN DVDD VSS NBIAS
+.subckt preamp INAP INAN INBP INBN OUTP OUTN DVDD VSS NBIAS na=5 nb=5
 
 * pair A
 * Each transistor is two Nx=1 instances, which averages the kit's per-instance area
@@ -16,10 +16,11 @@ XQB3 OUTP INBN TAILB VSS npn13G2 Nx=1
 XQB4 OUTP INBN TAILB VSS npn13G2 Nx=1
 
 * tails
-* 5 NU per pair, 0.25 mA in all. The tails are kept equal, so an odd comparator
-* crosses midway between phase k and k+1.
-XMTA TAILA NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTB TAILB NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 5 NU per pair, 0.25 mA in all. An odd comparator next to Q or I weights the Q or I
+* pair down (4 NU), because Q and I swing about 1.3 times the ring taps and would pull
+* the averaged crossing toward their own.
+XMTA TAILA NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m={na} as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMTB TAILB NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m={nb} as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * loads
 * The gain is the load drop over VT. We chose 1.33 kohm (175 mV drop, gain 6.4) as a

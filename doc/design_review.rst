@@ -64,3 +64,42 @@ First review
      - minor
      - The supply bench runs its two transients in parallel, and faults aim at short benches.
      - whole CI time recorded in the README
+
+Second review
+-------------
+
+Four more cases came from a second reading of the corrected plan.
+Each was run in the shortest simulation that shows it, one block at one corner where that served.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Emitter degeneration of about 2 VT cancels the alternating sum of the Q and I cells.
+       Held: a DC sweep of the I folder without the ring gave a peak fold of 3.3 mV at 27 C and 15 mV at 85 C with I*RE = 50 mV, against 154 mV and 122 mV with plain pairs.
+     - serious
+     - Plain pairs in the Q and I quads, PTAT tails, ring ratios refitted on the simulated fold.
+     - own rows ``fold_swing_q`` and ``fold_swing_i`` (``thresholds`` bench, every corner)
+   * - 2
+     - The standing current of the folder outputs, returned through the loads to a 1.3 V node, saturates the folders.
+       Held: at +400 mV the outputs sat at 0.62 to 0.66 V and the base-collector junctions reached +0.99 V (tt).
+     - serious
+     - A PMOS source from AVDD on each folder output carries the standing current and a small excess, so the loads to VCM carry only the fold.
+     - own row ``folder_saturation`` (``headroom`` bench, both temperature ends, split rails included)
+   * - 3
+     - No minimum decision delay is budgeted, so a hold failure between the latches and the correction stage can pass sign-off.
+     - serious
+     - Not built yet: the flow applies the shortest decision delay as the minimum input delay with the propagated clock, and 0.8 ns as the maximum. The shortest delay seen at block level is 167 ps (fast_hot, 150 mV input).
+     - pending row ``hold_min_delay``, with the flow
+   * - 4
+     - A bias cell that never starts reads as settled, because its tails are within 5% of a final value of zero.
+     - serious
+     - Handled in the startup measurement from the start: the final value comes from a copy powered from time zero, which must carry the design current within 25%, and each ramped copy must reach it within 5%.
+       With the start-up kick removed and the core held at zero, the core stays at zero current at tt and slow_cold and the measurement fails.
+     - ``startup`` bench; own rows ``bias_current_n`` and ``bias_current_p``

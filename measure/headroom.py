@@ -1,7 +1,7 @@
 """Headroom over the input range: largest VCE, base-collector bias and tail margins.
 
-A first ngspice run lists the flattened devices; a second one steps the input
-and reads every HBT's junction voltages and every tail's VDS and VDSAT.
+A first ngspice run lists the flattened devices; a second one sweeps the input
+and saves every HBT's terminal voltages and every tail's VDS and VDSAT.
 """
 
 import re
@@ -10,66 +10,70 @@ import sys
 import numpy as np
 
 from . import spice
-from .data import MeasureError
+from .data import MeasureError, read_table
 
 TEMPLATE = spice.ROOT / "benches/headroom.sp"
-INPUTS_MV = list(range(-450, 451, 50))
-VCM = 1.35
-DEVICE = re.compile(r"^\s*\d+\s*:\s*(n\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
+SWEEP = "dc vdiff -0.45 0.45 0.05"
+POINTS = 19
+LINE = re.compile(r"^\s*\d+\s*:\s*([qn]\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 
 
-def tails(listing):
-    """NMOS instances whose gate is a copy's NBIAS line."""
-    found = []
+def devices(listing):
+    """HBTs as name to (c, b, e) and NMOS tails on an NBIAS line, from 'listing e'."""
+    hbts, tails = {}, []
     for line in listing.splitlines():
-        match = DEVICE.match(line)
-        if match and "nmos" in match.group(6).lower() and match.group(3).lower().endswith(".nbias"):
-            found.append(match.group(1).lower())
-    return found
-
-
-def parse_show(text):
-    """Device name to (vbe, vbc) lists, from repeated 'show q : vbe vbc' tables."""
-    values = {}
-    names = []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
+        match = LINE.match(line)
+        if not match:
             continue
-        if fields[0] == "device":
-            names = fields[1:]
-        elif fields[0] in ("vbe", "vbc") and names:
-            if len(fields) - 1 != len(names):
-                raise MeasureError(f"show table row '{line.strip()}' does not match its header")
-            for name, field in zip(names, fields[1:]):
-                values.setdefault(name, {"vbe": [], "vbc": []})[fields[0]].append(float(field))
-    return values
+        name = match.group(1).lower()
+        nodes = [node.lower() for node in match.group(2, 3, 4)]
+        if name.startswith("q."):
+            hbts[name] = nodes
+        elif "nmos" in match.group(6).lower() and nodes[1].endswith(".nbias") and ".xbias." not in name:
+            # the bias cell's own devices on NBIAS are mirrors and a start-up sense switch, not tails
+            tails.append(name)
+    return hbts, tails
 
 
-def parse_prints(text, names):
-    """name = value lines of ngspice print."""
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(@\S+)\s*=\s*(\S+)", line)
-        if match:
-            values.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{len(missing)} tail values were not printed, {missing[0]} first")
-    return values
+def node(name):
+    return "0" if name in ("0", "gnd") else f"v({name})"
 
 
-def control(tail_names):
-    lines = [".control", "set numdgt=6"]
-    for vd in INPUTS_MV:
-        lines.append(f"alter vsp dc = {VCM + vd / 2000:.6f}")
-        lines.append(f"alter vsn dc = {VCM - vd / 2000:.6f}")
-        lines.append("op")
-        lines.append("show q : vbe vbc >> hbt.txt")
-        for name in tail_names:
-            lines.append(f"print @{name}[vds] @{name}[vdss] >> tails.txt")
+def control(hbts, tails):
+    nodes = sorted({node(n) for c_b_e in hbts.values() for n in c_b_e} - {"0"})
+    params = [f"@{name}[{what}]" for name in tails for what in ("vds", "vdss")]
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes + params), SWEEP]
+    # wrdata takes plain vector names, so the device parameters get short names first
+    for index, name in enumerate(tails):
+        lines.append(f"let tail{index}_vds = @{name}[vds]")
+        lines.append(f"let tail{index}_vdss = @{name}[vdss]")
+    lines.append("wrdata nodes.txt " + " ".join(nodes))
+    lines.append("wrdata tails.txt " + " ".join(f"tail{i}_vds tail{i}_vdss" for i in range(len(tails))))
     lines += [".endc", ".end"]
     return "\n".join(lines)
+
+
+def figures(hbts, tails, voltages, tail_values):
+    def volts(name):
+        return np.zeros(POINTS) if name in ("0", "gnd") else np.array(voltages[f"v({name})"])
+
+    vce = {name: volts(c) - volts(e) for name, (c, b, e) in hbts.items()}
+    vbc = {name: volts(b) - volts(c) for name, (c, b, e) in hbts.items()}
+    preamp = [name for name in hbts if ".xc" in name]
+    others = [name for name in hbts if ".xc" not in name]
+    margins = [np.array(tail_values[f"tail{i}_vds"]) - np.array(tail_values[f"tail{i}_vdss"]) for i in range(len(tails))]
+    worst = max(vce, key=lambda name: vce[name].max())
+    tightest = tails[int(np.argmin([m.min() for m in margins]))]
+    result = {
+        "hbt_count": len(hbts),
+        "tail_count": len(tails),
+        "vce_max_v": float(vce[worst].max()),
+        "vbc_folder_max_v": float(max(vbc[name].max() for name in others)),
+        "tail_margin_min_v": float(min(m.min() for m in margins)),
+    }
+    if preamp:
+        result["vbc_preamp_max_v"] = float(max(vbc[name].max() for name in preamp))
+    return result, (worst, tightest)
 
 
 def main():
@@ -78,40 +82,24 @@ def main():
         base = spice.deck(TEMPLATE, header, netlist).replace("\n.end\n", "\n")
         first, run = spice.start(folder, "listing", base + "\n.control\nop\nlisting e > flat.txt\n.endc\n.end\n")
         spice.finish(first, run, timeout=600)
-        tail_names = tails((run / "flat.txt").read_text(errors="replace"))
-        if not tail_names:
-            raise MeasureError("no NMOS tail on an NBIAS line was found")
+        hbts, tails = devices((run / "flat.txt").read_text(errors="replace"))
+        if not hbts or not tails:
+            raise MeasureError(f"found {len(hbts)} HBTs and {len(tails)} tails in the listing")
 
-        sweep, run = spice.start(folder, "sweep", base + "\n" + control(tail_names) + "\n")
+        sweep, run = spice.start(folder, "sweep", base + "\n" + control(hbts, tails) + "\n")
         spice.finish(sweep, run, timeout=1200)
-        hbt = parse_show((run / "hbt.txt").read_text())
-        if not hbt:
-            raise MeasureError("no HBT table was read")
-        wanted = [f"@{name}[{what}]" for name in tail_names for what in ("vds", "vdss")]
-        prints = parse_prints((run / "tails.txt").read_text(), wanted)
-    except (MeasureError, OSError) as error:
+        voltages = read_table(run / "nodes.txt")
+        tail_values = read_table(run / "tails.txt")
+        for table in (voltages, tail_values):
+            if any(len(values) != POINTS for values in table.values()):
+                raise MeasureError(f"the sweep has not {POINTS} points")
+        result, (worst, tightest) = figures(hbts, tails, voltages, tail_values)
+    except (MeasureError, OSError, KeyError) as error:
         print(f"measure.headroom: {error}", file=sys.stderr)
         return 1
-
-    points = len(INPUTS_MV)
-    for name, junctions in hbt.items():
-        if len(junctions["vbe"]) != points or len(junctions["vbc"]) != points:
-            print(f"measure.headroom: {name} has {len(junctions['vbe'])} points, {points} expected", file=sys.stderr)
-            return 1
-    vce = {name: np.array(j["vbe"]) - np.array(j["vbc"]) for name, j in hbt.items()}
-    preamp = [name for name in hbt if ".xc" in name]
-    folder_devices = [name for name in hbt if ".xc" not in name]
-    margins = [np.array(prints[f"@{n}[vds]"]) - np.array(prints[f"@{n}[vdss]"]) for n in tail_names]
-    worst = max(vce, key=lambda name: vce[name].max())
-
-    print(f"hbt_count = {len(hbt)}")
-    print(f"tail_count = {len(tail_names)}")
-    print(f"largest VCE at {worst}")
-    print(f"vce_max_v = {vce[worst].max():.4g}")
-    print(f"vbc_folder_max_v = {max(max(hbt[n]['vbc']) for n in folder_devices):.4g}")
-    if preamp:
-        print(f"vbc_preamp_max_v = {max(max(hbt[n]['vbc']) for n in preamp):.4g}")
-    print(f"tail_margin_min_v = {min(m.min() for m in margins):.4g}")
+    print(f"largest VCE at {worst}, smallest tail margin at {tightest}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .data import MeasureError
@@ -32,15 +33,37 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def leaf_cells():
+    """Leaf cells of the configuration, by name."""
+    with open(ROOT / "signoff/pigeon_gray.toml", "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def defined_subcircuits(netlist):
+    names = set()
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            names.add(fields[1].lower())
+    return names
+
+
 def deck(template, header, netlist, replacements=()):
-    """A deck from a bench template: kit header and cells first, $ROOT resolved."""
+    """A deck from a bench template: kit header and cells first, $ROOT resolved.
+
+    signoff hands a command bench the netlist of its own cell only, so the other
+    leaf cells come from the project's schematics.
+    """
     text = Path(template).read_text().replace("$ROOT", str(ROOT))
     for old, new in replacements:
         if old not in text:
             raise MeasureError(f"{template} has no line '{old}' to replace")
         text = text.replace(old, new)
+    given = defined_subcircuits(netlist)
+    others = [ROOT / f"cells/{name}.spice" for name in leaf_cells() if name.lower() not in given]
+    includes = "\n".join(f".include {path}" for path in [header, netlist, *others])
     title, _, body = text.partition("\n")
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return f"{title}\n{includes}\n{body}"
 
 
 def start(folder, name, text):

@@ -36,16 +36,8 @@ def transfer(vd, signals):
     return edges, np.array(codes)
 
 
-def linearity(vd, signals):
-    """DNL, missing codes and midscale error from the comparator inputs against the input."""
-    vd = np.asarray(vd, dtype=float)
-    if len(signals) != encoder.WIDTH:
-        raise MeasureError(f"{len(signals)} comparator signals, {encoder.WIDTH} expected")
-    if vd[0] > -FULL_SCALE / 2 - LSB or vd[-1] < FULL_SCALE / 2 + LSB:
-        raise MeasureError("the sweep does not cover the full scale")
-    if np.any(np.diff(vd) <= 0):
-        raise MeasureError("the sweep is not monotonic")
-
+def code_widths(vd, signals):
+    """DNL of codes 1 to 62, width of every code and the lowest input of each code 1 to 63."""
     edges, codes = transfer(vd, signals)
     widths = np.zeros(64)
     for code, low, high in zip(codes, edges[:-1], edges[1:]):
@@ -56,7 +48,20 @@ def linearity(vd, signals):
     if np.any(np.isnan(lowest)):
         raise MeasureError("the top codes never appear")
     step = (lowest[-1] - lowest[0]) / 62
-    dnl = widths[1:63] / step - 1
+    return widths[1:63] / step - 1, widths, lowest
+
+
+def linearity(vd, signals):
+    """DNL, missing codes and midscale error from the comparator inputs against the input."""
+    vd = np.asarray(vd, dtype=float)
+    if len(signals) != encoder.WIDTH:
+        raise MeasureError(f"{len(signals)} comparator signals, {encoder.WIDTH} expected")
+    if vd[0] > -FULL_SCALE / 2 - LSB or vd[-1] < FULL_SCALE / 2 + LSB:
+        raise MeasureError("the sweep does not cover the full scale")
+    if np.any(np.diff(vd) <= 0):
+        raise MeasureError("the sweep is not monotonic")
+
+    dnl, widths, lowest = code_widths(vd, signals)
     return {
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "missing_codes": int(np.sum(widths == 0)),

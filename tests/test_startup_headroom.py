@@ -59,34 +59,59 @@ def test_missing_temperature_fails(tmp_path, monkeypatch):
     assert startup.main(["x", str(tmp_path)]) == 1
 
 
-SHOW = """ VBIC: Vertical Bipolar Inter-Company Model
-     device     q.xadc.xfq.xq1.qnpn13g2     q.xadc.xc3.xp.xq2.qnpn13g2
-      model xadc.xfq.xq1:npn13g2_nx_vbi xadc.xc3.xp.xq2:npn13g2_nx_vbi
-        vbe              0.80              0.78
-        vbc             -0.40              0.30
-"""
+LISTING = (
+    "  101 : q.xadc.xfq.xq1.qnpn13g2 xadc.qp vinp xadc.e1 0 xadc.xfq.xq1.t xadc.xfq.xq1:npn13g2_nx_vbic\n"
+    "  102 : q.xadc.xc3.xpre.xqa1.qnpn13g2 xadc.xc3.pren xadc.ph1p xadc.xc3.xpre.taila 0 t model\n"
+    "  292 : n.xadc.xfq.xmt1.nsg13_lv_nmos xadc.e1 xadc.nbias 0 0 xadc.xfq.xmt1:sg13g2_lv_nmos_psp w=5e-06\n"
+    "  293 : n.xadc.xc1.xl.xm3.nsg13_lv_nmos xadc.xc1.xl.a clk 0 0 xadc.xc1.xl.xm3:sg13g2_lv_nmos_psp w=1e-06\n"
+    "  294 : n.xadc.xbias.xn_sense.nsg13_lv_nmos xadc.xbias.kick xadc.nbias 0 0 model w=5e-06\n"
+)
 
 
-def test_show_tables_give_vce_and_bc_bias():
-    values = headroom.parse_show(SHOW + SHOW.replace("-0.40", "-0.60"))
-    folder = values["q.xadc.xfq.xq1.qnpn13g2"]
-    assert np.array(folder["vbe"]) - np.array(folder["vbc"]) == pytest.approx([1.2, 1.4])
-    assert max(values["q.xadc.xc3.xp.xq2.qnpn13g2"]["vbc"]) == pytest.approx(0.30)
+def test_listing_gives_hbt_terminals_and_tails():
+    hbts, tails = headroom.devices(LISTING)
+    assert hbts["q.xadc.xfq.xq1.qnpn13g2"] == ["xadc.qp", "vinp", "xadc.e1"]
+    assert tails == ["n.xadc.xfq.xmt1.nsg13_lv_nmos"]
 
 
-def test_show_table_with_a_missing_value_fails():
-    with pytest.raises(MeasureError):
-        headroom.parse_show(SHOW.replace("0.30", ""))
+def sweep_tables(collector_top=1.3):
+    points = headroom.POINTS
+    ramp = np.linspace(0, 1, points)
+    voltages = {
+        "v(xadc.qp)": list(collector_top - 0.1 * ramp),
+        "v(vinp)": list(1.15 + 0.4 * ramp),
+        "v(xadc.e1)": list(0.3 + 0.4 * ramp),
+        "v(xadc.xc3.pren)": list(np.full(points, 1.0)),
+        "v(xadc.ph1p)": list(np.full(points, 1.4)),
+        "v(xadc.xc3.xpre.taila)": list(np.full(points, 0.55)),
+    }
+    tails = {"tail0_vds": list(0.3 + 0.4 * ramp), "tail0_vdss": list(np.full(points, 0.1))}
+    return voltages, tails
 
 
-def test_tails_are_the_devices_on_nbias():
-    listing = (
-        "  292 : n.xadc.xfq.xmt1.nsg13_lv_nmos xadc.xfq.e1 xadc.nbias 0 0 xadc.xfq.xmt1:sg13g2_lv_nmos_psp w=5e-06\n"
-        "  293 : n.xadc.xc1.xl.xm3.nsg13_lv_nmos xadc.xc1.xl.a clk 0 0 xadc.xc1.xl.xm3:sg13g2_lv_nmos_psp w=1e-06\n"
-    )
-    assert headroom.tails(listing) == ["n.xadc.xfq.xmt1.nsg13_lv_nmos"]
+def test_figures_pick_the_worst_of_each():
+    hbts, tails = headroom.devices(LISTING)
+    voltages, tail_values = sweep_tables()
+    result, (worst, tightest) = headroom.figures(hbts, tails, voltages, tail_values)
+    assert worst == "q.xadc.xfq.xq1.qnpn13g2"
+    assert tightest == "n.xadc.xfq.xmt1.nsg13_lv_nmos"
+    assert result["vce_max_v"] == pytest.approx(1.0)
+    assert result["vbc_folder_max_v"] == pytest.approx(1.55 - 1.2)
+    assert result["vbc_preamp_max_v"] == pytest.approx(0.4)
+    assert result["tail_margin_min_v"] == pytest.approx(0.2)
 
 
-def test_unprinted_tail_fails():
-    with pytest.raises(MeasureError):
-        headroom.parse_prints("@n.a[vds] = 0.3\n", ["@n.a[vds]", "@n.a[vdss]"])
+def test_collector_order_matters():
+    # a collector 0.2 V higher raises VCE and lowers the base-collector bias by as much
+    hbts, tails = headroom.devices(LISTING)
+    result, _ = headroom.figures(hbts, tails, *sweep_tables(collector_top=1.5))
+    assert result["vce_max_v"] == pytest.approx(1.2)
+    assert result["vbc_folder_max_v"] == pytest.approx(0.15)
+
+
+def test_missing_node_fails():
+    hbts, tails = headroom.devices(LISTING)
+    voltages, tail_values = sweep_tables()
+    del voltages["v(xadc.e1)"]
+    with pytest.raises(KeyError):
+        headroom.figures(hbts, tails, voltages, tail_values)

@@ -1,0 +1,78 @@
+# pigeon-gray
+
+pigeon-gray is a 6-bit, 400 MS/s folding and interpolating ADC for the acquisition channel of a digital oscilloscope, on IHP SG13G2.
+The input (0.8 Vpp differential, 1 LSB = 12.5 mV) drives five npn13G2 folders directly, with no track-and-hold.
+A resistive ring interpolates eight phases from the Q and I folds, 16 fine and 5 coarse comparators fire on one clock edge, and a SystemVerilog stage encodes the fine bits and corrects the delay between the coarse and fine paths in real time with the case table of Kobayashi et al., "Error Correction Algorithm for Folding/Interpolation ADC" (sections III to V).
+The folders, ladder and bias run from AVDD = 1.8 V, the preamplifier loads, latches and logic from DVDD = 1.2 V.
+
+```
+ VINP/VINN ─┬─> folder_g5 ──┐
+ (50 ohm)   ├─> folder_g4 ──┼──────────────────────────────> 5 coarse comparators ──┐
+ ladder ────├─> folder_oor ─┘                                (G5R G4R INR QF IF)     ├─> correction ─> CODE[5:0]
+ taps       ├─> folder_q ──┬─────────────────────────────────────────────────────────┤    (RTL)          FLAG
+            └─> folder_i ──┴─> interpolator ─ 8 phases ─> 16 fine preamplifiers ─────┘
+                                                          averaging ring, StrongARM latches
+ bias: PTAT cell with start-up ─> NBIAS, PBIAS, VCM ─> every tail, folder source and load
+```
+
+## Results
+
+All figures are from the schematic on transistors (no block is drawn yet), with the correction stage co-simulated in Icarus.
+The runs are listed below the table. Rows that are not met yet stand in `signoff/pending` with their reasons.
+
+| Figure | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+RESULTS_TABLE
+
+RUNS_TABLE
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `cells/`.
+
+| Block | Contents | Current at tt |
+|---|---|---|
+| `ladder` | 12 rppd segments of 50 ohm between VREFP = 1.65 V and VREFN = 1.05 V | 1.0 mA from the references |
+| `folder_g5`, `folder_g4`, `folder_oor` | cross-coupled quads at 0, +-200 and +-400 mV, single-instance devices, constant current on the even ones | 0.75 to 0.8 mA each |
+| `folder_q`, `folder_i` | 6 and 7 quads with a dummy at each end, four separate instances a device, constant current on Q | 2.45 and 2.8 mA |
+| `interpolator` | rppd ring Q to -I to -Q to I, segment ratios fitted on the simulated fold | in the folder loads |
+| `preamp` | two npn13G2 pairs on rppd loads to DVDD, tails weighted for the comparators next to Q and I | 0.27 mA each, 21 in all |
+| `latch` | sg13_lv StrongARM, buffers and NAND SR latch | about 0.07 mW each at 400 MHz |
+| `comparator` | preamp and latch | |
+| `bias` | delta-VBE PTAT cell with start-up, NBIAS and PBIAS mirrors, VCM follower | 0.38 mA |
+| `converter` | the analog top, with the averaging ring over the 16 fine preamplifier outputs | |
+
+Every folder output has a PMOS source from AVDD that carries a little more than its mean collector current, and an rppd load to VCM (about 1.30 V), so the loads carry only the fold signal.
+Tails are whole multiples of the unit NU (sg13_lv_nmos 5u/1u, 25 uA at 27 C, PTAT), sources of the unit PU (sg13_lv_pmos 10u/0.5u).
+
+## Pins
+
+| Pin | Direction | Level |
+|---|---|---|
+| VINP, VINN | analog in | common mode 1.35 V, +-400 mV differential full scale |
+| VREFP, VREFN | reference in | 1.65 V and 1.05 V, 1.0 mA |
+| CLK | in | DVDD swing, rising edge samples |
+| D0 to D20 | out | comparator decisions, valid 0.66 ns after the edge at worst, held until the next decision |
+| AVDD, DVDD, VSS | supply | 1.71 to 1.89 V, 1.14 to 1.26 V |
+| CODE[5:0], FLAG | out of the correction stage | straight binary, two clock edges after the sample |
+
+Decision bits: D0 to D15 are the fine comparators, D16 QF, D17 IF, D18 G4R, D19 G5R and D20 the in-range flag.
+
+## Use
+
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, make, and Python 3 with numpy, scipy and pytest (`/usr/bin/python3`).
+`signoff run` is the project's sign-off, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make converter` | builds the correction stage for co-simulation and runs the converter bench at tt, printing its figures |
+| `make test` | the measurement tests, then `signoff run signoff/pigeon_gray.toml` whole; fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
+| `make logic` | the self-checking RTL bench alone |
+
+`.ci/run` installs the Debian packages it needs and calls `make test`.
+
+## Documents
+
+- `doc/datasheet.rst`: operation, figures and curves.
+- `doc/design_review.rst`: the plan's reviews, their failing cases and the tests that cover them.
+- `doc/design_notes.rst`: design failures met on the way, with cause and fix.
