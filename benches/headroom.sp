@@ -20,6 +20,9 @@ RSP sp vinp 50
 RSN sn vinn 50
 VCK clk 0 0
 
+* 1 Tohm shunts on every node help the operating points at the cold corner
+.options method=gear rshunt=1e12
+
 XADC vinp vinn refp refn clk avdd dvdd 0
 + a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 converter
 XSPLIT vinp vinn refp refn clk avdd dsplit 0

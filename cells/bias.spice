@@ -1,17 +1,19 @@
 * bias cell: PTAT reference, NBIAS and PBIAS mirrors, VCM buffer
 .subckt bias AVDD VSS NBIAS PBIAS VCM
+* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
+* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
 
 * delta-VBE core, 1 against 8
 * separate instances draw their own area mismatch, and the eight average it down
-xq_unit base base VSS VSS npn13G2 Nx=1
-xq_big1 pgate base emitter VSS npn13G2 Nx=1
-xq_big2 pgate base emitter VSS npn13G2 Nx=1
-xq_big3 pgate base emitter VSS npn13G2 Nx=1
-xq_big4 pgate base emitter VSS npn13G2 Nx=1
-xq_big5 pgate base emitter VSS npn13G2 Nx=1
-xq_big6 pgate base emitter VSS npn13G2 Nx=1
-xq_big7 pgate base emitter VSS npn13G2 Nx=1
-xq_big8 pgate base emitter VSS npn13G2 Nx=1
+xq_unit base base VSS VSS npn13G2 Nx=1 selft=0
+xq_big1 pgate base emitter VSS npn13G2 Nx=1 selft=0
+xq_big2 pgate base emitter VSS npn13G2 Nx=1 selft=0
+xq_big3 pgate base emitter VSS npn13G2 Nx=1 selft=0
+xq_big4 pgate base emitter VSS npn13G2 Nx=1 selft=0
+xq_big5 pgate base emitter VSS npn13G2 Nx=1 selft=0
+xq_big6 pgate base emitter VSS npn13G2 Nx=1 selft=0
+xq_big7 pgate base emitter VSS npn13G2 Nx=1 selft=0
+xq_big8 pgate base emitter VSS npn13G2 Nx=1 selft=0
 * VT*ln(8)/R, sized for 25 uA in NU at 27 C
 xr_ptat emitter VSS VSS rppd w=2u l=17u b=0
 * l=2u for low supply dependence of the mirror

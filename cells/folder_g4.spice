@@ -1,20 +1,22 @@
 * coarse folder g4, quads at -200 and +200 mV
 .subckt folder_g4 VINP VINN TAP4 TAP8 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
+* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
+* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
 * pair tails 5 NU (125 uA at 27 C)
 
 * quad at -200 mV
-XQA1_m2 OUTN VINP ea_m2 VSS npn13G2 Nx=1
-XQA2_m2 OUTP TAP4 ea_m2 VSS npn13G2 Nx=1
-XQB1_m2 OUTN TAP8 eb_m2 VSS npn13G2 Nx=1
-XQB2_m2 OUTP VINN eb_m2 VSS npn13G2 Nx=1
+XQA1_m2 OUTN VINP ea_m2 VSS npn13G2 Nx=1 selft=0
+XQA2_m2 OUTP TAP4 ea_m2 VSS npn13G2 Nx=1 selft=0
+XQB1_m2 OUTN TAP8 eb_m2 VSS npn13G2 Nx=1 selft=0
+XQB2_m2 OUTP VINN eb_m2 VSS npn13G2 Nx=1 selft=0
 XTA_m2 ea_m2 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XTB_m2 eb_m2 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * quad at +200 mV
-XQA1_p2 OUTP VINP ea_p2 VSS npn13G2 Nx=1
-XQA2_p2 OUTN TAP8 ea_p2 VSS npn13G2 Nx=1
-XQB1_p2 OUTP TAP4 eb_p2 VSS npn13G2 Nx=1
-XQB2_p2 OUTN VINN eb_p2 VSS npn13G2 Nx=1
+XQA1_p2 OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
+XQA2_p2 OUTN TAP8 ea_p2 VSS npn13G2 Nx=1 selft=0
+XQB1_p2 OUTP TAP4 eb_p2 VSS npn13G2 Nx=1 selft=0
+XQB2_p2 OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
 XTA_p2 ea_p2 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XTB_p2 eb_p2 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=5 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
@@ -22,7 +24,7 @@ XTB_p2 eb_p2 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=5 as=1.7p ad=1.7p ps=10
 * The offset current runs through an HBT on TAP8 rather than straight into the
 * output. Its tail then sits at the mean drain voltage of the alternating quad
 * tails, so the NU output conductance cancels at every crossing.
-XQC OUTP TAP8 ec VSS npn13G2 Nx=2
+XQC OUTP TAP8 ec VSS npn13G2 Nx=2 selft=0
 XTC ec NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * sources 18 PU a side, about 10% over the mean collector current

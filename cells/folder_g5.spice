@@ -1,12 +1,14 @@
 * coarse folder g5, one quad at 0 mV
 .subckt folder_g5 VINP VINN TAP6 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
+* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
+* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
 * pair tails 16 NU (400 uA at 27 C)
 
 * quad at +0 mV
-XQA1_z0 OUTN VINP ea_z0 VSS npn13G2 Nx=1
-XQA2_z0 OUTP TAP6 ea_z0 VSS npn13G2 Nx=1
-XQB1_z0 OUTN TAP6 eb_z0 VSS npn13G2 Nx=1
-XQB2_z0 OUTP VINN eb_z0 VSS npn13G2 Nx=1
+XQA1_z0 OUTN VINP ea_z0 VSS npn13G2 Nx=1 selft=0
+XQA2_z0 OUTP TAP6 ea_z0 VSS npn13G2 Nx=1 selft=0
+XQB1_z0 OUTN TAP6 eb_z0 VSS npn13G2 Nx=1 selft=0
+XQB2_z0 OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
 XTA_z0 ea_z0 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XTB_z0 eb_z0 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 

@@ -1,19 +1,21 @@
 * preamplifier of a fine comparator, two npn13G2 pairs summed on rppd loads
 .subckt preamp INAP INAN INBP INBN OUTP OUTN DVDD VSS NBIAS na=5 nb=5
+* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
+* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
 
 * pair A
 * Each transistor is two Nx=1 instances, which averages the kit's per-instance area
 * draw (offset sigma 2.1 mV instead of 2.9 mV over 48 preamps).
-XQA1 OUTN INAP TAILA VSS npn13G2 Nx=1
-XQA2 OUTN INAP TAILA VSS npn13G2 Nx=1
-XQA3 OUTP INAN TAILA VSS npn13G2 Nx=1
-XQA4 OUTP INAN TAILA VSS npn13G2 Nx=1
+XQA1 OUTN INAP TAILA VSS npn13G2 Nx=1 selft=0
+XQA2 OUTN INAP TAILA VSS npn13G2 Nx=1 selft=0
+XQA3 OUTP INAN TAILA VSS npn13G2 Nx=1 selft=0
+XQA4 OUTP INAN TAILA VSS npn13G2 Nx=1 selft=0
 
 * pair B
-XQB1 OUTN INBP TAILB VSS npn13G2 Nx=1
-XQB2 OUTN INBP TAILB VSS npn13G2 Nx=1
-XQB3 OUTP INBN TAILB VSS npn13G2 Nx=1
-XQB4 OUTP INBN TAILB VSS npn13G2 Nx=1
+XQB1 OUTN INBP TAILB VSS npn13G2 Nx=1 selft=0
+XQB2 OUTN INBP TAILB VSS npn13G2 Nx=1 selft=0
+XQB3 OUTP INBN TAILB VSS npn13G2 Nx=1 selft=0
+XQB4 OUTP INBN TAILB VSS npn13G2 Nx=1 selft=0
 
 * tails
 * 5 NU per pair, 0.25 mA in all. An odd comparator next to Q or I weights the Q or I

@@ -43,7 +43,7 @@ def spectrum(run):
 
 def dnl_and_fold(run):
     names = [f"d{bit}" for bit in range(encoder.WIDTH)]
-    columns = read_table(Path(run) / "thresholds.txt", ["vd", "fold_q", "fold_i", *names])
+    columns = thresholds.read_sweep(run, ["vd", "fold_q", "fold_i", *names])
     vd = np.array(columns["vd"])
     dnl, _widths, _lowest = thresholds.code_widths(vd, [np.array(columns[name]) for name in names])
 

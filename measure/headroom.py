@@ -13,7 +13,8 @@ from . import spice
 from .data import MeasureError, read_table
 
 TEMPLATE = spice.ROOT / "benches/headroom.sp"
-SWEEP = "dc vdiff -0.45 0.45 0.05"
+# two sweeps out from a balanced input, because the operating point of a large input may not converge
+SWEEPS = {"up": "dc vdiff 0 0.45 0.05", "down": "dc vdiff 0 -0.45 -0.05"}
 POINTS = 19
 LINE = re.compile(r"^\s*\d+\s*:\s*([qn]\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 
@@ -42,15 +43,24 @@ def node(name):
 def control(hbts, tails):
     nodes = sorted({node(n) for c_b_e in hbts.values() for n in c_b_e} - {"0"})
     params = [f"@{name}[{what}]" for name in tails for what in ("vds", "vdss")]
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes + params), SWEEP]
-    # wrdata takes plain vector names, so the device parameters get short names first
-    for index, name in enumerate(tails):
-        lines.append(f"let tail{index}_vds = @{name}[vds]")
-        lines.append(f"let tail{index}_vdss = @{name}[vdss]")
-    lines.append("wrdata nodes.txt " + " ".join(nodes))
-    lines.append("wrdata tails.txt " + " ".join(f"tail{i}_vds tail{i}_vdss" for i in range(len(tails))))
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes + params)]
+    for direction, sweep in SWEEPS.items():
+        lines.append(sweep)
+        # wrdata takes plain vector names, so the device parameters get short names first
+        for index, name in enumerate(tails):
+            lines.append(f"let tail{index}_vds = @{name}[vds]")
+            lines.append(f"let tail{index}_vdss = @{name}[vdss]")
+        lines.append(f"wrdata nodes_{direction}.txt " + " ".join(nodes))
+        lines.append(f"wrdata tails_{direction}.txt " + " ".join(f"tail{i}_vds tail{i}_vdss" for i in range(len(tails))))
     lines += [".endc", ".end"]
     return "\n".join(lines)
+
+
+def joined(folder, name):
+    """The down and up sweeps as one table, the shared balanced point once."""
+    up = read_table(folder / f"{name}_up.txt")
+    down = read_table(folder / f"{name}_down.txt")
+    return {column: down[column][:0:-1] + up[column] for column in up}
 
 
 def figures(hbts, tails, voltages, tail_values):
@@ -88,8 +98,8 @@ def main():
 
         sweep, run = spice.start(folder, "sweep", base + "\n" + control(hbts, tails) + "\n")
         spice.finish(sweep, run, timeout=1200)
-        voltages = read_table(run / "nodes.txt")
-        tail_values = read_table(run / "tails.txt")
+        voltages = joined(run, "nodes")
+        tail_values = joined(run, "tails")
         for table in (voltages, tail_values):
             if any(len(values) != POINTS for values in table.values()):
                 raise MeasureError(f"the sweep has not {POINTS} points")

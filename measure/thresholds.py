@@ -84,17 +84,24 @@ def noise_estimate_lsb(vd, signal, noise_text):
     return output_rms / gain / LSB
 
 
+def read_sweep(folder, names):
+    """The two sweeps out from midscale, joined into one rising sweep."""
+    up = read_table(Path(folder) / "thresholds_up.txt", names)
+    down = read_table(Path(folder) / "thresholds_down.txt", names)
+    if up["vd"][0] != 0.0 or down["vd"][0] != 0.0:
+        raise MeasureError("the sweeps do not start at a balanced input")
+    return {name: down[name][:0:-1] + up[name] for name in names}
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     names = [f"d{bit}" for bit in range(encoder.WIDTH)]
     try:
-        columns = read_table(folder / "thresholds.txt", ["vd", *names])
+        columns = read_sweep(folder, ["vd", "fold_q", "fold_i", *names])
         vd = np.array(columns["vd"])
         signals = [np.array(columns[name]) for name in names]
         figures = linearity(vd, signals)
         for name in ("fold_q", "fold_i"):
-            if name not in columns:
-                raise MeasureError(f"the table lacks {name}")
             inside = np.abs(vd) <= FULL_SCALE / 2
             figures[f"{name}_peak_mv"] = float(np.max(np.abs(np.array(columns[name])[inside]))) * 1e3
         noise_path = folder / "noise.txt"

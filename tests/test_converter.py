@@ -9,7 +9,7 @@ EDGES = 140
 AMPLITUDE = 0.396
 
 
-def record(path, delay=150e-12, latency=2, invert_clock=False, extra_tone=0.0, avdd_ma=8.0, columns=None):
+def record(path, delay=150e-12, latency=2, invert_clock=False, bump=0, avdd_ma=8.0, columns=None):
     """Write a converter table of a perfect quantizer whose samples lag the edge by `delay`."""
     step = PERIOD / 100
     t = np.arange(0, (EDGES + 2) * PERIOD, step)
@@ -22,9 +22,11 @@ def record(path, delay=150e-12, latency=2, invert_clock=False, extra_tone=0.0, a
         clock = 1.2 - clock
     fin = 13 / 128 / PERIOD
     vd = AMPLITUDE * np.sin(2 * np.pi * fin * t + 0.3)
-    vd += extra_tone * np.sin(2 * np.pi * 3 * fin * t)
 
     sampled = adc.ideal_code(np.interp(edges + delay, t, vd))
+    # one sample away from the ends, so the bump is not clipped
+    middle = 100 + int(np.argmax((sampled[100:] > 10) & (sampled[100:] < 50)))
+    sampled[middle] += bump
     codes = np.zeros_like(t, dtype=int)
     for n, edge in enumerate(edges):
         if n >= latency:
@@ -70,6 +72,12 @@ def test_swapped_clock_edge_moves_the_delay_by_half_a_period(tmp_path):
     assert abs(figures["aperture_delay_ps"] - 150) > 1000 or figures["code_error_lsb"] > 0
 
 
+@pytest.mark.parametrize("bump", [2, -2])
+def test_one_code_two_lsb_off_is_seen(tmp_path, bump):
+    figures = converter.measure(record(tmp_path / "c.txt", bump=bump))
+    assert figures["code_error_lsb"] == 2
+
+
 def test_power_counts_both_rails_with_sign(tmp_path):
     figures = converter.measure(record(tmp_path / "c.txt", avdd_ma=8.0))
     assert figures["power_mw"] == pytest.approx(1.8 * 8.0 + 1.2 * 5.0, rel=1e-3)
@@ -108,3 +116,26 @@ def test_short_record_fails(tmp_path):
     path.write_text("\n".join(lines[:3000]) + "\n")
     with pytest.raises(MeasureError):
         converter.measure(path)
+
+
+def test_dvdd_steps_are_100_mv_after_clock_edges_and_repeat():
+    from measure import supply
+
+    line = supply.dvdd_steps()
+    assert line == supply.dvdd_steps()
+    points = line[line.index("(") + 1 : -1].split()
+    levels = {points[i + 1] for i in range(0, len(points), 2)}
+    assert levels == {"{dvdd}", "{dvdd+0.000}", "{dvdd-0.100}"}
+    times = [float(points[i]) for i in range(2, len(points), 2)]
+    assert times == sorted(times)
+    # every step starts 100 ps after a clock edge
+    phases = [((time - supply.FIRST) % supply.PERIOD) for time in times[::2]]
+    assert all(abs(phase - 100e-12) < 1e-15 for phase in phases)
+
+
+def test_supply_bench_needs_signoff_environment(monkeypatch, capsys):
+    from measure import supply
+
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert supply.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err

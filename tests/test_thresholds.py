@@ -78,8 +78,44 @@ def test_short_sweep_fails():
         thresholds.linearity(short, signals)
 
 
+def write_sweeps(folder, signals, vd=VD):
+    names = ["vd", "fold_q", "fold_i"] + [f"d{bit}" for bit in range(len(signals))]
+    columns = [vd, 0.1 * np.sin(np.pi * vd / 0.2), 0.1 * np.cos(np.pi * vd / 0.2), *signals]
+    middle = int(np.argmin(np.abs(vd)))
+    for name, rows in (("up", range(middle, len(vd))), ("down", range(middle, -1, -1))):
+        with open(folder / f"thresholds_{name}.txt", "w") as handle:
+            handle.write(" ".join(names) + "\n")
+            for row in rows:
+                handle.write(" ".join(f"{0.0 if (column is vd and row == middle) else column[row]:.9e}" for column in columns) + "\n")
+
+
+def test_two_sweeps_join_into_one(tmp_path):
+    write_sweeps(tmp_path, folds())
+    joined = thresholds.read_sweep(tmp_path, ["vd", "d8"])
+    assert np.all(np.diff(joined["vd"]) > 0)
+    assert joined["vd"][0] == pytest.approx(VD[0]) and joined["vd"][-1] == pytest.approx(VD[-1])
+
+
+def test_whole_run_prints_figures(tmp_path, capsys):
+    write_sweeps(tmp_path, folds())
+    (tmp_path / "noise.txt").write_text("onoise_total = 1.0e-03\n")
+    assert thresholds.main(["x", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "dnl_lsb = " in out and "missing_codes = 0" in out and "comparator_noise_estimate_lsb" in out
+
+
 def test_garbled_table_fails(tmp_path):
-    (tmp_path / "thresholds.txt").write_text("vd d0\n-0.4 0.1\n-0.3 nan\n")
+    write_sweeps(tmp_path, folds())
+    path = tmp_path / "thresholds_up.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "nan", 1)
+    path.write_text("\n".join(lines) + "\n")
+    (tmp_path / "noise.txt").write_text("onoise_total = 1.0e-03\n")
+    assert thresholds.main(["x", str(tmp_path)]) == 1
+
+
+def test_missing_noise_run_fails(tmp_path):
+    write_sweeps(tmp_path, folds())
     assert thresholds.main(["x", str(tmp_path)]) == 1
 
 

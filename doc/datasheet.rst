@@ -1,0 +1,89 @@
+pigeon-gray datasheet
+=====================
+
+pigeon-gray converts a differential input of 0.8 Vpp into a 6-bit code at 400 MS/s.
+It is a folding and interpolating converter in IHP SG13G2: npn13G2 folders on AVDD = 1.8 V, sg13_lv StrongARM comparators on DVDD = 1.2 V, and a SystemVerilog correction stage that removes the effect of the delay between the coarse and the fine path.
+Every figure below is from the schematic on transistors, with the correction stage co-simulated in Icarus, and names the run that made it.
+No block is drawn yet.
+
+Operation
+---------
+
+The input drives five folders directly, with no track-and-hold.
+Each folding cell is a quad of two npn13G2 pairs, one comparing VINP with a ladder tap and one comparing a tap with VINN, so a threshold does not move with the input common mode.
+The cells of a folder alternate their collectors between its two outputs, so the differential output crosses zero at every cell threshold.
+
+* folder_g5 crosses at 0 and gives the MSB.
+* folder_g4 crosses at +-200 mV, folder_oor at +-400 mV (the in-range flag).
+* folder_q crosses at +-100 and +-300 mV, folder_i at 0, +-200 and +-400 mV. Both have a period of 32 LSB and sit 90 degrees apart.
+
+Folders with an even number of cells get one constant current, equal to a cell tail, into the output that the cells leave low, so that they cross zero at all.
+The standing current of each output comes from a PMOS source on AVDD, and the rppd loads return to VCM (about 1.30 V), so the collectors sit near 1.35 V whatever the corner and the loads carry only the fold.
+
+A closed rppd ring from Q through -I, -Q and I makes eight phases 22.5 degrees apart.
+Sixteen fine comparators decide them: the even ones decide a phase, and the odd ones average two neighbouring phases in a preamplifier with two input pairs, so the fine crossings lie 1 LSB apart.
+Q and I swing about 1.3 times the ring taps, so an odd comparator next to Q or I weights that pair 4 to 5.
+Q and I also reach their comparators about 60 ps before the taps, and pass through 750 ohm into the comparator inputs to line up with them.
+A circular resistive ring joins the 16 fine preamplifier outputs and averages their offsets.
+
+All 21 comparators decide on the rising CLK edge.
+Each is an npn13G2 preamplifier (gain about 6) into a StrongARM latch, two inverters and a NAND SR latch that holds the decision until the next edge.
+
+The correction stage registers the 21 decisions on the next edge and the corrected code on the edge after, so CODE[5:0] shows two edges after the sample.
+It reads the fine thermometer into g3 to g0, aligns the coarse bits to the Q and I decisions, and applies Algorithm 2 of Kobayashi et al., "Error Correction Algorithm for Folding/Interpolation ADC" (section III), to (qf, if, qi, ii).
+The correction holds while the input moves less than 8 LSB between the coarse and fine instants.
+
+Special cases
+-------------
+
+Out of range (the oor folder's decision at 0) forces 63 or 0 by the aligned g5.
+In cases 4 and 8 with the aligned g4 at 0, the I crossing at a range end lies between the two samples, so the fine sample is on the other side of that end from the coarse one, and the in-range decision is inverted.
+The code saturates when the fine sample has left the range, and 63 never wraps to 0.
+The four codes that no correction can explain (cases 9 to 12) assert FLAG and repeat the previous code.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Source
+   * - Decision delay, CLK to SR latch output, slowest
+     - 656 ps (slow_cold, 1 mV at the latch input)
+     - comparator block deck, schematic
+   * - Decision delay, fastest
+     - 167 ps (fast_hot, 150 mV input)
+     - comparator block deck, schematic
+   * - Latency
+     - two rising edges from sample to CODE
+     - RTL
+   * - Aperture delay
+     - APERTURE_TT
+     - RUN_CONVERTER_TT
+
+The aperture delay is negative, because the comparators see the input as it was one folder and ring delay before the edge.
+The converter bench fits it from the record and compares every code with the input at the edge plus that delay.
+
+Figures
+-------
+
+FIGURES_TABLE
+
+Curves
+------
+
+The curves are made by ``doc/plots.py`` from the runs named in their captions.
+
+.. figure:: spectrum.png
+
+   Output spectrum at 400 MS/s, fin = 13/128 fs, 128 samples, tt (RUN_CONVERTER_TT).
+
+.. figure:: dnl.png
+
+   DNL from the comparator thresholds at tt without mismatch (RUN_THRESHOLDS_TT).
+
+.. figure:: fold.png
+
+   Q and I folds with the interpolator ring attached, tt (RUN_THRESHOLDS_TT).
