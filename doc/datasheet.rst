@@ -60,8 +60,8 @@ Timing
      - two rising edges from sample to CODE
      - RTL
    * - Aperture delay
-     - APERTURE_TT
-     - RUN_CONVERTER_TT
+     - -590 ps at tt, -606 ps at slow_cold, -548 ps at fast_hot
+     - run S1 of the README
 
 The aperture delay is negative, because the comparators see the input as it was one folder and ring delay before the edge.
 The converter bench fits it from the record and compares every code with the input at the edge plus that delay.
@@ -69,7 +69,48 @@ The converter bench fits it from the record and compares every code with the inp
 Figures
 -------
 
-FIGURES_TABLE
+The figures of the specification's rows, with the runs that made them, are in the README's results table.
+The ones below describe the blocks and come from the block decks and the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Peak Q fold with the ring
+     - 94 mV
+     - 107 mV (seed 1)
+     - 80 mV
+     - runs B2, S1, B3
+   * - Supply current, AVDD plus DVDD and references
+     - 25.3 mW
+     - 17.1 mW
+     - 35.1 mW
+     - run S1 (power is specified at tt only)
+   * - Preamplifier gain
+     - 6.4
+     - 6.8
+     - 5.9
+     - comparator block deck
+   * - Comparator offset, one sigma at the preamplifier input
+     - about 2.7 mV
+     -
+     -
+     - comparator block deck, 2 and 3 seeds (an estimate)
+   * - VCM at 0.75 mA sink
+     - 1.297 V
+     - 1.287 V
+     - 1.294 V
+     - bias block deck
+   * - NU unit current (design 25 uA x T/300 K)
+     - 1.08 of design
+     - 0.98 of design
+     - 1.19 of design
+     - runs B1, B7, B8, replica at 0.6 V drain
+
 
 Curves
 ------
@@ -78,12 +119,12 @@ The curves are made by ``doc/plots.py`` from the runs named in their captions.
 
 .. figure:: spectrum.png
 
-   Output spectrum at 400 MS/s, fin = 13/128 fs, 128 samples, tt (RUN_CONVERTER_TT).
+   Output spectrum at 400 MS/s, fin = 13/128 fs, 128 samples, tt (run S1 of the README).
 
 .. figure:: dnl.png
 
-   DNL from the comparator thresholds at tt without mismatch (RUN_THRESHOLDS_TT).
+   DNL from the comparator thresholds at tt without mismatch (run B2 of the README).
 
 .. figure:: fold.png
 
-   Q and I folds with the interpolator ring attached, tt (RUN_THRESHOLDS_TT).
+   Q and I folds with the interpolator ring attached, tt (run B2 of the README).

@@ -50,6 +50,27 @@ VCM follower
    An lv follower had more gm but drifted +2.2 mV/K, because its source-gate voltage hardly falls with temperature.
    The follower is an 800 um hv PMOS at 200 uA, whose falling source-gate voltage offsets most of the PTAT gate voltage.
 
+Fine comparators late on Q and I, and averaged crossings pulled toward them
+   A transient of the core at tt showed Q and I reaching their comparators about 60 ps before the ring taps, which moves the fine thresholds by up to 0.58 LSB at full scale and 40 MHz.
+   Q and I now pass through about 750 ohm into the fine comparators that use them.
+   The odd comparators next to Q and I averaged signals of unequal swing (Q and I about 1.3 times the taps), which pulled their crossings 0.14 to 0.18 LSB toward Q or I; their Q or I pair now has 4 NU against 5.
+   The converter bench at tt went from 33.4 dB to 35.8 dB with both changes, and the DC DNL without mismatch fell to 0.10 LSB.
+
+No operating point once mismatch is drawn
+   With the kit's mismatch sections, the operating point of the whole core failed at tt ("the temperature limiting function received NaN" from the HBT self-heating network) and fell back to a transient operating point of over 10 minutes.
+   Every npn13G2 now has selft=0. A device dissipates 0.3 mW at most, and the kit's 11 K/mW for a single emitter gives 3 K, shared by both sides of a pair at its crossing.
+   At slow_cold the operating point with mismatch still failed on the g5 folder, with self-heating off. Shunts of 1 Tohm on every node (rshunt) let it converge, and they draw 1 pA at 1 V.
+
+Operating points at fast_hot with mismatch
+   With mismatch at fast_hot the operating point of the thresholds bench still fails its gmin and source stepping and falls back to a transient one, which takes about 9 minutes a sample.
+   For seed 1 the noise run's own operating point then failed on the bias core, and ngspice voided the sample.
+   This is open: a starting point for the bias core (a nodeset from the nominal run) is the first thing to try.
+
+Rppd bulk warnings
+   The rppd loads of the preamplifiers sit at DVDD with their bulk on VSS, and every run warns that V(i1,c) exceeds the model's vmax.
+   The kit's rppd card sets no vmax, so the limit is the default of the r3_cmc model, and the warning is left as it is.
+   The kit's documentation on the rppd's voltage rating was not read here, so this stays to be checked when the core is drawn.
+
 Logic
 -----
 

@@ -22,9 +22,36 @@ The runs are listed below the table. Rows that are not met yet stand in `signoff
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
-RESULTS_TABLE
+| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB | 35.98 / 35.39 / 36.12 dB | tt / slow_cold / fast_hot | S1 |
+| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | tt / slow_cold / fast_hot | S1 |
+| Aperture delay (fitted, printed) | | -590 / -606 / -548 ps | tt / slow_cold / fast_hot | S1 |
+| Power, AVDD, DVDD and references | at most 32 mW | 25.3 mW | tt | S1 |
+| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0.21 / -0.002 / 0 dB | tt / slow_cold / fast_hot | S1 |
+| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 10.8 dB, unmet | tt | S1 |
+| Largest DNL, 16 seeds | at most 0.5 LSB | 0.755 LSB (15 of 16 met) / 0.35 LSB | tt / slow_cold | S1 |
+| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.099 / 0.097 LSB | tt / fast_hot | B2, B3 |
+| Missing codes, 16 seeds | none | none in any sample that ran | tt / slow_cold | S1 |
+| Midscale transition, 16 seeds | within 1 LSB | -1.19 LSB (15 of 16 met) / within 0.89 LSB | tt / slow_cold | S1 |
+| Comparator noise, an estimate from .noise | | 0.024 LSB rms | tt | B2 |
+| Largest VCE, -40 and 85 C | at most 1.5 V | 1.16 / 1.10 / 1.23 V | tt / slow_cold / fast_hot | B4, B5, B6 |
+| Largest folder base-collector forward bias (own row) | at most 0.4 V | 0.39 / 0.44 / 0.41 V | tt / slow_cold / fast_hot | B4, B5, B6 |
+| Largest preamplifier base-collector forward bias, split rails | printed | 0.72 V | fast_hot, 85 C | B6 |
+| Smallest tail VDS - VDSAT | printed | 0.15 V | fast_hot, -40 C | B6 |
+| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.04 / 0.36 / 0 us | tt / slow_cold / fast_hot | B1, B7, B8 |
+| Logic bench: failures, codes walked | 0, 16 | 0, 16 | | L1 |
 
-RUNS_TABLE
+| Run | What was run | Design |
+|---|---|---|
+| S1 | `signoff run signoff/pigeon_gray.toml` on a clean clone; stopped once the transients and the tt and slow_cold threshold samples had finished, with 3 of 16 fast_hot samples run | commit "Turn off HBT self-heating" |
+| B1 | `signoff sim ... startup --corner tt` | first commit; the bias cell has not changed since but for selft |
+| B2, B3 | `signoff sim ... thresholds --samples 0`, at tt and at fast_hot | commit "Turn off HBT self-heating" |
+| B4 | `signoff sim ... headroom --corner tt` | commit "Delay-match Q and I", before selft=0 |
+| B5 | `signoff sim ... headroom --corner slow_cold` | the same, with the sweeps out from midscale |
+| B6, B7, B8 | `signoff sim ... headroom --corner fast_hot`, `startup` at slow_cold and at fast_hot | commit "Turn off HBT self-heating" |
+| L1 | `make logic` (Icarus 13) | commit "Turn off HBT self-heating" |
+
+One converter transient at tt took 22.8 minutes of wall time on this 8-core machine with six other simulations running (`signoff sim ... converter --corner tt`, commit "Delay-match Q and I"), and 28 minutes inside run S1, where ten transients ran side by side.
+The whole CI run took CI_TIME (make test on a clean clone, including the measurement tests and every bench at every corner).
 
 ## Blocks
 
