@@ -51,9 +51,9 @@ The runs are listed below the table. Rows that are not met yet stand in `signoff
 | L1 | `make logic` (Icarus 13) | commit "Turn off HBT self-heating" |
 
 One converter transient at tt took 22.8 minutes of wall time on this 8-core machine with six other simulations running (`signoff sim ... converter --corner tt`, commit "Delay-match Q and I"), and 28 minutes inside run S1, where ten transients ran side by side.
-A whole CI run (`.ci/run`, so `make test`, on a clean clone of the commit "Pending list, README results") was started at 23:57 on this 8-core machine.
-Its ten transients were done after 33 minutes, and after 71 minutes it was still in the fast_hot mismatch samples of the thresholds bench, which take 7 to 18 minutes each because their operating points fall back to transient ones.
-So the whole CI takes over 75 minutes, against the 30-minute aim, and the fast_hot operating points are the first thing to shorten.
+A whole CI run (`.ci/run`, so `make test`, on a clean clone of the commit "Pending list, README results") took 4464 s (74 minutes) on this 8-core machine and ended SIGNOFF OPEN.
+Its ten transients were done after 33 minutes; the rest went to the fast_hot mismatch samples of the thresholds bench, which take 7 to 18 minutes each because their operating points fall back to transient ones.
+That is well over the 30-minute aim, and the fast_hot operating points are the first thing to shorten.
 
 ## Blocks
 
