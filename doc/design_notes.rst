@@ -63,7 +63,7 @@ No operating point once mismatch is drawn
 
 Operating points at fast_hot with mismatch
    With mismatch at fast_hot the operating point of the thresholds bench still fails its gmin and source stepping and falls back to a transient one, which takes about 9 minutes a sample.
-   For seed 1 the noise run's own operating point then failed on the bias core, and ngspice voided the sample.
+   In the whole CI run 13 of the 16 fast_hot samples were void, because even the transient fallback failed (on the bias core in the noise run of seed 1).
    This is open: a starting point for the bias core (a nodeset from the nominal run) is the first thing to try.
 
 Rppd bulk warnings
