@@ -1,6 +1,5 @@
 * pigeon-gray comparator thresholds from a DC sweep, and the comparator noise estimate
-.include $ROOT/cells/comparator.spice
-.include $ROOT/cells/converter.spice
+.include $ROOT/cells/frontend.spice
 
 VAVDD avdd 0 {vdd}
 VDVDD dvdd 0 {dvdd}
@@ -15,11 +14,12 @@ ESN sn cm vd 0 -0.5
 RSP sp vinp 50
 RSN sn vinn 50
 
-* latches held in reset
-VCK clk 0 0
-
-XADC vinp vinn refp refn clk avdd dvdd 0
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 converter
+* The front end stops at the preamplifier outputs. With the latches in reset, their
+* set-reset stages sit on a metastable point that the operating point with mismatch
+* cannot leave, and the latches take no part in a DC threshold anyway.
+XADC vinp vinn refp refn avdd dvdd 0
++ pre_p0 pre_n0 pre_p1 pre_n1 pre_p2 pre_n2 pre_p3 pre_n3 pre_p4 pre_n4 pre_p5 pre_n5 pre_p6 pre_n6 pre_p7 pre_n7 pre_p8 pre_n8 pre_p9 pre_n9 pre_p10 pre_n10
++ pre_p11 pre_n11 pre_p12 pre_n12 pre_p13 pre_n13 pre_p14 pre_n14 pre_p15 pre_n15 pre_p16 pre_n16 pre_p17 pre_n17 pre_p18 pre_n18 pre_p19 pre_n19 pre_p20 pre_n20 frontend
 
 * tight tolerance, because the thresholds are read from small differences, and 1 Tohm
 * shunts on every node, without which the operating point with mismatch at slow_cold fails
@@ -31,59 +31,17 @@ set wr_vecnames
 * two sweeps out from a balanced input, because the operating point of a large input may not converge
 dc vdiff 0 0.46 2m
 let vd = v(vd)
-let d0 = v(xadc.pre_p0) - v(xadc.pre_n0)
-let d1 = v(xadc.pre_p1) - v(xadc.pre_n1)
-let d2 = v(xadc.pre_p2) - v(xadc.pre_n2)
-let d3 = v(xadc.pre_p3) - v(xadc.pre_n3)
-let d4 = v(xadc.pre_p4) - v(xadc.pre_n4)
-let d5 = v(xadc.pre_p5) - v(xadc.pre_n5)
-let d6 = v(xadc.pre_p6) - v(xadc.pre_n6)
-let d7 = v(xadc.pre_p7) - v(xadc.pre_n7)
-let d8 = v(xadc.pre_p8) - v(xadc.pre_n8)
-let d9 = v(xadc.pre_p9) - v(xadc.pre_n9)
-let d10 = v(xadc.pre_p10) - v(xadc.pre_n10)
-let d11 = v(xadc.pre_p11) - v(xadc.pre_n11)
-let d12 = v(xadc.pre_p12) - v(xadc.pre_n12)
-let d13 = v(xadc.pre_p13) - v(xadc.pre_n13)
-let d14 = v(xadc.pre_p14) - v(xadc.pre_n14)
-let d15 = v(xadc.pre_p15) - v(xadc.pre_n15)
-let d16 = v(xadc.pre_p16) - v(xadc.pre_n16)
-let d17 = v(xadc.pre_p17) - v(xadc.pre_n17)
-let d18 = v(xadc.pre_p18) - v(xadc.pre_n18)
-let d19 = v(xadc.pre_p19) - v(xadc.pre_n19)
-let d20 = v(xadc.pre_p20) - v(xadc.pre_n20)
 let fold_q = v(xadc.qp) - v(xadc.qn)
 let fold_i = v(xadc.ip) - v(xadc.in)
-wrdata thresholds_up.txt vd fold_q fold_i d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20
+wrdata thresholds_up.txt vd fold_q fold_i v(pre_p0) v(pre_n0) v(pre_p1) v(pre_n1) v(pre_p2) v(pre_n2) v(pre_p3) v(pre_n3) v(pre_p4) v(pre_n4) v(pre_p5) v(pre_n5) v(pre_p6) v(pre_n6) v(pre_p7) v(pre_n7) v(pre_p8) v(pre_n8) v(pre_p9) v(pre_n9) v(pre_p10) v(pre_n10) v(pre_p11) v(pre_n11) v(pre_p12) v(pre_n12) v(pre_p13) v(pre_n13) v(pre_p14) v(pre_n14) v(pre_p15) v(pre_n15) v(pre_p16) v(pre_n16) v(pre_p17) v(pre_n17) v(pre_p18) v(pre_n18) v(pre_p19) v(pre_n19) v(pre_p20) v(pre_n20)
 dc vdiff 0 -0.46 -2m
 let vd = v(vd)
-let d0 = v(xadc.pre_p0) - v(xadc.pre_n0)
-let d1 = v(xadc.pre_p1) - v(xadc.pre_n1)
-let d2 = v(xadc.pre_p2) - v(xadc.pre_n2)
-let d3 = v(xadc.pre_p3) - v(xadc.pre_n3)
-let d4 = v(xadc.pre_p4) - v(xadc.pre_n4)
-let d5 = v(xadc.pre_p5) - v(xadc.pre_n5)
-let d6 = v(xadc.pre_p6) - v(xadc.pre_n6)
-let d7 = v(xadc.pre_p7) - v(xadc.pre_n7)
-let d8 = v(xadc.pre_p8) - v(xadc.pre_n8)
-let d9 = v(xadc.pre_p9) - v(xadc.pre_n9)
-let d10 = v(xadc.pre_p10) - v(xadc.pre_n10)
-let d11 = v(xadc.pre_p11) - v(xadc.pre_n11)
-let d12 = v(xadc.pre_p12) - v(xadc.pre_n12)
-let d13 = v(xadc.pre_p13) - v(xadc.pre_n13)
-let d14 = v(xadc.pre_p14) - v(xadc.pre_n14)
-let d15 = v(xadc.pre_p15) - v(xadc.pre_n15)
-let d16 = v(xadc.pre_p16) - v(xadc.pre_n16)
-let d17 = v(xadc.pre_p17) - v(xadc.pre_n17)
-let d18 = v(xadc.pre_p18) - v(xadc.pre_n18)
-let d19 = v(xadc.pre_p19) - v(xadc.pre_n19)
-let d20 = v(xadc.pre_p20) - v(xadc.pre_n20)
 let fold_q = v(xadc.qp) - v(xadc.qn)
 let fold_i = v(xadc.ip) - v(xadc.in)
-wrdata thresholds_down.txt vd fold_q fold_i d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20
+wrdata thresholds_down.txt vd fold_q fold_i v(pre_p0) v(pre_n0) v(pre_p1) v(pre_n1) v(pre_p2) v(pre_n2) v(pre_p3) v(pre_n3) v(pre_p4) v(pre_n4) v(pre_p5) v(pre_n5) v(pre_p6) v(pre_n6) v(pre_p7) v(pre_n7) v(pre_p8) v(pre_n8) v(pre_p9) v(pre_n9) v(pre_p10) v(pre_n10) v(pre_p11) v(pre_n11) v(pre_p12) v(pre_n12) v(pre_p13) v(pre_n13) v(pre_p14) v(pre_n14) v(pre_p15) v(pre_n15) v(pre_p16) v(pre_n16) v(pre_p17) v(pre_n17) v(pre_p18) v(pre_n18) v(pre_p19) v(pre_n19) v(pre_p20) v(pre_n20)
 
 * noise of the comparator that makes the midscale transition, at its crossing
-noise v(xadc.pre_p8, xadc.pre_n8) vdiff dec 20 1meg 20g
+noise v(pre_p8, pre_n8) vdiff dec 20 1meg 20g
 print onoise_total > noise.txt
 .endc
 .end

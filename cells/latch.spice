@@ -52,4 +52,10 @@ XM23 OUTN RESETN DVDD DVDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps
 XM24 OUTN OUTP DVDD DVDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM25 OUTN OUTP SN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM26 SN RESETN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* estimated wiring
+* CLK is the local stub from the clock spine, and OUTP and OUTN run to the correction logic
+CwCLK CLK VSS 6f
+CwP OUTP VSS 10f
+CwN OUTN VSS 10f
 .ends latch

@@ -29,4 +29,9 @@ XMTB TAILB NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m={nb} as=1.7p ad=1.7p ps=1
 * compromise with the forward base-collector bias at DVDD = 1.14 V and 1.45 V input.
 XRP DVDD OUTP VSS rppd w=2u l=10u b=0
 XRN DVDD OUTN VSS rppd w=2u l=10u b=0
+
+* estimated wiring
+* the outputs carry the averaging ring taps
+CwP OUTP VSS 4f
+CwN OUTN VSS 4f
 .ends preamp

@@ -38,3 +38,18 @@ def read_table(path, required=()):
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
     return columns
+
+
+def joined_sweeps(folder, stem, required=()):
+    """Two DC sweeps out from a balanced input, STEM_down.txt and STEM_up.txt, as one rising sweep.
+
+    The balanced point that both sweeps share is kept once.
+    """
+    up = read_table(Path(folder) / f"{stem}_up.txt", required)
+    down = read_table(Path(folder) / f"{stem}_down.txt", required)
+    if set(up) != set(down):
+        raise MeasureError(f"the two {stem} sweeps hold different columns")
+    scale = next(iter(up))
+    if up[scale][0] != 0.0 or down[scale][0] != 0.0:
+        raise MeasureError(f"the {stem} sweeps do not start at a balanced input")
+    return {name: down[name][:0:-1] + up[name] for name in up}

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from . import spice
-from .data import MeasureError, read_table
+from .data import MeasureError, joined_sweeps
 
 TEMPLATE = spice.ROOT / "benches/headroom.sp"
 # two sweeps out from a balanced input, because the operating point of a large input may not converge
@@ -56,21 +56,14 @@ def control(hbts, tails):
     return "\n".join(lines)
 
 
-def joined(folder, name):
-    """The down and up sweeps as one table, the shared balanced point once."""
-    up = read_table(folder / f"{name}_up.txt")
-    down = read_table(folder / f"{name}_down.txt")
-    return {column: down[column][:0:-1] + up[column] for column in up}
-
-
 def figures(hbts, tails, voltages, tail_values):
     def volts(name):
         return np.zeros(POINTS) if name in ("0", "gnd") else np.array(voltages[f"v({name})"])
 
     vce = {name: volts(c) - volts(e) for name, (c, b, e) in hbts.items()}
     vbc = {name: volts(b) - volts(c) for name, (c, b, e) in hbts.items()}
-    preamp = [name for name in hbts if ".xc" in name]
-    others = [name for name in hbts if ".xc" not in name]
+    preamp = [name for name in hbts if re.search(r"\.xp\d+\.", name)]
+    others = [name for name in hbts if name not in preamp]
     margins = [np.array(tail_values[f"tail{i}_vds"]) - np.array(tail_values[f"tail{i}_vdss"]) for i in range(len(tails))]
     worst = max(vce, key=lambda name: vce[name].max())
     tightest = tails[int(np.argmin([m.min() for m in margins]))]
@@ -98,8 +91,8 @@ def main():
 
         sweep, run = spice.start(folder, "sweep", base + "\n" + control(hbts, tails) + "\n")
         spice.finish(sweep, run, timeout=1200)
-        voltages = joined(run, "nodes")
-        tail_values = joined(run, "tails")
+        voltages = joined_sweeps(run, "nodes")
+        tail_values = joined_sweeps(run, "tails")
         for table in (voltages, tail_values):
             if any(len(values) != POINTS for values in table.values()):
                 raise MeasureError(f"the sweep has not {POINTS} points")

@@ -8,7 +8,7 @@ import numpy as np
 
 from . import encoder
 from .adc import FULL_SCALE, LSB
-from .data import MeasureError, read_table
+from .data import MeasureError, joined_sweeps
 
 COARSE_NAMES = {16: "qf", 17: "if", 18: "g4r", 19: "g5r", 20: "inr"}
 
@@ -84,22 +84,31 @@ def noise_estimate_lsb(vd, signal, noise_text):
     return output_rms / gain / LSB
 
 
-def read_sweep(folder, names):
-    """The two sweeps out from midscale, joined into one rising sweep."""
-    up = read_table(Path(folder) / "thresholds_up.txt", names)
-    down = read_table(Path(folder) / "thresholds_down.txt", names)
-    if up["vd"][0] != 0.0 or down["vd"][0] != 0.0:
-        raise MeasureError("the sweeps do not start at a balanced input")
-    return {name: down[name][:0:-1] + up[name] for name in names}
+def comparator_inputs(columns):
+    """Differential preamplifier outputs of the 21 comparators, from the swept node voltages."""
+    return [
+        np.array(columns[f"v(pre_p{bit})"]) - np.array(columns[f"v(pre_n{bit})"])
+        for bit in range(encoder.WIDTH)
+    ]
+
+
+def check_operating_points(log_text):
+    """A run whose operating point fell back to a transient one is not a DC sweep of the circuit as drawn."""
+    if "Transient op started" in log_text:
+        raise MeasureError("an operating point fell back to a transient one")
 
 
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    names = [f"d{bit}" for bit in range(encoder.WIDTH)]
+    nodes = [f"v(pre_{side}{bit})" for bit in range(encoder.WIDTH) for side in "pn"]
     try:
-        columns = read_sweep(folder, ["vd", "fold_q", "fold_i", *names])
+        log = folder / "run.log"
+        if not log.is_file():
+            raise MeasureError(f"no simulator log at {log}")
+        check_operating_points(log.read_text(errors="replace"))
+        columns = joined_sweeps(folder, "thresholds", ["vd", "fold_q", "fold_i", *nodes])
         vd = np.array(columns["vd"])
-        signals = [np.array(columns[name]) for name in names]
+        signals = comparator_inputs(columns)
         figures = linearity(vd, signals)
         for name in ("fold_q", "fold_i"):
             inside = np.abs(vd) <= FULL_SCALE / 2

@@ -61,9 +61,9 @@ def test_missing_temperature_fails(tmp_path, monkeypatch):
 
 LISTING = (
     "  101 : q.xadc.xfq.xq1.qnpn13g2 xadc.qp vinp xadc.e1 0 xadc.xfq.xq1.t xadc.xfq.xq1:npn13g2_nx_vbic\n"
-    "  102 : q.xadc.xc3.xpre.xqa1.qnpn13g2 xadc.xc3.pren xadc.ph1p xadc.xc3.xpre.taila 0 t model\n"
+    "  102 : q.xadc.xfe.xp3.xqa1.qnpn13g2 xadc.xfe.pre_n3 xadc.ph1p xadc.xfe.xp3.taila 0 t model\n"
     "  292 : n.xadc.xfq.xmt1.nsg13_lv_nmos xadc.e1 xadc.nbias 0 0 xadc.xfq.xmt1:sg13g2_lv_nmos_psp w=5e-06\n"
-    "  293 : n.xadc.xc1.xl.xm3.nsg13_lv_nmos xadc.xc1.xl.a clk 0 0 xadc.xc1.xl.xm3:sg13g2_lv_nmos_psp w=1e-06\n"
+    "  293 : n.xadc.xl1.xm3.nsg13_lv_nmos xadc.xl1.a clk 0 0 xadc.xl1.xm3:sg13g2_lv_nmos_psp w=1e-06\n"
     "  294 : n.xadc.xbias.xn_sense.nsg13_lv_nmos xadc.xbias.kick xadc.nbias 0 0 model w=5e-06\n"
 )
 
@@ -81,9 +81,9 @@ def sweep_tables(collector_top=1.3):
         "v(xadc.qp)": list(collector_top - 0.1 * ramp),
         "v(vinp)": list(1.15 + 0.4 * ramp),
         "v(xadc.e1)": list(0.3 + 0.4 * ramp),
-        "v(xadc.xc3.pren)": list(np.full(points, 1.0)),
+        "v(xadc.xfe.pre_n3)": list(np.full(points, 1.0)),
         "v(xadc.ph1p)": list(np.full(points, 1.4)),
-        "v(xadc.xc3.xpre.taila)": list(np.full(points, 0.55)),
+        "v(xadc.xfe.xp3.taila)": list(np.full(points, 0.55)),
     }
     tails = {"tail0_vds": list(0.3 + 0.4 * ramp), "tail0_vdss": list(np.full(points, 0.1))}
     return voltages, tails

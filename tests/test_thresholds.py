@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import encoder, thresholds
-from measure.data import MeasureError
+from measure.data import MeasureError, joined_sweeps
 
 LSB = 0.0125
 VD = np.arange(-0.46, 0.46 + 1e-9, 0.002)
@@ -78,22 +78,55 @@ def test_short_sweep_fails():
         thresholds.linearity(short, signals)
 
 
-def write_sweeps(folder, signals, vd=VD):
-    names = ["vd", "fold_q", "fold_i"] + [f"d{bit}" for bit in range(len(signals))]
-    columns = [vd, 0.1 * np.sin(np.pi * vd / 0.2), 0.1 * np.cos(np.pi * vd / 0.2), *signals]
+def write_sweeps(folder, signals, vd=VD, log="Note: Dynamic gmin stepping completed\n", start=0.0):
+    """Tables as the bench writes them: each comparator input split into its two output nodes."""
+    names = ["v-sweep", "vd", "fold_q", "fold_i"]
+    columns = [vd, vd, 0.1 * np.sin(np.pi * vd / 0.2), 0.1 * np.cos(np.pi * vd / 0.2)]
+    for bit, signal in enumerate(signals):
+        names += [f"v(pre_p{bit})", f"v(pre_n{bit})"]
+        columns += [1.0 + 0.5 * signal, 1.0 - 0.5 * signal]
     middle = int(np.argmin(np.abs(vd)))
     for name, rows in (("up", range(middle, len(vd))), ("down", range(middle, -1, -1))):
         with open(folder / f"thresholds_{name}.txt", "w") as handle:
             handle.write(" ".join(names) + "\n")
             for row in rows:
-                handle.write(" ".join(f"{0.0 if (column is vd and row == middle) else column[row]:.9e}" for column in columns) + "\n")
+                values = [start if (index < 2 and row == middle) else column[row] for index, column in enumerate(columns)]
+                handle.write(" ".join(f"{value:.9e}" for value in values) + "\n")
+    (folder / "run.log").write_text(log)
 
 
 def test_two_sweeps_join_into_one(tmp_path):
     write_sweeps(tmp_path, folds())
-    joined = thresholds.read_sweep(tmp_path, ["vd", "d8"])
+    joined = joined_sweeps(tmp_path, "thresholds", ["vd", "v(pre_p8)"])
     assert np.all(np.diff(joined["vd"]) > 0)
     assert joined["vd"][0] == pytest.approx(VD[0]) and joined["vd"][-1] == pytest.approx(VD[-1])
+
+
+def test_sweeps_from_an_unbalanced_input_fail(tmp_path):
+    write_sweeps(tmp_path, folds(), start=0.001)
+    with pytest.raises(MeasureError):
+        joined_sweeps(tmp_path, "thresholds")
+
+
+def test_comparator_input_is_positive_minus_negative(tmp_path):
+    write_sweeps(tmp_path, folds())
+    columns = joined_sweeps(tmp_path, "thresholds")
+    signals = thresholds.comparator_inputs(columns)
+    assert np.allclose(signals[8], folds()[8], atol=1e-8)
+
+
+def test_transient_operating_point_fails_the_run(tmp_path):
+    log = "Warning: source stepping failed\nNote: Transient op started\n"
+    write_sweeps(tmp_path, folds(), log=log)
+    (tmp_path / "noise.txt").write_text("onoise_total = 1.0e-03\n")
+    assert thresholds.main(["x", str(tmp_path)]) == 1
+
+
+def test_missing_log_fails(tmp_path):
+    write_sweeps(tmp_path, folds())
+    (tmp_path / "run.log").unlink()
+    (tmp_path / "noise.txt").write_text("onoise_total = 1.0e-03\n")
+    assert thresholds.main(["x", str(tmp_path)]) == 1
 
 
 def test_whole_run_prints_figures(tmp_path, capsys):
