@@ -3,9 +3,18 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/pigeon_gray.toml
 BUILD := build
 
-.PHONY: all rtl logic converter unit test clean
+PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib
+
+.PHONY: all setup rtl logic converter unit test clean
 
 all: rtl
+
+# Debian packages the measurements, tests and plots import
+setup:
+	@missing=$$(for package in $(PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+		apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
+	fi
 
 rtl: $(BUILD)/rtl/correction_cosim.vvp
 

@@ -1,5 +1,5 @@
 * pigeon-gray converter, 400 MS/s, fin = 13/128 fs, correction co-simulated
-.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/frontend.spice
 .include $ROOT/cells/converter.spice
 
 .param fs=400e6 period={1/fs} fin={13/128*fs} amplitude=0.396 vcm=1.35
@@ -42,8 +42,10 @@ ATOANA [c0 c1 c2 c3 c4 c5 cflag] [code0 code1 code2 code3 code4 code5 flag] toan
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vinp) v(vinn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(flag) v(avdd) v(dvdd) v(refp) v(refn) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
+save v(clk) v(vinp) v(vinn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(flag) v(avdd) v(dvdd) v(refp) v(refn) i(vavdd) i(vdvdd) i(vrefp) i(vrefn) v(xadc.xfe.qp) v(xadc.xfe.qn) v(xadc.xfe.ip) v(xadc.xfe.in)
+* XSPICE bridges lower trtol to 1 for the whole circuit, and 7 gave the same codes in a third less time
+set xtrtol=7
 tran 10p 352n 0 50p
-wrdata converter.txt v(clk) v(vinp) v(vinn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(flag) v(avdd) v(dvdd) v(refp) v(refn) i(vavdd) i(vdvdd) i(vrefp) i(vrefn)
+wrdata converter.txt v(clk) v(vinp) v(vinn) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(flag) v(avdd) v(dvdd) v(refp) v(refn) i(vavdd) i(vdvdd) i(vrefp) i(vrefn) v(xadc.xfe.qp) v(xadc.xfe.qn) v(xadc.xfe.ip) v(xadc.xfe.in)
 .endc
 .end

@@ -1,5 +1,5 @@
 * pigeon-gray operating points over the input range, own rails and split rails
-.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/frontend.spice
 .include $ROOT/cells/converter.spice
 
 .param vcm=1.35

@@ -11,10 +11,56 @@ from .data import MeasureError, read_table
 
 RECORD = 128
 CODE_BITS = [f"v(code{bit})" for bit in range(6)]
+FOLDS = {
+    "q": (("v(xadc.xfe.qp)", "v(xadc.xfe.qn)"), (-0.3, -0.1, 0.1, 0.3)),
+    "i": (("v(xadc.xfe.ip)", "v(xadc.xfe.in)"), (-0.4, -0.2, 0.0, 0.2, 0.4)),
+}
+LONGEST_FOLD_DELAY = 1.5e-9
+
+
+def crossing_times(t, v, level=0.0):
+    """Times at which v passes through level in either direction, with the slope there."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    above = v > 0
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = v[index] / (v[index] - v[index + 1])
+    slope = (v[index + 1] - v[index]) / (t[index + 1] - t[index])
+    return t[index] + fraction * (t[index + 1] - t[index]), slope
+
+
+def fold_delays(t, vd, fold, thresholds, start):
+    """Delay from each threshold crossing of the input to the fold's zero crossing that follows it.
+
+    Returns (delays, input slopes in V/s). A fold crossing with no input crossing in the
+    1.5 ns before it, or an input crossing with no fold crossing after it, is an error.
+    """
+    inputs = []
+    for level in thresholds:
+        times, slopes = crossing_times(t, vd, level)
+        inputs += [(time, abs(slope)) for time, slope in zip(times, slopes) if time >= start]
+    inputs.sort()
+    outputs, _ = crossing_times(t, fold)
+    outputs = outputs[outputs >= start]
+    if not inputs or not len(outputs):
+        raise MeasureError("the record has no threshold crossing of the input or no fold crossing")
+    delays, speeds = [], []
+    for time, slope in inputs:
+        later = outputs[outputs > time]
+        if not len(later):
+            continue
+        if later[0] - time > LONGEST_FOLD_DELAY:
+            raise MeasureError(f"no fold crossing within 1.5 ns of the input crossing at {time * 1e9:.3f} ns")
+        delays.append(later[0] - time)
+        speeds.append(slope)
+    if len(delays) < 4:
+        raise MeasureError(f"only {len(delays)} fold crossings follow an input crossing")
+    return np.array(delays), np.array(speeds)
 
 
 def measure(table_path, record=RECORD):
-    columns = read_table(table_path, ["time", "v(clk)", "v(vinp)", "v(vinn)", "v(flag)", *CODE_BITS])
+    folds = [node for (nodes, _) in FOLDS.values() for node in nodes]
+    columns = read_table(table_path, ["time", "v(clk)", "v(vinp)", "v(vinn)", "v(flag)", *CODE_BITS, *folds])
     t = np.array(columns["time"])
     clock = np.array(columns["v(clk)"])
     level = 0.5 * (clock.max() + clock.min())
@@ -46,6 +92,15 @@ def measure(table_path, record=RECORD):
         "flagged_samples": int(flags[window][latency:][-record:].sum()),
         "sample_rate_msps": 1e-6 / period,
     }
+
+    delays = []
+    for name, ((positive, negative), thresholds) in FOLDS.items():
+        fold = np.array(columns[positive]) - np.array(columns[negative])
+        found, _ = fold_delays(t, vd, fold, thresholds, edges[window][0])
+        delays.append(found)
+    delays = np.concatenate(delays)
+    figures["fold_delay_ps"] = float(delays.max()) * 1e12
+    figures["fold_delay_spread_ps"] = float(delays.max() - delays.min()) * 1e12
 
     supplies = []
     for name in ("avdd", "dvdd", "refp", "refn"):

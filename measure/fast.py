@@ -16,7 +16,7 @@ def main():
     try:
         folder, header, netlist = spice.environment()
         process, run = spice.start(folder, "fast", spice.deck(TEMPLATE, header, netlist, CHANGES))
-        spice.finish(process, run, timeout=2400)
+        spice.finish(process, run)
         figures = converter.measure(run / "converter.txt")
     except MeasureError as error:
         print(f"measure.fast: {error}", file=sys.stderr)

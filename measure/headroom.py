@@ -84,13 +84,13 @@ def main():
         folder, header, netlist = spice.environment()
         base = spice.deck(TEMPLATE, header, netlist).replace("\n.end\n", "\n")
         first, run = spice.start(folder, "listing", base + "\n.control\nop\nlisting e > flat.txt\n.endc\n.end\n")
-        spice.finish(first, run, timeout=600)
+        spice.finish(first, run)
         hbts, tails = devices((run / "flat.txt").read_text(errors="replace"))
         if not hbts or not tails:
             raise MeasureError(f"found {len(hbts)} HBTs and {len(tails)} tails in the listing")
 
         sweep, run = spice.start(folder, "sweep", base + "\n" + control(hbts, tails) + "\n")
-        spice.finish(sweep, run, timeout=1200)
+        spice.finish(sweep, run)
         voltages = joined_sweeps(run, "nodes")
         tail_values = joined_sweeps(run, "tails")
         for table in (voltages, tail_values):

@@ -2,7 +2,6 @@
 
 import os
 import subprocess
-import tomllib
 from pathlib import Path
 
 from .data import MeasureError
@@ -33,35 +32,17 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def leaf_cells():
-    """Leaf cells of the configuration, by name."""
-    with open(ROOT / "signoff/pigeon_gray.toml", "rb") as handle:
-        return tomllib.load(handle)["library"]["cells"]
-
-
-def defined_subcircuits(netlist):
-    names = set()
-    for line in Path(netlist).read_text().splitlines():
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt":
-            names.add(fields[1].lower())
-    return names
-
-
 def deck(template, header, netlist, replacements=()):
-    """A deck from a bench template: kit header and cells first, $ROOT resolved.
+    """A deck from a bench template: kit header and the leaf cells first, $ROOT resolved.
 
-    signoff hands a command bench the netlist of its own cell only, so the other
-    leaf cells come from the project's schematics.
+    The bench lists every leaf cell, so the netlist holds each one, extracted where it is drawn.
     """
     text = Path(template).read_text().replace("$ROOT", str(ROOT))
     for old, new in replacements:
         if old not in text:
             raise MeasureError(f"{template} has no line '{old}' to replace")
         text = text.replace(old, new)
-    given = defined_subcircuits(netlist)
-    others = [ROOT / f"cells/{name}.spice" for name in leaf_cells() if name.lower() not in given]
-    includes = "\n".join(f".include {path}" for path in [header, netlist, *others])
+    includes = "\n".join(f".include {path}" for path in [header, netlist])
     title, _, body = text.partition("\n")
     return f"{title}\n{includes}\n{body}"
 
@@ -77,12 +58,9 @@ def start(folder, name, text):
     return process, run
 
 
-def finish(process, run, timeout):
-    try:
-        code = process.wait(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        raise MeasureError(f"ngspice in {run} ran past {timeout} s") from None
+def finish(process, run):
+    """Wait for one ngspice run; signoff's time limit on the bench governs how long."""
+    code = process.wait()
     log = (run / "run.log").read_text(errors="replace")
     errors = [line for line in log.splitlines() if line.lower().startswith("error") or "simulation(s) aborted" in line]
     if code != 0 or errors:

@@ -44,7 +44,7 @@ def main():
         ]
         figures = []
         for process, run in runs:
-            spice.finish(process, run, timeout=2400)
+            spice.finish(process, run)
             figures.append(converter.measure(run / "converter.txt"))
     except MeasureError as error:
         print(f"measure.supply: {error}", file=sys.stderr)

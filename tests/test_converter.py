@@ -9,7 +9,7 @@ EDGES = 140
 AMPLITUDE = 0.396
 
 
-def record(path, delay=150e-12, latency=2, invert_clock=False, bump=0, avdd_ma=8.0, columns=None):
+def record(path, delay=150e-12, latency=2, invert_clock=False, bump=0, avdd_ma=8.0, columns=None, fold_q_delay=400e-12, fold_i_delay=400e-12):
     """Write a converter table of a perfect quantizer whose samples lag the edge by `delay`."""
     step = PERIOD / 100
     t = np.arange(0, (EDGES + 2) * PERIOD, step)
@@ -44,6 +44,13 @@ def record(path, delay=150e-12, latency=2, invert_clock=False, bump=0, avdd_ma=8
     }
     for bit in range(6):
         table[f"v(code{bit})"] = ((codes >> bit) & 1) * 1.2
+    # folds as pure sines of the input, crossing zero on the Q and I thresholds after their own delays
+    fold_q = 0.05 * np.cos(np.pi * AMPLITUDE * np.sin(2 * np.pi * fin * (t - fold_q_delay) + 0.3) / 0.2)
+    fold_i = 0.05 * np.sin(np.pi * AMPLITUDE * np.sin(2 * np.pi * fin * (t - fold_i_delay) + 0.3) / 0.2)
+    table["v(xadc.xfe.qp)"] = 1.3 + fold_q / 2
+    table["v(xadc.xfe.qn)"] = 1.3 - fold_q / 2
+    table["v(xadc.xfe.ip)"] = 1.3 + fold_i / 2
+    table["v(xadc.xfe.in)"] = 1.3 - fold_i / 2
     names = columns or list(table)
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -139,3 +146,27 @@ def test_supply_bench_needs_signoff_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert supply.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_fold_delay_of_a_delayed_fold(tmp_path):
+    figures = converter.measure(record(tmp_path / "c.txt", fold_q_delay=400e-12, fold_i_delay=400e-12))
+    assert figures["fold_delay_ps"] == pytest.approx(400, abs=5)
+    assert figures["fold_delay_spread_ps"] < 5
+
+
+@pytest.mark.parametrize("q_delay, i_delay", [(300e-12, 450e-12), (450e-12, 300e-12)])
+def test_fold_delay_takes_the_slower_fold_in_both_orders(tmp_path, q_delay, i_delay):
+    figures = converter.measure(record(tmp_path / "c.txt", fold_q_delay=q_delay, fold_i_delay=i_delay))
+    assert figures["fold_delay_ps"] == pytest.approx(450, abs=5)
+    assert figures["fold_delay_spread_ps"] == pytest.approx(150, abs=8)
+
+
+def test_fold_that_lags_too_long_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        converter.measure(record(tmp_path / "c.txt", fold_i_delay=2.5e-9))
+
+
+def test_missing_fold_fails(tmp_path):
+    names = [name for name in record(tmp_path / "full.txt").read_text().split("\n")[0].split() if name != "v(xadc.xfe.ip)"]
+    with pytest.raises(MeasureError):
+        converter.measure(record(tmp_path / "c.txt", columns=names))
