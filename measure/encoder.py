@@ -49,7 +49,7 @@ def fine_bits(d):
 
 
 def correct(d, last_code=0):
-    """One corrected code and its flag from a decision vector."""
+    """One corrected code and its flag from a decision vector, as the RTL computes it."""
     qf, if_, qi, ii = d[QF], d[IF], d[0], 1 - d[8]
     g5r, g4r = d[G5R], d[G4R]
 
@@ -57,22 +57,17 @@ def correct(d, last_code=0):
     g5 = if_ if (qf == 0 and g4r == 1) else g5r
     g4 = (if_ if g5r else 1 - if_) if qf == 1 else g4r
 
-    in_range = d[INR]
-    if qf == qi and if_ != ii:
-        # an I crossing between the coarse and fine instants
-        if qf == 1:
-            g4 ^= 1
-        elif g4 == 1:
-            g5 ^= 1
-        else:
-            # the crossing at an end: the fine sample lies on the other side of it
-            in_range ^= 1
-    elif qf != qi and if_ != ii and in_range:
-        return last_code, 1
-
+    # near an end the fine I decision tells which side of it the sample lies
+    i_moved, q_moved = if_ != ii, qf != qi
+    uncorrectable = i_moved and q_moved
+    in_range = ii ^ g5 if (qf == 0 and g4 == 0 and not uncorrectable) else d[INR]
     if not in_range:
         return (63 if g5 else 0), 0
+    if uncorrectable:
+        return last_code, 1
+    flip4 = i_moved and qf == 1
+    flip5 = i_moved and qf == 0 and g4 == 1
 
     g3, g2, g1, g0 = fine_bits(d)
-    gray = (g5 << 5) | (g4 << 4) | (g3 << 3) | (g2 << 2) | (g1 << 1) | g0
+    gray = ((g5 ^ flip5) << 5) | ((g4 ^ flip4) << 4) | (g3 << 3) | (g2 << 2) | (g1 << 1) | g0
     return gray_to_binary(gray), 0

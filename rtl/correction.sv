@@ -58,13 +58,16 @@ module correction (
   assign flip4         = i_moved & ~q_moved & qf;
   assign flip5         = i_moved & ~q_moved & ~qf & g4;
 
-  // With g4 = 0, cases 4 and 8 only occur when the I crossing at a +-400 mV end lies between
-  // the two samples, so the fine sample is on the other side of the end from the coarse one.
-  // We never flip g5 there (63 would wrap to 0) and take the fine sample's side of the end.
-  logic end_crossed, fine_in_range;
+  // range ends
+  // With qf = 0 and g4 = 0 the coarse sample lies within 8 codes of a +-400 mV end, where
+  // the I fold crosses zero. There we take the fine sample's side of the end from ii, so
+  // the in-range comparator only has to be right away from its own threshold, like G4R
+  // and G5R. We never flip g5 there (63 would wrap to 0). An uncorrectable sample says
+  // nothing about that side, so it keeps the in-range decision.
+  logic end_window, fine_in_range;
 
-  assign end_crossed   = i_moved & ~q_moved & ~qf & ~g4;
-  assign fine_in_range = in_range ^ end_crossed;
+  assign end_window    = ~qf & ~g4 & ~uncorrectable;
+  assign fine_in_range = end_window ? (ii ^ g5) : in_range;
 
   logic [5:0] gray, binary;
 

@@ -28,14 +28,15 @@ module tb_correction;
   endfunction
 
   function automatic logic [20:0] decisions(input int fine_pos, input int coarse_pos,
-                                            input int g4_pos, input int g5_pos);
+                                            input int g4_pos, input int g5_pos,
+                                            input int range_pos);
     logic [20:0] vector;
     for (int j = 0; j < 16; j++) vector[j] = wrap32(fine_pos - 8 - j) < 16;
     vector[16] = wrap32(coarse_pos - 8) < 16;
     vector[17] = wrap32(coarse_pos) < 16;
     vector[18] = (g4_pos >= 16) && (g4_pos < 48);
     vector[19] = g5_pos >= 32;
-    vector[20] = (coarse_pos >= 0) && (coarse_pos <= 63);
+    vector[20] = (range_pos >= 0) && (range_pos <= 63);
     return vector;
   endfunction
 
@@ -96,17 +97,18 @@ module tb_correction;
 
   // one sample with its expected code, exact everywhere, end straddles included
   task automatic sample(input int fine_pos, input int coarse_pos, input int g4_pos,
-                        input int g5_pos);
+                        input int g5_pos, input int range_pos);
     int expect_code;
     expect_code = clamp_code(fine_pos);
-    apply(decisions(fine_pos, coarse_pos, g4_pos, g5_pos), expect_code, 0, 1'b0, 1'b1);
+    apply(decisions(fine_pos, coarse_pos, g4_pos, g5_pos, range_pos), expect_code, 0, 1'b0,
+          1'b1);
     last_exact_code = expect_code;
   endtask
 
   // flagged sample, the code must repeat
   task automatic uncorrectable(input int fine_pos, input int coarse_pos);
-    apply(decisions(fine_pos, coarse_pos, coarse_pos, coarse_pos), last_exact_code, 0, 1'b1,
-          1'b1);
+    apply(decisions(fine_pos, coarse_pos, coarse_pos, coarse_pos, coarse_pos), last_exact_code,
+          0, 1'b1, 1'b1);
   endtask
 
   initial begin
@@ -124,26 +126,26 @@ module tb_correction;
 
     // every code from ideal decisions
     for (int position = 0; position < 64; position++)
-      sample(position, position, position, position);
+      sample(position, position, position, position, position);
 
     // out of range both ways, up to 450 mV
     for (int position = -4; position < 0; position++)
-      sample(position, position, position, position);
+      sample(position, position, position, position, position);
     for (int position = 64; position < 68; position++)
-      sample(position, position, position, position);
+      sample(position, position, position, position, position);
 
     // end straddles of one code
-    sample(-1, 0, 0, 0);
-    sample(0, -1, -1, -1);
-    sample(64, 63, 63, 63);
-    sample(63, 64, 64, 64);
+    sample(-1, 0, 0, 0, 0);
+    sample(0, -1, -1, -1, -1);
+    sample(64, 63, 63, 63, 63);
+    sample(63, 64, 64, 64, 64);
 
     // cases 4 and 8 with g4 = 0, wider straddles
     for (int skew = 1; skew < 8; skew++) begin
-      sample(-1, skew - 1, skew - 1, skew - 1);
-      sample(64, 64 - skew, 64 - skew, 64 - skew);
-      sample(-4, -4 + skew, -4 + skew, -4 + skew);
-      sample(67, 67 - skew, 67 - skew, 67 - skew);
+      sample(-1, skew - 1, skew - 1, skew - 1, skew - 1);
+      sample(64, 64 - skew, 64 - skew, 64 - skew, 64 - skew);
+      sample(-4, -4 + skew, -4 + skew, -4 + skew, -4 + skew);
+      sample(67, 67 - skew, 67 - skew, 67 - skew, 67 - skew);
     end
 
     // coarse offset tolerance
@@ -155,16 +157,26 @@ module tb_correction;
           for (int g5_skew = -7; g5_skew <= 7; g5_skew++) begin
             if (fine_pos + skew < -4 || fine_pos + skew > 67) continue;
             sample(fine_pos, fine_pos + skew, fine_pos + skew + g4_skew,
-                   fine_pos + skew + g5_skew);
+                   fine_pos + skew + g5_skew, fine_pos + skew);
           end
+
+    // in-range comparator offset
+    // The range decision comes from up to 7 codes either side of the other coarse decisions.
+    for (int fine_pos = -4; fine_pos < 68; fine_pos++)
+      for (int skew = -7; skew <= 7; skew++)
+        for (int range_skew = -7; range_skew <= 7; range_skew++) begin
+          if (fine_pos + skew < -4 || fine_pos + skew > 67) continue;
+          sample(fine_pos, fine_pos + skew, fine_pos + skew, fine_pos + skew,
+                 fine_pos + skew + range_skew);
+        end
 
     // flag and repeat
     // Two octaves apart the Q and I pairs both disagree (cases 9 to 12).
     for (int position = 0; position < 48; position += 5) begin
-      sample(position, position, position, position);
+      sample(position, position, position, position, position);
       uncorrectable(position + 16, position);
       uncorrectable(position + 17, position + 1);
-      sample(position + 1, position + 1, position + 1, position + 1);
+      sample(position + 1, position + 1, position + 1, position + 1, position + 1);
       uncorrectable(position, position + 16);
     end
 
