@@ -34,5 +34,13 @@ test: unit rtl
 	signoff run $(CONFIG) | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off verdict is neither PASS nor OPEN"; exit 1; }
 
+# the drawn core from its Magic script
+.PHONY: layout
+layout:
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $(BUILD)/layout/core.gds || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+
 clean:
 	rm -rf $(BUILD) spec

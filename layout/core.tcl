@@ -1,0 +1,711 @@
+# pigeon-gray core layout: folder_q, folder_i, interpolation ring and delay resistors
+
+# device sizes as in cells/core.spice; w is the total width over all fingers
+array set size {
+    tail    {w 5 l 1 ng 1}
+    source  {w 20 l 0.5 ng 2}
+    load    {w 2 l 9.03}
+    delay   {w 1 l 2.8}
+    ring    {w 2}
+}
+
+# ring segments in order round the ring, XRQP_1 to XRPH7N_4
+set ring_length {6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25 6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25}
+
+# instance counts
+array set count {
+    quad            4
+    quad_mid        8
+    pair_tail       7
+    offset          8
+    offset_tail     14
+    match           8
+    comp            4
+    comp_tail       7
+    source_q        29
+    source_i        33
+}
+
+# quads in threshold order: name, QA1 and QB1 collector, QA2 base tap, QB1 base tap
+set quads(q) {
+    m5 OUTP TAP1  TAP11
+    m3 OUTN TAP3  TAP9
+    m1 OUTP TAP5  TAP7
+    p1 OUTN TAP7  TAP5
+    p3 OUTP TAP9  TAP3
+    p5 OUTN TAP11 TAP1
+}
+set quads(i) {
+    m6 OUTP VREFN VREFP
+    m4 OUTN TAP2  TAP10
+    m2 OUTP TAP4  TAP8
+    z0 OUTN TAP6  TAP6
+    p2 OUTP TAP8  TAP4
+    p4 OUTN TAP10 TAP2
+    p6 OUTP VREFP VREFN
+}
+
+# folder outputs on the core's ports
+array set output {
+    q,OUTP QP  q,OUTN QN
+    i,OUTP IP  i,OUTN IN
+}
+
+# pitches and clearances, um
+set hbt_pitch    5.5
+set tail_pitch   2.6
+set source_pitch 3.2
+set res_pitch    3.4
+set track_pitch  1.2
+set trunk_pitch  3.0
+set trunk_width  2.0
+set strap_width  0.8
+
+# kit cells and generated devices
+
+gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+
+# Source and drain vias cover 80% of the finger: at full cover the generator's
+# M2 on the diffusion comes within 0.105 um of its own gate pad (M2.b).
+set via_cover 0.8
+
+proc mos_cell {type spec} {
+    array set p $spec
+    set finger [expr {double($p(w)) / $p(ng)}]
+    set cover [expr {round($::via_cover * 100)}]
+    magic::gencell_makecell sg13g2::$type w $finger l $p(l) nf $p(ng) m 1 \
+        guard 0 topc 1 botc 0 conn_gates 1 viasrc $cover viadrn $cover
+}
+
+proc res_cell {w l} {
+    magic::gencell_makecell sg13g2::rppd w $w l $l m 1 nx 1 guard 0 bar 0
+}
+
+# label position of a generated cell, relative to its origin
+proc label_at {cell name} {
+    load $cell
+    box values 0 0 0 0
+    findlabel $name
+    set b [box values]
+    list [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}] [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
+}
+
+set tail_cell   [mos_cell sg13_lv_nmos $size(tail)]
+set source_cell [mos_cell sg13_lv_pmos $size(source)]
+set load_cell   [res_cell [dict get $size(load) w] [dict get $size(load) l]]
+set delay_cell  [res_cell [dict get $size(delay) w] [dict get $size(delay) l]]
+foreach length [lsort -unique -real $ring_length] {
+    set ring_cell($length) [res_cell [dict get $size(ring) w] $length]
+}
+set ring_dummy_length [lindex [lsort -real $ring_length] end]
+
+lassign [label_at $tail_cell D] tail_dx tail_cy
+set tail_gy [lindex [label_at $tail_cell G] 1]
+set tail_half [expr {[dict get $size(tail) w] / 2.0}]
+lassign [label_at $source_cell D0] source_dx source_cy
+set source_gy [lindex [label_at $source_cell G] 1]
+set source_half [expr {[dict get $size(source) w] / [dict get $size(source) ng] / 2.0}]
+set source_ng [dict get $size(source) ng]
+
+cellname create core
+load core
+box values 0 0 0 0
+
+# drawing helpers
+
+proc snap {x} { expr {round($x * 200) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+# vias are painted last, so that no later metal overwrites them
+set vias {}
+proc via {layer x1 y1 x2 y2} {
+    lappend ::vias [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
+    if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    label $name c $layer
+    port make
+}
+
+proc place {cell x y {flip 0}} {
+    if {$flip} {
+        getcell $cell v child 0 0 parent [snap $x] [snap $y]
+    } else {
+        getcell $cell child 0 0 parent [snap $x] [snap $y]
+    }
+}
+
+# A folder is drawn in its own frame: x as in the core, v outward from the ring.
+# Q lies below the ring (sense -1), I above it (sense +1), so the two mirror.
+proc fy {v} { expr {$::origin + $::sense * $v} }
+proc frect {layer x1 v1 x2 v2} { rect $layer $x1 [fy $v1] $x2 [fy $v2] }
+proc fvia {layer x1 v1 x2 v2} { via $layer $x1 [fy $v1] $x2 [fy $v2] }
+proc fplace {cell x v outward} { place $cell $x [fy $v] [expr {($::sense > 0) != $outward}] }
+
+# horizontal track: centre v, width
+proc ftrack {layer x1 x2 v w} { frect $layer $x1 [expr {$v - $w / 2.0}] $x2 [expr {$v + $w / 2.0}] }
+
+# vertical M4 strap from v1 to v2 with via3 onto the listed M3 tracks {v width}
+proc fstrap {x v1 v2 landings} {
+    set h [expr {$::strap_width / 2.0}]
+    frect m4 [expr {$x - $h}] $v1 [expr {$x + $h}] $v2
+    foreach t $landings {
+        lassign $t v w
+        fvia via3 [expr {$x - $h + 0.1}] [expr {$v - $w / 2.0 + 0.1}] [expr {$x + $h - 0.1}] [expr {$v + $w / 2.0 - 0.1}]
+    }
+}
+
+# vertical M2 jumper from a point at v1 to an M3 track
+proc fjumper {x v1 v2 w} {
+    frect m2 [expr {$x - 0.2}] $v1 [expr {$x + 0.2}] $v2
+    fvia via2 [expr {$x - 0.2}] [expr {$v2 - $w / 2.0 + 0.1}] [expr {$x + 0.2}] [expr {$v2 + $w / 2.0 - 0.1}]
+}
+
+# HBT pattern: device A or B at row r, column c of a common-centroid pair
+proc pattern {r c} { expr {((($c + 1) / 2) + $r) % 2} }
+
+# folder rows
+#
+# Frame of one folder, v outward from the ring (um): inner base channel, inner
+# HBT row with its bases inward, collector channel, outer HBT row with its bases
+# outward, outer base channel, two rows of tails, PMOS sources, tap buses.
+
+set base_in  {VINP 1.1 SLOT 2.3 VINN 3.5}
+set base_out {VINN 15.7 SLOT 16.9 VINP 18.1}
+set row_v    {5.6 13.6}
+set collector {OUTP 8.6 OUTN 10.6}
+set base_w    0.6
+set collector_w 1.2
+set emitter_w 1.0
+set hbt_reach 1.135
+
+# Groups of one folder row. A group holds one or two pairs; a pair is n columns
+# of devices A and B in the pattern above, sharing one emitter.
+proc quad_groups {folder} {
+    set groups {}
+    foreach {name x tap_a tap_b} $::quads($folder) {
+        set y [expr {$x eq "OUTP" ? "OUTN" : "OUTP"}]
+        set n [expr {$name eq "z0" ? $::count(quad_mid) : $::count(quad)}]
+        set pair_a [list n $n a [list $x VINP] b [list $y $tap_a] e e_a_$name tail $::count(pair_tail)]
+        set pair_b [list n $n a [list $x $tap_b] b [list $y VINN] e e_b_$name tail $::count(pair_tail)]
+        lappend groups [list name $name pairs [list $pair_a $pair_b]]
+    }
+    return $groups
+}
+
+proc folder_groups {folder} {
+    set quad [quad_groups $folder]
+    set half [expr {[llength $quad] / 2}]
+    if {$folder eq "q"} {
+        # offset current and the matching load at the centre, the offset HBT split either side
+        set n [expr {$::count(offset) / 4}]
+        set t [expr {$::count(offset_tail) / 2}]
+        set offset [list n $n a {OUTN TAP9} b {OUTN TAP9} e e_c tail $t]
+        set load [list n $::count(match) a {OUTP VCM} b {OUTN VCM} e VCM tail 0]
+        set middle [list \
+            [list name c_left pairs [list $offset]] \
+            [list name match pairs [list $load]] \
+            [list name c_right pairs [list [dict replace $offset tail [expr {$::count(offset_tail) - $t}]]]]]
+        return [concat [lrange $quad 0 [expr {$half - 1}]] $middle [lrange $quad $half end]]
+    }
+    # tail slope compensation either side of the quad at 0 mV
+    set n [expr {$::count(comp) / 2}]
+    set k1 [list name k1 pairs [list [list n $n a {OUTN VINP} b {OUTN VINP} e e_k1 tail $::count(comp_tail)]]]
+    set k2 [list name k2 pairs [list [list n $n a {OUTP TAP6} b {OUTP TAP6} e e_k2 tail $::count(comp_tail)]]]
+    return [concat [lrange $quad 0 [expr {$half - 1}]] [list $k1 [lindex $quad $half] $k2] [lrange $quad [expr {$half + 1}] end]]
+}
+
+proc group_columns {group} {
+    set n 0
+    foreach pair [dict get $group pairs] { incr n [dict get $pair n] }
+    return $n
+}
+
+proc folder_columns {folder} {
+    set n 0
+    foreach g [folder_groups $folder] { incr n [group_columns $g] }
+    return $n
+}
+
+# x of column c (fractional columns fall between cells)
+proc col_x {c} { snap [expr {$::row_x0 + ($c + 0.5) * $::hbt_pitch}] }
+
+proc hbt {x v outward base_net collector_net emitter_net} {
+    global hbt_reach
+    fplace npn13G2 $x $v $outward
+    set sign [expr {$outward ? 1 : -1}]
+    set vc [expr {$v + $sign * $hbt_reach}]
+    set vb [expr {$v - $sign * $hbt_reach}]
+
+    # collector toward the collector channel, offset by row so the two rows' straps pass
+    set dx [expr {$outward ? -0.55 : 0.55}]
+    set track [dict get $::collector $collector_net]
+    fvia via1 [expr {$x + $dx - 0.3}] [expr {$vc - 0.1}] [expr {$x + $dx + 0.3}] [expr {$vc + 0.1}]
+    frect m2 [expr {$x + $dx - 0.2}] [expr {$vc - 0.1}] [expr {$x + $dx + 0.2}] $track
+    fvia via2 [expr {$x + $dx - 0.2}] [expr {$track - 0.4}] [expr {$x + $dx + 0.2}] [expr {$track + 0.4}]
+
+    # base toward its own channel
+    set channel [expr {$outward ? $::base_in : $::base_out}]
+    set key [expr {$base_net in {VINP VINN} ? $base_net : "SLOT"}]
+    set track [dict get $channel $key]
+    fvia via1 [expr {$x - 0.3}] [expr {$vb - 0.1}] [expr {$x + 0.3}] [expr {$vb + 0.1}]
+    frect m2 [expr {$x - 0.2}] [expr {$vb + 0.1 * $sign}] [expr {$x + 0.2}] $track
+    fvia via2 [expr {$x - 0.2}] [expr {$track - 0.2}] [expr {$x + 0.2}] [expr {$track + 0.2}]
+
+    # emitter onto the row's emitter line
+    fvia via2 [expr {$x - 0.4}] [expr {$v - 0.3}] [expr {$x + 0.4}] [expr {$v + 0.3}]
+}
+
+proc draw_folder {folder origin sense} {
+    global hbt_pitch tail_pitch source_pitch track_pitch base_w collector_w emitter_w
+    global tail_cell source_cell tail_dx tail_cy tail_gy tail_half
+    global source_dx source_cy source_gy source_half source_ng strap_width
+    set ::origin $origin
+    set ::sense $sense
+    set width [expr {[folder_columns $folder] * $hbt_pitch}]
+    set ::row_x0 [expr {$::core_x - $width / 2.0}]
+    set x0 $::row_x0
+    set x1 [expr {$x0 + $width}]
+
+    # tail rows: the first with its gate outward, the second mirrored, gates sharing NBIAS
+    set tail_v0 20.0
+    set t1 [snap [expr {$tail_v0 + 1.6 - ($tail_cy - $tail_half)}]]
+    set t2 [expr {2 * ($t1 + $tail_gy) + 0.75 - $t1}]
+    set nbias_v [expr {$t1 + $tail_gy + 0.375}]
+    set span [expr {2 * $tail_half * $::via_cover - 0.06}]
+    set step [expr {$span / 3.0}]
+    set tw [expr {min(0.8, $step - 0.5)}]
+    set c1 [expr {$t1 + $tail_cy - $span / 2.0}]
+    foreach {k name} {0 VSS 1 E2 2 E1} {
+        set tail_track(1,$name) [expr {$c1 + ($k + 0.5) * $step}]
+        set tail_track(2,$name) [expr {2 * $nbias_v - $tail_track(1,$name)}]
+    }
+    set tail_v1 [expr {$t2 + $tail_cy * -1 + $tail_half + 1.6}]
+
+    # sources: one row, gates outward onto PBIAS
+    set source_v0 [expr {$tail_v1 + 1.4}]
+    set s1 [snap [expr {$source_v0 + 2.4 - ($source_cy - $source_half)}]]
+    set span [expr {2 * $source_half * $::via_cover - 0.06}]
+    set step [expr {$span / 4.0}]
+    set sw [expr {min(1.0, $step - 0.5)}]
+    set c1 [expr {$s1 + $source_cy - $span / 2.0}]
+    foreach {k name} {0 AVDD1 1 OUTP 2 OUTN 3 AVDD2} {
+        set source_track($name) [expr {$c1 + ($k + 0.5) * $step}]
+    }
+    set pbias_v [expr {$s1 + $source_gy}]
+    set source_v1 [expr {$pbias_v + 1.0}]
+    set bus_v0 [expr {$source_v1 + 1.5}]
+
+    # HBT rows
+    set groups [folder_groups $folder]
+    set c 0
+    set straps {}
+    set tail_units {}
+    set taps {}
+    set gi 0
+    foreach group $groups {
+        set gc0 $c
+        set pi 0
+        foreach pair [dict get $group pairs] {
+            set n [dict get $pair n]
+            set e [dict get $pair e]
+            set slot ""
+            foreach dev {a b} {
+                set base [lindex [dict get $pair $dev] 1]
+                if {$base ni {VINP VINN}} { set slot $base }
+            }
+            foreach r {0 1} {
+                set v [lindex $::row_v $r]
+                for {set k 0} {$k < $n} {incr k} {
+                    set dev [expr {[pattern $r $k] ? "b" : "a"}]
+                    lassign [dict get $pair $dev] cnet bnet
+                    hbt [col_x [expr {$c + $k}]] $v [expr {$r == 0}] $bnet $cnet $e
+                }
+                ftrack m3 [expr {[col_x $c] - 1.0}] [expr {[col_x [expr {$c + $n - 1}]] + 1.0}] $v $emitter_w
+            }
+            if {$slot ne ""} {
+                foreach ch [list $::base_in $::base_out] {
+                    ftrack m3 [expr {[col_x $c] - 1.2}] [expr {[col_x [expr {$c + $n - 1}]] + 1.2}] [dict get $ch SLOT] $base_w
+                }
+            }
+            set xc [col_x [expr {$c + ($n - 1) / 2.0}]]
+            set off [expr {$n >= 4 ? $hbt_pitch : 1.4}]
+            set xs [expr {$pi == 0 ? $xc - $off : $xc + $off}]
+            if {$e eq "VCM"} {
+                lappend straps [list $xc inward VCM [list [lindex $::row_v 0] [lindex $::row_v 1] [dict get $::base_in SLOT] [dict get $::base_out SLOT]]]
+            } else {
+                lappend straps [list $xc emitter $e [lrange $::row_v 0 1] [expr {$pi == 0 ? "E1" : "E2"}]]
+                if {$slot ne ""} {
+                    lappend straps [list $xs tap $slot]
+                    if {$slot ni $taps} { lappend taps $slot }
+                }
+                lappend tail_units [list $gi $e [dict get $pair tail] [expr {$pi == 0 ? "E1" : "E2"}]]
+            }
+            incr c $n
+            incr pi
+        }
+        set gcols [expr {$c - $gc0}]
+        set group_x($gi) [list [col_x [expr {$gc0 - 0.5}]] [col_x [expr {$c - 0.5}]]]
+        if {$gcols >= 8} {
+            set xm [col_x [expr {$gc0 + ($gcols - 1) / 2.0}]]
+            lappend straps [list [expr {$xm - $hbt_pitch}] output OUTP]
+            lappend straps [list [expr {$xm + $hbt_pitch}] output OUTN]
+        }
+        incr gi
+    }
+
+    # base and collector channels run the whole row, VINP and VINN on to their trunks
+    foreach ch [list $::base_in $::base_out] {
+        foreach net {VINP VINN} {
+            ftrack m3 $::trunk_x($net) [expr {$x1 + 1.0}] [dict get $ch $net] $base_w
+            lappend ::trunk_taps($net) [list [fy [dict get $ch $net]] $base_w]
+        }
+    }
+    foreach net {OUTP OUTN} {
+        ftrack m3 [expr {$x0 - 1.0}] [expr {$x1 + 1.0}] [dict get $::collector $net] $collector_w
+    }
+
+    # tail units, two rows under each group, a checkerboard where a group has two tails
+    set track_span [dict create]
+    set track_slot [dict create]
+    foreach gi [lsort -unique -integer [lmap u $tail_units {lindex $u 0}]] {
+        set left [dict create]
+        set total 0
+        foreach u $tail_units {
+            lassign $u g e m slot
+            if {$g != $gi} continue
+            dict set left $e $m
+            dict set track_slot $e $slot
+            incr total $m
+        }
+        set order [dict keys $left]
+        set cols [expr {($total + 1) / 2}]
+        lassign $group_x($gi) gx0 gx1
+        if {$cols * $tail_pitch > $gx1 - $gx0} {
+            error "tails of group $gi need [expr {$cols * $tail_pitch}] um, the group is [expr {$gx1 - $gx0}] um wide"
+        }
+        set xstart [expr {($gx0 + $gx1) / 2.0 - ($cols - 1) * $tail_pitch / 2.0}]
+        set placed 0
+        for {set k 0} {$k < $cols} {incr k} {
+            foreach r {1 2} {
+                if {$placed >= $total} break
+                set pick [lindex $order [expr {($k + $r) % [llength $order]}]]
+                if {[dict get $left $pick] == 0} {
+                    foreach o $order { if {[dict get $left $o] > 0} { set pick $o } }
+                }
+                dict incr left $pick -1
+                incr placed
+                set x [snap [expr {$xstart + $k * $tail_pitch}]]
+                set v [expr {$r == 1 ? $t1 : $t2}]
+                fplace $tail_cell $x $v [expr {$r == 1}]
+                set d [expr {$x + $tail_dx}]
+                set s [expr {$x - $tail_dx}]
+                set tv $tail_track($r,[dict get $track_slot $pick])
+                fvia via2 [expr {$d - 0.11}] [expr {$tv - $tw / 2.0 + 0.05}] [expr {$d + 0.11}] [expr {$tv + $tw / 2.0 - 0.05}]
+                set tv $tail_track($r,VSS)
+                fvia via2 [expr {$s - 0.11}] [expr {$tv - $tw / 2.0 + 0.05}] [expr {$s + 0.11}] [expr {$tv + $tw / 2.0 - 0.05}]
+                set gy [expr {$r == 1 ? $v + $tail_gy : $v - $tail_gy}]
+                fvia via2 [expr {$x - 0.25}] [expr {$gy - 0.11}] [expr {$x + 0.25}] [expr {$gy + 0.11}]
+                dict lappend track_span $pick [expr {$x - 1.0}] [expr {$x + 1.0}]
+            }
+        }
+    }
+    foreach s $straps {
+        if {[lindex $s 1] eq "emitter"} {
+            dict lappend track_span [lindex $s 2] [expr {[lindex $s 0] - 0.6}] [expr {[lindex $s 0] + 0.6}]
+        }
+    }
+    dict for {e xs} $track_span {
+        set xs [lsort -real $xs]
+        set slot [dict get $track_slot $e]
+        foreach r {1 2} {
+            ftrack m3 [lindex $xs 0] [lindex $xs end] $tail_track($r,$slot) $tw
+        }
+    }
+    foreach r {1 2} {
+        ftrack m3 $::trunk_x(VSS) [expr {$x1 + 1.0}] $tail_track($r,VSS) $tw
+        lappend ::trunk_taps(VSS) [list [fy $tail_track($r,VSS)] $tw]
+    }
+    ftrack m3 $::trunk_x(NBIAS) [expr {$x1 + 1.0}] $nbias_v 1.2
+    lappend ::trunk_taps(NBIAS) [list [fy $nbias_v] 1.2]
+
+    # substrate ties either side of the tails, tied to VSS at both ends
+    foreach v [list [expr {$tail_v0 + 0.4}] [expr {$tail_v1 - 0.4}]] {
+        frect psd [expr {$x0 - 0.4}] [expr {$v - 0.4}] [expr {$x1 + 0.4}] [expr {$v + 0.4}]
+        frect psc [expr {$x0 - 0.2}] [expr {$v - 0.2}] [expr {$x1 + 0.2}] [expr {$v + 0.2}]
+        frect m1 [expr {$x0 - 0.4}] [expr {$v - 0.4}] [expr {$x1 + 0.4}] [expr {$v + 0.4}]
+        foreach x [list [expr {$x0 + 0.2}] [expr {$x1 - 0.2}]] {
+            fvia via1 [expr {$x - 0.2}] [expr {$v - 0.3}] [expr {$x + 0.2}] [expr {$v + 0.3}]
+            set r [expr {$v < $nbias_v ? 1 : 2}]
+            fjumper $x $v $tail_track($r,VSS) $tw
+        }
+    }
+
+    # PMOS sources, OUTP and OUTN alternating
+    set units [expr {2 * $::count(source_$folder)}]
+    set xstart [expr {$::core_x - ($units - 1) * $source_pitch / 2.0}]
+    for {set k 0} {$k < $units} {incr k} {
+        set x [snap [expr {$xstart + $k * $source_pitch}]]
+        fplace $source_cell $x $s1 1
+        set net [expr {$k % 2 ? "OUTN" : "OUTP"}]
+        for {set f 0} {$f <= $source_ng} {incr f} {
+            set cx [expr {$x + $source_dx + $f * 2 * abs($source_dx) / $source_ng}]
+            set tracks {AVDD1 AVDD2}
+            if {$f % 2} { set tracks [list $net] }
+            foreach t $tracks {
+                set tv $source_track($t)
+                fvia via2 [expr {$cx - 0.11}] [expr {$tv - $sw / 2.0 + 0.05}] [expr {$cx + 0.11}] [expr {$tv + $sw / 2.0 - 0.05}]
+            }
+        }
+        set gx [expr {abs($source_dx) - 0.3}]
+        fvia via2 [expr {$x - $gx}] [expr {$pbias_v - 0.11}] [expr {$x + $gx}] [expr {$pbias_v + 0.11}]
+    }
+    set sx0 [expr {$xstart - 3.0}]
+    set sx1 [expr {$xstart + ($units - 1) * $source_pitch + 3.0}]
+    foreach t {AVDD1 AVDD2} {
+        ftrack m3 $::trunk_x(AVDD) [expr {$x1 + 1.0}] $source_track($t) $sw
+        lappend ::trunk_taps(AVDD) [list [fy $source_track($t)] $sw]
+    }
+    foreach t {OUTP OUTN} {
+        ftrack m3 [expr {$x0 - 1.0}] [expr {$x1 + 1.0}] $source_track($t) $sw
+    }
+    ftrack m3 $::trunk_x(PBIAS) [expr {$x1 + 1.0}] $pbias_v 0.8
+    lappend ::trunk_taps(PBIAS) [list [fy $pbias_v] 0.8]
+
+    # n-well with its tie along the inner edge, tied to AVDD at both ends
+    set tie_v [expr {$source_v0 + 0.9}]
+    frect nwell [expr {$sx0 - 1.0}] [expr {$source_v0}] [expr {$sx1 + 1.0}] [expr {$source_v1}]
+    frect nsd [expr {$sx0 - 0.4}] [expr {$tie_v - 0.4}] [expr {$sx1 + 0.4}] [expr {$tie_v + 0.4}]
+    frect nsc [expr {$sx0 - 0.2}] [expr {$tie_v - 0.2}] [expr {$sx1 + 0.2}] [expr {$tie_v + 0.2}]
+    frect m1 [expr {$sx0 - 0.4}] [expr {$tie_v - 0.4}] [expr {$sx1 + 0.4}] [expr {$tie_v + 0.4}]
+    foreach x [list [expr {$sx0 + 0.2}] [expr {$sx1 - 0.2}]] {
+        fvia via1 [expr {$x - 0.2}] [expr {$tie_v - 0.3}] [expr {$x + 0.2}] [expr {$tie_v + 0.3}]
+        fjumper $x $tie_v $source_track(AVDD1) $sw
+    }
+
+    # tap buses beyond the sources, pins at the left edge
+    set k 0
+    foreach tap $taps {
+        set bus_v($tap) [expr {$bus_v0 + $k * $track_pitch}]
+        set xs {}
+        foreach s $straps {
+            if {[lindex $s 1] eq "tap" && [lindex $s 2] eq $tap} { lappend xs [lindex $s 0] }
+        }
+        set xs [lsort -real $xs]
+        ftrack m3 $::edge_x [expr {[lindex $xs end] + 1.0}] $bus_v($tap) 0.6
+        frect m3 $::edge_x [expr {$bus_v($tap) - 0.3}] [expr {$::edge_x + 1.0}] [expr {$bus_v($tap) + 0.3}]
+        pin $tap m3 $::edge_x [fy [expr {$bus_v($tap) - 0.3}]] [expr {$::edge_x + 1.0}] [fy [expr {$bus_v($tap) + 0.3}]]
+        incr k
+    }
+    set ::folder_end($folder) [expr {$bus_v0 + $k * $track_pitch}]
+
+    # straps on M4
+    set band_bus [dict get $::band_bus $folder]
+    foreach s $straps {
+        lassign $s x kind net
+        switch $kind {
+            emitter {
+                set slot [lindex $s 4]
+                fstrap $x [expr {[lindex $::row_v 0] - 0.5}] [expr {$tail_track(2,$slot) + $tw / 2.0}] \
+                    [list [list [lindex $::row_v 0] $emitter_w] [list [lindex $::row_v 1] $emitter_w] \
+                          [list $tail_track(1,$slot) $tw] [list $tail_track(2,$slot) $tw]]
+            }
+            tap {
+                fstrap $x [expr {[dict get $::base_in SLOT] - 0.3}] [expr {$bus_v($net) + 0.3}] \
+                    [list [list [dict get $::base_in SLOT] $base_w] [list [dict get $::base_out SLOT] $base_w] \
+                          [list $bus_v($net) 0.6]]
+            }
+            inward {
+                set vb [dict get $band_bus VCM]
+                fstrap $x $vb [expr {[dict get $::base_out SLOT] + 0.3}] \
+                    [concat [list [list $vb 0.6]] [lmap v [lrange [lindex $s 3] 0 1] {list $v $emitter_w}] \
+                            [lmap v [lrange [lindex $s 3] 2 3] {list $v $base_w}]]
+            }
+            output {
+                set vb [dict get $band_bus $net]
+                fstrap $x $vb [expr {$source_track($net) + $sw / 2.0}] \
+                    [list [list $vb 0.8] [list [dict get $::collector $net] $collector_w] [list $source_track($net) $sw]]
+            }
+        }
+    }
+}
+
+# floorplan
+#
+# The middle band holds the loads, the ring and the delay resistors on
+# horizontal M3 tracks; the I folder lies above it and the Q folder below.
+
+set core_x 0.0
+set width_max [expr {max([folder_columns q], [folder_columns i]) * $hbt_pitch}]
+set right_x [expr {$core_x + $width_max / 2.0 + 4.0}]
+set trunk_nets {AVDD VSS PBIAS NBIAS VCM VINP VINN}
+set edge_x [expr {$core_x - $width_max / 2.0 - 4.0 - [llength $trunk_nets] * $trunk_pitch}]
+set k 0
+foreach net $trunk_nets {
+    set trunk_x($net) [expr {$edge_x + 0.5 + $k * $trunk_pitch}]
+    set trunk_taps($net) {}
+    incr k
+}
+
+# band tracks from the bottom (Q side) up
+set below {QP QN VCM_BOT PH7N PH5N PH3N PH1N PH7P PH5P PH3P PH1P IND IPD}
+set above {QPD QND PH2P PH6P PH2N PH6N QP_RING QN_RING VCM_TOP IN IP}
+set load_length [dict get $size(load) l]
+set res_half [expr {$load_length / 2.0 + 1.2}]
+set y 0.6
+foreach t $below {
+    set band_y($t) $y
+    set y [expr {$y + $track_pitch}]
+}
+set row_y [expr {$y + $res_half}]
+set y [expr {$row_y + $res_half + 0.6}]
+foreach t $above {
+    set band_y($t) $y
+    set y [expr {$y + $track_pitch}]
+}
+set band_top [expr {$y - 0.6}]
+
+# folder origins: v = 0 at the band's edges, the buses at v < 0
+set q_origin -0.6
+set i_origin [expr {$band_top + 0.6}]
+set band_bus [dict create \
+    q [dict create OUTP [expr {$q_origin - $band_y(QP)}] OUTN [expr {$q_origin - $band_y(QN)}] VCM [expr {$q_origin - $band_y(VCM_BOT)}]] \
+    i [dict create OUTP [expr {$band_y(IP) - $i_origin}] OUTN [expr {$band_y(IN) - $i_origin}] VCM [expr {$band_y(VCM_TOP) - $i_origin}]]]
+
+draw_folder q $q_origin -1
+draw_folder i $i_origin 1
+
+# band resistors: loads, ring and delay resistors in arrays with a dummy at each end
+set x [expr {$right_x - 6.0}]
+set delay_order {DUMMY DQP DQN DIN DIP DUMMY}
+set load_order  {DUMMY RPQ RNQ RNI RPI DUMMY}
+set ring_top    {QP_RING PH2P PH2P IN IN PH6P PH6P QN_RING QN_RING PH2N PH2N IP IP PH6N PH6N QP_RING}
+set ring_bottom {PH1P PH1P PH3P PH3P PH5P PH5P PH7P PH7P PH1N PH1N PH3N PH3N PH5N PH5N PH7N PH7N}
+
+proc band_track {name x1 x2 {w 0.6}} {
+    rect m3 $x1 [expr {$::band_y($name) - $w / 2.0}] $x2 [expr {$::band_y($name) + $w / 2.0}]
+}
+
+# a resistor between the tracks named for its top and bottom heads
+proc resistor {cell x length top bottom} {
+    global row_y band_y
+    place $cell $x $row_y
+    set head [expr {$length / 2.0 + 0.24}]
+    foreach {net y} [list $top [expr {$row_y + $head}] $bottom [expr {$row_y - $head}]] {
+        set ty $band_y($net)
+        rect m2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ty
+        via via2 [expr {$x - 0.3}] [expr {$ty - 0.2}] [expr {$x + 0.3}] [expr {$ty + 0.2}]
+        lappend ::res_x($net) $x
+    }
+}
+
+set delay_length [dict get $size(delay) l]
+foreach name [lreverse $delay_order] {
+    switch $name {
+        DUMMY { resistor $delay_cell $x $delay_length VCM_TOP VCM_BOT }
+        DQP { resistor $delay_cell $x $delay_length QPD QP }
+        DQN { resistor $delay_cell $x $delay_length QND QN }
+        DIN { resistor $delay_cell $x $delay_length IN IND }
+        DIP { resistor $delay_cell $x $delay_length IP IPD }
+    }
+    set x [expr {$x - $res_pitch}]
+}
+set x [expr {$x - $res_pitch}]
+resistor $ring_cell($ring_dummy_length) $x $ring_dummy_length VCM_TOP VCM_BOT
+for {set k 15} {$k >= 0} {incr k -1} {
+    set x [expr {$x - $res_pitch}]
+    set length [lindex $ring_length $k]
+    resistor $ring_cell($length) $x $length [lindex $ring_top $k] [lindex $ring_bottom $k]
+}
+set x [expr {$x - $res_pitch}]
+resistor $ring_cell($ring_dummy_length) $x $ring_dummy_length VCM_TOP VCM_BOT
+set x [expr {$x - 2 * $res_pitch}]
+foreach name [lreverse $load_order] {
+    switch $name {
+        DUMMY { resistor $load_cell $x $load_length VCM_TOP VCM_BOT }
+        RPQ { resistor $load_cell $x $load_length VCM_TOP QP }
+        RNQ { resistor $load_cell $x $load_length VCM_TOP QN }
+        RNI { resistor $load_cell $x $load_length IN VCM_BOT }
+        RPI { resistor $load_cell $x $load_length IP VCM_BOT }
+    }
+    set x [expr {$x - $res_pitch}]
+}
+
+# dummies: heads joined over the body as well, so netgen sees them shorted
+foreach dx $res_x(VCM_TOP) {
+    if {$dx in $res_x(VCM_BOT)} {
+        rect m2 [expr {$dx - 0.3}] $band_y(VCM_BOT) [expr {$dx + 0.3}] $band_y(VCM_TOP)
+    }
+}
+
+# band tracks: full-width buses, VCM to its trunk, the rest out to the right edge
+set row_left [expr {$core_x - $width_max / 2.0 - 1.0}]
+foreach net {QP QN IN IP} {
+    band_track $net $row_left $right_x 0.8
+    pin $net m3 [expr {$right_x - 1.0}] [expr {$band_y($net) - 0.4}] $right_x [expr {$band_y($net) + 0.4}]
+}
+foreach net {VCM_BOT VCM_TOP} {
+    band_track $net $trunk_x(VCM) [expr {[lindex [lsort -real $res_x($net)] end] + 1.0}]
+    lappend trunk_taps(VCM) [list $band_y($net) 0.6]
+}
+foreach net {PH1P PH2P PH3P PH5P PH6P PH7P PH1N PH2N PH3N PH5N PH6N PH7N QPD QND IPD IND} {
+    band_track $net [expr {[lindex [lsort -real $res_x($net)] 0] - 0.6}] $right_x
+    pin $net m3 [expr {$right_x - 1.0}] [expr {$band_y($net) - 0.3}] $right_x [expr {$band_y($net) + 0.3}]
+}
+
+# ring's Q taps above the resistors, down to the Q buses on M4
+foreach {net bus} {QP_RING QP QN_RING QN} {
+    set xs [lsort -real $res_x($net)]
+    set x [expr {[lindex $xs end] + 1.2}]
+    band_track $net [expr {[lindex $xs 0] - 0.6}] [expr {$x + 0.6}]
+    rect m4 [expr {$x - 0.4}] $band_y($bus) [expr {$x + 0.4}] $band_y($net)
+    foreach y [list $band_y($bus) $band_y($net)] {
+        via via3 [expr {$x - 0.3}] [expr {$y - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.2}]
+    }
+}
+
+# trunks on M4 at the left edge, pins at their lower ends
+set y0 [expr {$q_origin - $folder_end(q)}]
+set y1 [expr {$i_origin + $folder_end(i)}]
+foreach net $trunk_nets {
+    set x $trunk_x($net)
+    rect m4 $x $y0 [expr {$x + $trunk_width}] $y1
+    foreach t $trunk_taps($net) {
+        lassign $t y w
+        via via3 [expr {$x + 0.2}] [expr {$y - $w / 2.0 + 0.1}] [expr {$x + $trunk_width - 0.2}] [expr {$y + $w / 2.0 - 0.1}]
+    }
+    pin $net m4 $x $y0 [expr {$x + $trunk_width}] [expr {$y0 + 2.0}]
+}
+
+foreach v $vias {
+    lassign $v layer x1 y1 x2 y2
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# GDS, with the EXTBlock (111/0) that Magic leaves out of rppd: the pSD box of each
+# resistor cell is copied, which is how the kit's own rppd PCell draws it
+file mkdir build/layout
+gds write build/layout/core.magic.gds
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+exec $python -c {
+import klayout.db as db
+layout = db.Layout()
+layout.read("build/layout/core.magic.gds")
+psd = layout.layer(14, 0)
+extblock = layout.layer(111, 0)
+for cell in layout.each_cell():
+    if cell.name.startswith("rppd"):
+        cell.shapes(extblock).insert(cell.shapes(psd))
+layout.write("build/layout/core.gds")
+}
+quit -noprompt
