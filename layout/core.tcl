@@ -59,23 +59,23 @@ set res_pitch    3.4
 set track_pitch  1.2
 set trunk_pitch  3.0
 set trunk_width  2.0
-set strap_width  0.8
+set strap_width  0.6
 
 # kit cells and generated devices
 
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
-# Source and drain vias cover 80% of the finger: at full cover the generator's
-# M2 on the diffusion comes within 0.105 um of its own gate pad (M2.b).
+# Diffusion vias cover 80% of the finger: at full cover the generator's M2 on
+# the diffusion comes within 0.105 um of its own gate pad (M2.b).
 set via_cover 0.8
 
-proc mos_cell {type spec} {
+proc mos_cell {type spec {outer 1}} {
     array set p $spec
     set finger [expr {double($p(w)) / $p(ng)}]
     set cover [expr {round($::via_cover * 100)}]
     magic::gencell_makecell sg13g2::$type w $finger l $p(l) nf $p(ng) m 1 \
-        guard 0 topc 1 botc 0 conn_gates 1 viasrc $cover viadrn $cover
+        guard 0 topc 1 botc 0 conn_gates 1 viasrc $cover viadrn [expr {$outer ? $cover : 0}]
 }
 
 proc res_cell {w l} {
@@ -92,7 +92,9 @@ proc label_at {cell name} {
 }
 
 set tail_cell   [mos_cell sg13_lv_nmos $size(tail)]
-set source_cell [mos_cell sg13_lv_pmos $size(source)]
+# The PMOS AVDD columns get no M2 of their own, which would run beside the drain's
+# over the whole finger: a via stack at each AVDD track is enough.
+set source_cell [mos_cell sg13_lv_pmos $size(source) 0]
 set load_cell   [res_cell [dict get $size(load) w] [dict get $size(load) l]]
 set delay_cell  [res_cell [dict get $size(delay) w] [dict get $size(delay) l]]
 foreach length [lsort -unique -real $ring_length] {
@@ -183,9 +185,9 @@ proc pattern {r c} { expr {((($c + 1) / 2) + $r) % 2} }
 set base_in  {VINP 1.1 SLOT 2.3 VINN 3.5}
 set base_out {VINN 15.7 SLOT 16.9 VINP 18.1}
 set row_v    {5.6 13.6}
-set collector {OUTP 8.6 OUTN 10.6}
+set collector {OUTP 7.9 OUTN 11.3}
 set base_w    0.6
-set collector_w 1.2
+set collector_w 0.6
 set emitter_w 1.0
 set hbt_reach 1.135
 
@@ -252,7 +254,7 @@ proc hbt {x v outward base_net collector_net emitter_net} {
     set track [dict get $::collector $collector_net]
     fvia via1 [expr {$x + $dx - 0.3}] [expr {$vc - 0.1}] [expr {$x + $dx + 0.3}] [expr {$vc + 0.1}]
     frect m2 [expr {$x + $dx - 0.2}] [expr {$vc - 0.1}] [expr {$x + $dx + 0.2}] $track
-    fvia via2 [expr {$x + $dx - 0.2}] [expr {$track - 0.4}] [expr {$x + $dx + 0.2}] [expr {$track + 0.4}]
+    fvia via2 [expr {$x + $dx - 0.2}] [expr {$track - 0.2}] [expr {$x + $dx + 0.2}] [expr {$track + 0.2}]
 
     # base toward its own channel
     set channel [expr {$outward ? $::base_in : $::base_out}]
@@ -297,9 +299,9 @@ proc draw_folder {folder origin sense} {
     set s1 [snap [expr {$source_v0 + 2.4 - ($source_cy - $source_half)}]]
     set span [expr {2 * $source_half * $::via_cover - 0.06}]
     set step [expr {$span / 4.0}]
-    set sw [expr {min(1.0, $step - 0.5)}]
+    set sw [expr {min(0.6, $step - 0.5)}]
     set c1 [expr {$s1 + $source_cy - $span / 2.0}]
-    foreach {k name} {0 AVDD1 1 OUTP 2 OUTN 3 AVDD2} {
+    foreach {k name} {0 OUTP 1 AVDD1 2 AVDD2 3 OUTN} {
         set source_track($name) [expr {$c1 + ($k + 0.5) * $step}]
     }
     set pbias_v [expr {$s1 + $source_gy}]
@@ -460,10 +462,17 @@ proc draw_folder {folder origin sense} {
         set net [expr {$k % 2 ? "OUTN" : "OUTP"}]
         for {set f 0} {$f <= $source_ng} {incr f} {
             set cx [expr {$x + $source_dx + $f * 2 * abs($source_dx) / $source_ng}]
-            set tracks {AVDD1 AVDD2}
-            if {$f % 2} { set tracks [list $net] }
-            foreach t $tracks {
+            if {$f % 2} {
+                set tv $source_track($net)
+                fvia via2 [expr {$cx - 0.11}] [expr {$tv - $sw / 2.0 + 0.05}] [expr {$cx + 0.11}] [expr {$tv + $sw / 2.0 - 0.05}]
+                continue
+            }
+            foreach t {AVDD1 AVDD2} {
                 set tv $source_track($t)
+                set sign [expr {$t eq "AVDD1" ? -1 : 1}]
+                set edge [expr {$tv + $sign * $sw / 2.0}]
+                fvia via1 [expr {$cx - 0.11}] $edge [expr {$cx + 0.11}] [expr {$edge + $sign * 0.3}]
+                frect m2 [expr {$cx - 0.11}] [expr {$edge + $sign * 0.3}] [expr {$cx + 0.11}] [expr {$tv - $sign * ($sw / 2.0 - 0.05)}]
                 fvia via2 [expr {$cx - 0.11}] [expr {$tv - $sw / 2.0 + 0.05}] [expr {$cx + 0.11}] [expr {$tv + $sw / 2.0 - 0.05}]
             }
         }
@@ -477,7 +486,7 @@ proc draw_folder {folder origin sense} {
         lappend ::trunk_taps(AVDD) [list [fy $source_track($t)] $sw]
     }
     foreach t {OUTP OUTN} {
-        ftrack m3 [expr {$x0 - 1.0}] [expr {$x1 + 1.0}] $source_track($t) $sw
+        ftrack m3 $sx0 $sx1 $source_track($t) $sw
     }
     ftrack m3 $::trunk_x(PBIAS) [expr {$x1 + 1.0}] $pbias_v 0.8
     lappend ::trunk_taps(PBIAS) [list [fy $pbias_v] 0.8]
@@ -532,9 +541,21 @@ proc draw_folder {folder origin sense} {
                             [lmap v [lrange [lindex $s 3] 2 3] {list $v $base_w}]]
             }
             output {
-                set vb [dict get $band_bus $net]
-                fstrap $x $vb [expr {$source_track($net) + $sw / 2.0}] \
-                    [list [list $vb 0.8] [list [dict get $::collector $net] $collector_w] [list $source_track($net) $sw]]
+                set vc [dict get $::collector $net]
+                set landings [list [list $vc $collector_w]]
+                set v1 [expr {$vc - $collector_w / 2.0}]
+                set v2 [expr {$vc + $collector_w / 2.0}]
+                if {$x > $sx0 + 1.0 && $x < $sx1 - 1.0} {
+                    set v2 [expr {$source_track($net) + $sw / 2.0}]
+                    lappend landings [list $source_track($net) $sw]
+                }
+                if {$x > $::band_x0} {
+                    set vb [dict get $band_bus $net]
+                    set v1 [expr {$vb - 0.3}]
+                    lappend landings [list $vb 0.6]
+                    lappend ::band_straps($folder) $x
+                }
+                if {[llength $landings] > 1} { fstrap $x $v1 $v2 $landings }
             }
         }
     }
@@ -558,8 +579,8 @@ foreach net $trunk_nets {
 }
 
 # band tracks from the bottom (Q side) up
-set below {QP QN VCM_BOT PH7N PH5N PH3N PH1N PH7P PH5P PH3P PH1P IND IPD}
-set above {QPD QND PH2P PH6P PH2N PH6N QP_RING QN_RING VCM_TOP IN IP}
+set below {QP VCM_BOT QN PH7N PH5N PH3N PH1N PH7P PH5P PH3P PH1P IND IPD}
+set above {QPD QND PH2P PH6P PH2N PH6N QP_RING QN_RING IN VCM_TOP IP}
 set load_length [dict get $size(load) l]
 set res_half [expr {$load_length / 2.0 + 1.2}]
 set y 0.6
@@ -581,9 +602,6 @@ set i_origin [expr {$band_top + 0.6}]
 set band_bus [dict create \
     q [dict create OUTP [expr {$q_origin - $band_y(QP)}] OUTN [expr {$q_origin - $band_y(QN)}] VCM [expr {$q_origin - $band_y(VCM_BOT)}]] \
     i [dict create OUTP [expr {$band_y(IP) - $i_origin}] OUTN [expr {$band_y(IN) - $i_origin}] VCM [expr {$band_y(VCM_TOP) - $i_origin}]]]
-
-draw_folder q $q_origin -1
-draw_folder i $i_origin 1
 
 # band resistors: loads, ring and delay resistors in arrays with a dummy at each end
 set x [expr {$right_x - 6.0}]
@@ -641,6 +659,13 @@ foreach name [lreverse $load_order] {
     set x [expr {$x - $res_pitch}]
 }
 
+set band_x0 [expr {[lindex [lsort -real [concat {*}[lmap {k v} [array get res_x] {set v}]]] 0] - 2.0}]
+set band_straps(q) {}
+set band_straps(i) {}
+
+draw_folder q $q_origin -1
+draw_folder i $i_origin 1
+
 # dummies: heads joined over the body as well, so netgen sees them shorted
 foreach dx $res_x(VCM_TOP) {
     if {$dx in $res_x(VCM_BOT)} {
@@ -649,10 +674,11 @@ foreach dx $res_x(VCM_TOP) {
 }
 
 # band tracks: full-width buses, VCM to its trunk, the rest out to the right edge
-set row_left [expr {$core_x - $width_max / 2.0 - 1.0}]
-foreach net {QP QN IN IP} {
-    band_track $net $row_left $right_x 0.8
-    pin $net m3 [expr {$right_x - 1.0}] [expr {$band_y($net) - 0.4}] $right_x [expr {$band_y($net) + 0.4}]
+foreach {net folder} {QP q QN q IN i IP i} {
+    set x [lindex [lsort -real $band_straps($folder)] 0]
+    if {$x eq ""} { error "no output strap of folder $folder reaches the band" }
+    band_track $net [expr {min($x - 1.0, $band_x0)}] $right_x
+    pin $net m3 [expr {$right_x - 1.0}] [expr {$band_y($net) - 0.3}] $right_x [expr {$band_y($net) + 0.3}]
 }
 foreach net {VCM_BOT VCM_TOP} {
     band_track $net $trunk_x(VCM) [expr {[lindex [lsort -real $res_x($net)] end] + 1.0}]
