@@ -13,17 +13,18 @@ array set size {
 set ring_length {6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25 6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25}
 
 # instance counts
-array set count {
-    quad            4
-    quad_mid        8
-    pair_tail       7
-    offset          8
-    offset_tail     14
-    match           8
-    comp            4
-    comp_tail       7
-    source_q        29
-    source_i        33
+set count(quad)        4   ;# instances a device, plain quads
+set count(quad_mid)    8   ;# instances a device, I quad at 0 mV
+set count(pair_tail)   7   ;# NU units a quad pair tail
+set count(offset)      8   ;# XQC instances (Nx), a multiple of 4
+set count(offset_tail) 14  ;# XTC NU units
+set count(match)       8   ;# XQLP and XQLN instances a side
+set count(comp)        4   ;# XQK1 and XQK2 instances (Nx) each, even
+set count(comp_tail)   7   ;# XTK1 and XTK2 NU units each
+set count(source_q)    29  ;# PU units a side, Q
+set count(source_i)    33  ;# PU units a side, I
+if {$count(offset) % 4 || $count(comp) % 2} {
+    error "the offset HBT is drawn in two halves of two rows, the compensation HBTs in two rows"
 }
 
 # quads in threshold order: name, QA1 and QB1 collector, QA2 base tap, QB1 base tap
@@ -43,12 +44,6 @@ set quads(i) {
     p2 OUTP TAP8  TAP4
     p4 OUTN TAP10 TAP2
     p6 OUTP VREFP VREFN
-}
-
-# folder outputs on the core's ports
-array set output {
-    q,OUTP QP  q,OUTN QN
-    i,OUTP IP  i,OUTN IN
 }
 
 # pitches and clearances, um
@@ -242,7 +237,7 @@ proc folder_columns {folder} {
 # x of column c (fractional columns fall between cells)
 proc col_x {c} { snap [expr {$::row_x0 + ($c + 0.5) * $::hbt_pitch}] }
 
-proc hbt {x v outward base_net collector_net emitter_net} {
+proc hbt {x v outward base_net collector_net} {
     global hbt_reach
     fplace npn13G2 $x $v $outward
     set sign [expr {$outward ? 1 : -1}]
@@ -271,7 +266,7 @@ proc hbt {x v outward base_net collector_net emitter_net} {
 proc draw_folder {folder origin sense} {
     global hbt_pitch tail_pitch source_pitch track_pitch base_w collector_w emitter_w
     global tail_cell source_cell tail_dx tail_cy tail_gy tail_half
-    global source_dx source_cy source_gy source_half source_ng strap_width
+    global source_dx source_cy source_gy source_half source_ng
     set ::origin $origin
     set ::sense $sense
     set width [expr {[folder_columns $folder] * $hbt_pitch}]
@@ -292,7 +287,7 @@ proc draw_folder {folder origin sense} {
         set tail_track(1,$name) [expr {$c1 + ($k + 0.5) * $step}]
         set tail_track(2,$name) [expr {2 * $nbias_v - $tail_track(1,$name)}]
     }
-    set tail_v1 [expr {$t2 + $tail_cy * -1 + $tail_half + 1.6}]
+    set tail_v1 [expr {$t2 - $tail_cy + $tail_half + 1.6}]
 
     # sources: one row, gates outward onto PBIAS
     set source_v0 [expr {$tail_v1 + 1.4}]
@@ -331,7 +326,7 @@ proc draw_folder {folder origin sense} {
                 for {set k 0} {$k < $n} {incr k} {
                     set dev [expr {[pattern $r $k] ? "b" : "a"}]
                     lassign [dict get $pair $dev] cnet bnet
-                    hbt [col_x [expr {$c + $k}]] $v [expr {$r == 0}] $bnet $cnet $e
+                    hbt [col_x [expr {$c + $k}]] $v [expr {$r == 0}] $bnet $cnet
                 }
                 ftrack m3 [expr {[col_x $c] - 1.0}] [expr {[col_x [expr {$c + $n - 1}]] + 1.0}] $v $emitter_w
             }
@@ -512,7 +507,6 @@ proc draw_folder {folder origin sense} {
         }
         set xs [lsort -real $xs]
         ftrack m3 $::edge_x [expr {[lindex $xs end] + 1.0}] $bus_v($tap) 0.6
-        frect m3 $::edge_x [expr {$bus_v($tap) - 0.3}] [expr {$::edge_x + 1.0}] [expr {$bus_v($tap) + 0.3}]
         pin $tap m3 $::edge_x [fy [expr {$bus_v($tap) - 0.3}]] [expr {$::edge_x + 1.0}] [fy [expr {$bus_v($tap) + 0.3}]]
         incr k
     }
@@ -673,7 +667,7 @@ foreach dx $res_x(VCM_TOP) {
     }
 }
 
-# band tracks: full-width buses, VCM to its trunk, the rest out to the right edge
+# band tracks: output buses from their first strap, VCM to its trunk, the rest to the right edge
 foreach {net folder} {QP q QN q IN i IP i} {
     set x [lindex [lsort -real $band_straps($folder)] 0]
     if {$x eq ""} { error "no output strap of folder $folder reaches the band" }
