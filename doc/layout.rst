@@ -65,7 +65,7 @@ Matching
 
 Each pair of a quad occupies four columns of the two HBT rows, with its two devices in a common centroid, ABBA above and BAAB below.
 The I quad at 0 mV has eight instances a device and uses eight columns, ABBAABBA over BAABBAAB.
-The quads of a folder sit in one row in threshold order, with the dummy quads (+-500 mV for Q, +-600 mV for I) at the ends, for example in Q:
+The quads of a folder sit in one row in threshold order, with the dummy quads (+-500 mV for Q, +-600 mV for I) at the ends, for example in Q (thresholds in mV):
 
     -500 (dummy), -300, -100, offset half, matching load, offset half, +100, +300, +500 (dummy)
 
@@ -73,7 +73,7 @@ The centre of the Q row holds the sixteen idle HBTs of the matching load, in the
 The centre of the I row holds the quad at 0 mV, with the tail compensation HBTs XQK1 to its left and XQK2 to its right.
 These two are not interleaved, because their emitters differ.
 
-The tails of a group are two rows of NU units directly under it, in a checkerboard of its two tails (7 NU each at present).
+The tails of a group are two rows of NU units just outside it (on the side away from the ring), in a checkerboard of its two tails (7 NU each at present).
 The PU sources of a folder form one row in the middle of the folder, with OUTP and OUTN units alternating.
 
 The ring resistors are one array of the sixteen segments in ring order, with a dummy at each end.
