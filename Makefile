@@ -38,7 +38,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # the project's test command: measurement tests, then the whole sign-off
-test: unit rtl
+test: unit rtl layout
 	@cat signoff/pending
 	signoff run $(CONFIG) | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off verdict is neither PASS nor OPEN"; exit 1; }

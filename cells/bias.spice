@@ -33,26 +33,29 @@ xp_pullup kick VSS AVDD AVDD sg13_hv_pmos w=0.45u l=20u ng=1 as=0.153p ad=0.153p
 xn_kick pgate kick base VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_shield kick AVDD sense VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * NU copy, sinks far more than the pull-up once NBIAS is up
-xn_sense sense NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xn_sense sense NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * NBIAS
 * two core copies into two NU diodes
+* NU is 10u/2u. Four times the area of 5u/1u halves the tail mismatch,
+* which moved midscale by 0.15 LSB sigma.
 xp_nout1 ndrop pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp_nout2 ndrop pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * about 0.5 V drop keeps the copies below 1.3 V from source to drain
 xr_ndrop ndrop NBIAS VSS rppd w=1u l=38u b=0
-xn_diode1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xn_diode2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xn_diode1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xn_diode2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * PBIAS
 * two NU copies into two PU diodes
-xn_pout1 pdrop NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xn_pout2 pdrop NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* PU is 10u/1u, long for the matching of the folder sources, which mirror it
+xn_pout1 pdrop NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xn_pout2 pdrop NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * puts the NU copies at the drain voltage of the NBIAS diodes, because NU current rises
 * about 6% per 100 mV of drain voltage
 xr_pdrop PBIAS pdrop VSS rppd w=1u l=64u b=0
-xp_diode1 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_diode2 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_diode1 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_diode2 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * VCM gate reference
 * a PTAT gate voltage offsets the falling source-gate voltage of the hv follower
@@ -67,14 +70,14 @@ xc_refgate4 refgate VSS cap_cmim w=40u l=40u
 
 * VCM follower
 * eight PU units hold the follower near 300 ohm with no load current
-xp_vcm1 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm2 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm3 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm4 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm5 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm6 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm7 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm8 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm1 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm2 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm3 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm4 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm5 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm6 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm7 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm8 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * hv since VCM sits across it, wide for about 80 ohm at 1.5 mA
 xp_follow VSS refgate VCM VCM sg13_hv_pmos w=800u l=0.45u ng=80 as=155p ad=155p ps=850u pd=850u
 * about 10 pF, takes over from the follower above a few MHz

@@ -19,8 +19,9 @@ XDIN IN IND VSS rppd w=1u l=2.8u b=0
 .subckt folder_q VINP VINN TAP1 TAP3 TAP5 TAP7 TAP9 TAP11 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
 * selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
 * temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
-* Every HBT is four separate Nx=1 instances: the kit draws area mismatch per
-* instance, so copies made with m= or Nx would not average it.
+* Every HBT is eight separate Nx=1 instances: the kit draws area mismatch per
+* instance, so copies made with m= or Nx would not average it. Four gave midscale
+* errors of 0.43 LSB sigma at fast_hot, most of it from the HBTs.
 * pair tails 7 NU (175 uA at 27 C)
 
 * quad at -500 mV, dummy
@@ -28,152 +29,230 @@ XQA1_m5a OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA1_m5b OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA1_m5c OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA1_m5d OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
+XQA1_m5e OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
+XQA1_m5f OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
+XQA1_m5g OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
+XQA1_m5h OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA2_m5a OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA2_m5b OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA2_m5c OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA2_m5d OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
+XQA2_m5e OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
+XQA2_m5f OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
+XQA2_m5g OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
+XQA2_m5h OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
 XQB1_m5a OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB1_m5b OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB1_m5c OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB1_m5d OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5e OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5f OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5g OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5h OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB2_m5a OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB2_m5b OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB2_m5c OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB2_m5d OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
-XTA_m5 ea_m5 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_m5 eb_m5 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_m5e OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5f OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5g OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5h OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
+XTA_m5 ea_m5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_m5 eb_m5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at -300 mV
 XQA1_m3a OUTN VINP ea_m3 VSS npn13G2 Nx=1 selft=0
 XQA1_m3b OUTN VINP ea_m3 VSS npn13G2 Nx=1 selft=0
 XQA1_m3c OUTN VINP ea_m3 VSS npn13G2 Nx=1 selft=0
 XQA1_m3d OUTN VINP ea_m3 VSS npn13G2 Nx=1 selft=0
+XQA1_m3e OUTN VINP ea_m3 VSS npn13G2 Nx=1 selft=0
+XQA1_m3f OUTN VINP ea_m3 VSS npn13G2 Nx=1 selft=0
+XQA1_m3g OUTN VINP ea_m3 VSS npn13G2 Nx=1 selft=0
+XQA1_m3h OUTN VINP ea_m3 VSS npn13G2 Nx=1 selft=0
 XQA2_m3a OUTP TAP3 ea_m3 VSS npn13G2 Nx=1 selft=0
 XQA2_m3b OUTP TAP3 ea_m3 VSS npn13G2 Nx=1 selft=0
 XQA2_m3c OUTP TAP3 ea_m3 VSS npn13G2 Nx=1 selft=0
 XQA2_m3d OUTP TAP3 ea_m3 VSS npn13G2 Nx=1 selft=0
+XQA2_m3e OUTP TAP3 ea_m3 VSS npn13G2 Nx=1 selft=0
+XQA2_m3f OUTP TAP3 ea_m3 VSS npn13G2 Nx=1 selft=0
+XQA2_m3g OUTP TAP3 ea_m3 VSS npn13G2 Nx=1 selft=0
+XQA2_m3h OUTP TAP3 ea_m3 VSS npn13G2 Nx=1 selft=0
 XQB1_m3a OUTN TAP9 eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB1_m3b OUTN TAP9 eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB1_m3c OUTN TAP9 eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB1_m3d OUTN TAP9 eb_m3 VSS npn13G2 Nx=1 selft=0
+XQB1_m3e OUTN TAP9 eb_m3 VSS npn13G2 Nx=1 selft=0
+XQB1_m3f OUTN TAP9 eb_m3 VSS npn13G2 Nx=1 selft=0
+XQB1_m3g OUTN TAP9 eb_m3 VSS npn13G2 Nx=1 selft=0
+XQB1_m3h OUTN TAP9 eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB2_m3a OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB2_m3b OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB2_m3c OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB2_m3d OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
-XTA_m3 ea_m3 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_m3 eb_m3 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_m3e OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
+XQB2_m3f OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
+XQB2_m3g OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
+XQB2_m3h OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
+XTA_m3 ea_m3 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_m3 eb_m3 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at -100 mV
 XQA1_m1a OUTP VINP ea_m1 VSS npn13G2 Nx=1 selft=0
 XQA1_m1b OUTP VINP ea_m1 VSS npn13G2 Nx=1 selft=0
 XQA1_m1c OUTP VINP ea_m1 VSS npn13G2 Nx=1 selft=0
 XQA1_m1d OUTP VINP ea_m1 VSS npn13G2 Nx=1 selft=0
+XQA1_m1e OUTP VINP ea_m1 VSS npn13G2 Nx=1 selft=0
+XQA1_m1f OUTP VINP ea_m1 VSS npn13G2 Nx=1 selft=0
+XQA1_m1g OUTP VINP ea_m1 VSS npn13G2 Nx=1 selft=0
+XQA1_m1h OUTP VINP ea_m1 VSS npn13G2 Nx=1 selft=0
 XQA2_m1a OUTN TAP5 ea_m1 VSS npn13G2 Nx=1 selft=0
 XQA2_m1b OUTN TAP5 ea_m1 VSS npn13G2 Nx=1 selft=0
 XQA2_m1c OUTN TAP5 ea_m1 VSS npn13G2 Nx=1 selft=0
 XQA2_m1d OUTN TAP5 ea_m1 VSS npn13G2 Nx=1 selft=0
+XQA2_m1e OUTN TAP5 ea_m1 VSS npn13G2 Nx=1 selft=0
+XQA2_m1f OUTN TAP5 ea_m1 VSS npn13G2 Nx=1 selft=0
+XQA2_m1g OUTN TAP5 ea_m1 VSS npn13G2 Nx=1 selft=0
+XQA2_m1h OUTN TAP5 ea_m1 VSS npn13G2 Nx=1 selft=0
 XQB1_m1a OUTP TAP7 eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB1_m1b OUTP TAP7 eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB1_m1c OUTP TAP7 eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB1_m1d OUTP TAP7 eb_m1 VSS npn13G2 Nx=1 selft=0
+XQB1_m1e OUTP TAP7 eb_m1 VSS npn13G2 Nx=1 selft=0
+XQB1_m1f OUTP TAP7 eb_m1 VSS npn13G2 Nx=1 selft=0
+XQB1_m1g OUTP TAP7 eb_m1 VSS npn13G2 Nx=1 selft=0
+XQB1_m1h OUTP TAP7 eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB2_m1a OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB2_m1b OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB2_m1c OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB2_m1d OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
-XTA_m1 ea_m1 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_m1 eb_m1 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_m1e OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
+XQB2_m1f OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
+XQB2_m1g OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
+XQB2_m1h OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
+XTA_m1 ea_m1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_m1 eb_m1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at +100 mV
 XQA1_p1a OUTN VINP ea_p1 VSS npn13G2 Nx=1 selft=0
 XQA1_p1b OUTN VINP ea_p1 VSS npn13G2 Nx=1 selft=0
 XQA1_p1c OUTN VINP ea_p1 VSS npn13G2 Nx=1 selft=0
 XQA1_p1d OUTN VINP ea_p1 VSS npn13G2 Nx=1 selft=0
+XQA1_p1e OUTN VINP ea_p1 VSS npn13G2 Nx=1 selft=0
+XQA1_p1f OUTN VINP ea_p1 VSS npn13G2 Nx=1 selft=0
+XQA1_p1g OUTN VINP ea_p1 VSS npn13G2 Nx=1 selft=0
+XQA1_p1h OUTN VINP ea_p1 VSS npn13G2 Nx=1 selft=0
 XQA2_p1a OUTP TAP7 ea_p1 VSS npn13G2 Nx=1 selft=0
 XQA2_p1b OUTP TAP7 ea_p1 VSS npn13G2 Nx=1 selft=0
 XQA2_p1c OUTP TAP7 ea_p1 VSS npn13G2 Nx=1 selft=0
 XQA2_p1d OUTP TAP7 ea_p1 VSS npn13G2 Nx=1 selft=0
+XQA2_p1e OUTP TAP7 ea_p1 VSS npn13G2 Nx=1 selft=0
+XQA2_p1f OUTP TAP7 ea_p1 VSS npn13G2 Nx=1 selft=0
+XQA2_p1g OUTP TAP7 ea_p1 VSS npn13G2 Nx=1 selft=0
+XQA2_p1h OUTP TAP7 ea_p1 VSS npn13G2 Nx=1 selft=0
 XQB1_p1a OUTN TAP5 eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB1_p1b OUTN TAP5 eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB1_p1c OUTN TAP5 eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB1_p1d OUTN TAP5 eb_p1 VSS npn13G2 Nx=1 selft=0
+XQB1_p1e OUTN TAP5 eb_p1 VSS npn13G2 Nx=1 selft=0
+XQB1_p1f OUTN TAP5 eb_p1 VSS npn13G2 Nx=1 selft=0
+XQB1_p1g OUTN TAP5 eb_p1 VSS npn13G2 Nx=1 selft=0
+XQB1_p1h OUTN TAP5 eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB2_p1a OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB2_p1b OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB2_p1c OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB2_p1d OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
-XTA_p1 ea_p1 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_p1 eb_p1 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_p1e OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
+XQB2_p1f OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
+XQB2_p1g OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
+XQB2_p1h OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
+XTA_p1 ea_p1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_p1 eb_p1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at +300 mV
 XQA1_p3a OUTP VINP ea_p3 VSS npn13G2 Nx=1 selft=0
 XQA1_p3b OUTP VINP ea_p3 VSS npn13G2 Nx=1 selft=0
 XQA1_p3c OUTP VINP ea_p3 VSS npn13G2 Nx=1 selft=0
 XQA1_p3d OUTP VINP ea_p3 VSS npn13G2 Nx=1 selft=0
+XQA1_p3e OUTP VINP ea_p3 VSS npn13G2 Nx=1 selft=0
+XQA1_p3f OUTP VINP ea_p3 VSS npn13G2 Nx=1 selft=0
+XQA1_p3g OUTP VINP ea_p3 VSS npn13G2 Nx=1 selft=0
+XQA1_p3h OUTP VINP ea_p3 VSS npn13G2 Nx=1 selft=0
 XQA2_p3a OUTN TAP9 ea_p3 VSS npn13G2 Nx=1 selft=0
 XQA2_p3b OUTN TAP9 ea_p3 VSS npn13G2 Nx=1 selft=0
 XQA2_p3c OUTN TAP9 ea_p3 VSS npn13G2 Nx=1 selft=0
 XQA2_p3d OUTN TAP9 ea_p3 VSS npn13G2 Nx=1 selft=0
+XQA2_p3e OUTN TAP9 ea_p3 VSS npn13G2 Nx=1 selft=0
+XQA2_p3f OUTN TAP9 ea_p3 VSS npn13G2 Nx=1 selft=0
+XQA2_p3g OUTN TAP9 ea_p3 VSS npn13G2 Nx=1 selft=0
+XQA2_p3h OUTN TAP9 ea_p3 VSS npn13G2 Nx=1 selft=0
 XQB1_p3a OUTP TAP3 eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB1_p3b OUTP TAP3 eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB1_p3c OUTP TAP3 eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB1_p3d OUTP TAP3 eb_p3 VSS npn13G2 Nx=1 selft=0
+XQB1_p3e OUTP TAP3 eb_p3 VSS npn13G2 Nx=1 selft=0
+XQB1_p3f OUTP TAP3 eb_p3 VSS npn13G2 Nx=1 selft=0
+XQB1_p3g OUTP TAP3 eb_p3 VSS npn13G2 Nx=1 selft=0
+XQB1_p3h OUTP TAP3 eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB2_p3a OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB2_p3b OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB2_p3c OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB2_p3d OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
-XTA_p3 ea_p3 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_p3 eb_p3 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_p3e OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
+XQB2_p3f OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
+XQB2_p3g OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
+XQB2_p3h OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
+XTA_p3 ea_p3 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_p3 eb_p3 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at +500 mV, dummy
 XQA1_p5a OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
 XQA1_p5b OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
 XQA1_p5c OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
 XQA1_p5d OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5e OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5f OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5g OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5h OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
 XQA2_p5a OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
 XQA2_p5b OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
 XQA2_p5c OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
 XQA2_p5d OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5e OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5f OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5g OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5h OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
 XQB1_p5a OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB1_p5b OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB1_p5c OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB1_p5d OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
+XQB1_p5e OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
+XQB1_p5f OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
+XQB1_p5g OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
+XQB1_p5h OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB2_p5a OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB2_p5b OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB2_p5c OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB2_p5d OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
-XTA_p5 ea_p5 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_p5 eb_p5 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_p5e OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
+XQB2_p5f OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
+XQB2_p5g OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
+XQB2_p5h OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
+XTA_p5 ea_p5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_p5 eb_p5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * offset current, one quad's worth, into OUTN
 * The offset current runs through an HBT on TAP9 rather than straight into the
 * output. Its tail then sits at the mean drain voltage of the alternating quad
 * tails, so the NU output conductance cancels at every crossing.
-XQC OUTN TAP9 ec VSS npn13G2 Nx=8 selft=0
-XTC ec NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=14 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-
-* matching load
-* The I quad at 0 mV has eight instances a device, which puts eight more collectors
-* on each I output. Eight idle HBTs a side give Q the same junction load, with base
-* and emitter on VCM so that their collector-base bias is that of the active devices.
-XQLP1 OUTP VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLP2 OUTP VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLP3 OUTP VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLP4 OUTP VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLP5 OUTP VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLP6 OUTP VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLP7 OUTP VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLP8 OUTP VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLN1 OUTN VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLN2 OUTN VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLN3 OUTN VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLN4 OUTN VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLN5 OUTN VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLN6 OUTN VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLN7 OUTN VCM VCM VSS npn13G2 Nx=1 selft=0
-XQLN8 OUTN VCM VCM VSS npn13G2 Nx=1 selft=0
+* Nx=16 gives the drawn group the width of its 14 NU tails
+XQC OUTN TAP9 ec VSS npn13G2 Nx=16 selft=0
+XTC ec NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=14 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * sources 58 PU a side, about 8% over the mean collector current
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=29 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=29 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* PU is 1 um long because at 0.5 um their mismatch alone gave 0.21 LSB sigma of
+* midscale error at fast_hot. The width and so the drain capacitance are unchanged.
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 m=29 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 m=29 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * loads to VCM, 1.2 kohm
 XRP OUTP VCM VSS rppd w=2u l=9.03u b=0
@@ -185,8 +264,9 @@ XRN OUTN VCM VSS rppd w=2u l=9.03u b=0
 .subckt folder_i VINP VINN TAP0 TAP2 TAP4 TAP6 TAP8 TAP10 TAP12 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
 * selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
 * temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
-* Every HBT is four separate Nx=1 instances: the kit draws area mismatch per
-* instance, so copies made with m= or Nx would not average it.
+* Every HBT is eight separate Nx=1 instances: the kit draws area mismatch per
+* instance, so copies made with m= or Nx would not average it. Four gave midscale
+* errors of 0.43 LSB sigma at fast_hot, most of it from the HBTs.
 * pair tails 7 NU (175 uA at 27 C)
 
 * quad at -600 mV, dummy
@@ -194,63 +274,110 @@ XQA1_m6a OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA1_m6b OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA1_m6c OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA1_m6d OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
+XQA1_m6e OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
+XQA1_m6f OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
+XQA1_m6g OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
+XQA1_m6h OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA2_m6a OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA2_m6b OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA2_m6c OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA2_m6d OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
+XQA2_m6e OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
+XQA2_m6f OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
+XQA2_m6g OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
+XQA2_m6h OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
 XQB1_m6a OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB1_m6b OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB1_m6c OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB1_m6d OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6e OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6f OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6g OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6h OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB2_m6a OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB2_m6b OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB2_m6c OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB2_m6d OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
-XTA_m6 ea_m6 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_m6 eb_m6 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_m6e OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6f OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6g OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6h OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
+XTA_m6 ea_m6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_m6 eb_m6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at -400 mV
 XQA1_m4a OUTN VINP ea_m4 VSS npn13G2 Nx=1 selft=0
 XQA1_m4b OUTN VINP ea_m4 VSS npn13G2 Nx=1 selft=0
 XQA1_m4c OUTN VINP ea_m4 VSS npn13G2 Nx=1 selft=0
 XQA1_m4d OUTN VINP ea_m4 VSS npn13G2 Nx=1 selft=0
+XQA1_m4e OUTN VINP ea_m4 VSS npn13G2 Nx=1 selft=0
+XQA1_m4f OUTN VINP ea_m4 VSS npn13G2 Nx=1 selft=0
+XQA1_m4g OUTN VINP ea_m4 VSS npn13G2 Nx=1 selft=0
+XQA1_m4h OUTN VINP ea_m4 VSS npn13G2 Nx=1 selft=0
 XQA2_m4a OUTP TAP2 ea_m4 VSS npn13G2 Nx=1 selft=0
 XQA2_m4b OUTP TAP2 ea_m4 VSS npn13G2 Nx=1 selft=0
 XQA2_m4c OUTP TAP2 ea_m4 VSS npn13G2 Nx=1 selft=0
 XQA2_m4d OUTP TAP2 ea_m4 VSS npn13G2 Nx=1 selft=0
+XQA2_m4e OUTP TAP2 ea_m4 VSS npn13G2 Nx=1 selft=0
+XQA2_m4f OUTP TAP2 ea_m4 VSS npn13G2 Nx=1 selft=0
+XQA2_m4g OUTP TAP2 ea_m4 VSS npn13G2 Nx=1 selft=0
+XQA2_m4h OUTP TAP2 ea_m4 VSS npn13G2 Nx=1 selft=0
 XQB1_m4a OUTN TAP10 eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB1_m4b OUTN TAP10 eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB1_m4c OUTN TAP10 eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB1_m4d OUTN TAP10 eb_m4 VSS npn13G2 Nx=1 selft=0
+XQB1_m4e OUTN TAP10 eb_m4 VSS npn13G2 Nx=1 selft=0
+XQB1_m4f OUTN TAP10 eb_m4 VSS npn13G2 Nx=1 selft=0
+XQB1_m4g OUTN TAP10 eb_m4 VSS npn13G2 Nx=1 selft=0
+XQB1_m4h OUTN TAP10 eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB2_m4a OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB2_m4b OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB2_m4c OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB2_m4d OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
-XTA_m4 ea_m4 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_m4 eb_m4 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_m4e OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
+XQB2_m4f OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
+XQB2_m4g OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
+XQB2_m4h OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
+XTA_m4 ea_m4 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_m4 eb_m4 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at -200 mV
 XQA1_m2a OUTP VINP ea_m2 VSS npn13G2 Nx=1 selft=0
 XQA1_m2b OUTP VINP ea_m2 VSS npn13G2 Nx=1 selft=0
 XQA1_m2c OUTP VINP ea_m2 VSS npn13G2 Nx=1 selft=0
 XQA1_m2d OUTP VINP ea_m2 VSS npn13G2 Nx=1 selft=0
+XQA1_m2e OUTP VINP ea_m2 VSS npn13G2 Nx=1 selft=0
+XQA1_m2f OUTP VINP ea_m2 VSS npn13G2 Nx=1 selft=0
+XQA1_m2g OUTP VINP ea_m2 VSS npn13G2 Nx=1 selft=0
+XQA1_m2h OUTP VINP ea_m2 VSS npn13G2 Nx=1 selft=0
 XQA2_m2a OUTN TAP4 ea_m2 VSS npn13G2 Nx=1 selft=0
 XQA2_m2b OUTN TAP4 ea_m2 VSS npn13G2 Nx=1 selft=0
 XQA2_m2c OUTN TAP4 ea_m2 VSS npn13G2 Nx=1 selft=0
 XQA2_m2d OUTN TAP4 ea_m2 VSS npn13G2 Nx=1 selft=0
+XQA2_m2e OUTN TAP4 ea_m2 VSS npn13G2 Nx=1 selft=0
+XQA2_m2f OUTN TAP4 ea_m2 VSS npn13G2 Nx=1 selft=0
+XQA2_m2g OUTN TAP4 ea_m2 VSS npn13G2 Nx=1 selft=0
+XQA2_m2h OUTN TAP4 ea_m2 VSS npn13G2 Nx=1 selft=0
 XQB1_m2a OUTP TAP8 eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB1_m2b OUTP TAP8 eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB1_m2c OUTP TAP8 eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB1_m2d OUTP TAP8 eb_m2 VSS npn13G2 Nx=1 selft=0
+XQB1_m2e OUTP TAP8 eb_m2 VSS npn13G2 Nx=1 selft=0
+XQB1_m2f OUTP TAP8 eb_m2 VSS npn13G2 Nx=1 selft=0
+XQB1_m2g OUTP TAP8 eb_m2 VSS npn13G2 Nx=1 selft=0
+XQB1_m2h OUTP TAP8 eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB2_m2a OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB2_m2b OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB2_m2c OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB2_m2d OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
-XTA_m2 ea_m2 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_m2 eb_m2 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_m2e OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
+XQB2_m2f OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
+XQB2_m2g OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
+XQB2_m2h OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
+XTA_m2 ea_m2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_m2 eb_m2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at 0 mV
-* Eight instances a device, because this quad alone sets the midscale transition.
 XQA1_z0a OUTN VINP ea_z0 VSS npn13G2 Nx=1 selft=0
 XQA1_z0b OUTN VINP ea_z0 VSS npn13G2 Nx=1 selft=0
 XQA1_z0c OUTN VINP ea_z0 VSS npn13G2 Nx=1 selft=0
@@ -283,82 +410,131 @@ XQB2_z0e OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
 XQB2_z0f OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
 XQB2_z0g OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
 XQB2_z0h OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
-XTA_z0 ea_z0 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_z0 eb_z0 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XTA_z0 ea_z0 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_z0 eb_z0 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at +200 mV
 XQA1_p2a OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
 XQA1_p2b OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
 XQA1_p2c OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
 XQA1_p2d OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
+XQA1_p2e OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
+XQA1_p2f OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
+XQA1_p2g OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
+XQA1_p2h OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
 XQA2_p2a OUTN TAP8 ea_p2 VSS npn13G2 Nx=1 selft=0
 XQA2_p2b OUTN TAP8 ea_p2 VSS npn13G2 Nx=1 selft=0
 XQA2_p2c OUTN TAP8 ea_p2 VSS npn13G2 Nx=1 selft=0
 XQA2_p2d OUTN TAP8 ea_p2 VSS npn13G2 Nx=1 selft=0
+XQA2_p2e OUTN TAP8 ea_p2 VSS npn13G2 Nx=1 selft=0
+XQA2_p2f OUTN TAP8 ea_p2 VSS npn13G2 Nx=1 selft=0
+XQA2_p2g OUTN TAP8 ea_p2 VSS npn13G2 Nx=1 selft=0
+XQA2_p2h OUTN TAP8 ea_p2 VSS npn13G2 Nx=1 selft=0
 XQB1_p2a OUTP TAP4 eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB1_p2b OUTP TAP4 eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB1_p2c OUTP TAP4 eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB1_p2d OUTP TAP4 eb_p2 VSS npn13G2 Nx=1 selft=0
+XQB1_p2e OUTP TAP4 eb_p2 VSS npn13G2 Nx=1 selft=0
+XQB1_p2f OUTP TAP4 eb_p2 VSS npn13G2 Nx=1 selft=0
+XQB1_p2g OUTP TAP4 eb_p2 VSS npn13G2 Nx=1 selft=0
+XQB1_p2h OUTP TAP4 eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB2_p2a OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB2_p2b OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB2_p2c OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB2_p2d OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
-XTA_p2 ea_p2 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_p2 eb_p2 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_p2e OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
+XQB2_p2f OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
+XQB2_p2g OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
+XQB2_p2h OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
+XTA_p2 ea_p2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_p2 eb_p2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at +400 mV
 XQA1_p4a OUTN VINP ea_p4 VSS npn13G2 Nx=1 selft=0
 XQA1_p4b OUTN VINP ea_p4 VSS npn13G2 Nx=1 selft=0
 XQA1_p4c OUTN VINP ea_p4 VSS npn13G2 Nx=1 selft=0
 XQA1_p4d OUTN VINP ea_p4 VSS npn13G2 Nx=1 selft=0
+XQA1_p4e OUTN VINP ea_p4 VSS npn13G2 Nx=1 selft=0
+XQA1_p4f OUTN VINP ea_p4 VSS npn13G2 Nx=1 selft=0
+XQA1_p4g OUTN VINP ea_p4 VSS npn13G2 Nx=1 selft=0
+XQA1_p4h OUTN VINP ea_p4 VSS npn13G2 Nx=1 selft=0
 XQA2_p4a OUTP TAP10 ea_p4 VSS npn13G2 Nx=1 selft=0
 XQA2_p4b OUTP TAP10 ea_p4 VSS npn13G2 Nx=1 selft=0
 XQA2_p4c OUTP TAP10 ea_p4 VSS npn13G2 Nx=1 selft=0
 XQA2_p4d OUTP TAP10 ea_p4 VSS npn13G2 Nx=1 selft=0
+XQA2_p4e OUTP TAP10 ea_p4 VSS npn13G2 Nx=1 selft=0
+XQA2_p4f OUTP TAP10 ea_p4 VSS npn13G2 Nx=1 selft=0
+XQA2_p4g OUTP TAP10 ea_p4 VSS npn13G2 Nx=1 selft=0
+XQA2_p4h OUTP TAP10 ea_p4 VSS npn13G2 Nx=1 selft=0
 XQB1_p4a OUTN TAP2 eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB1_p4b OUTN TAP2 eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB1_p4c OUTN TAP2 eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB1_p4d OUTN TAP2 eb_p4 VSS npn13G2 Nx=1 selft=0
+XQB1_p4e OUTN TAP2 eb_p4 VSS npn13G2 Nx=1 selft=0
+XQB1_p4f OUTN TAP2 eb_p4 VSS npn13G2 Nx=1 selft=0
+XQB1_p4g OUTN TAP2 eb_p4 VSS npn13G2 Nx=1 selft=0
+XQB1_p4h OUTN TAP2 eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB2_p4a OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB2_p4b OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB2_p4c OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB2_p4d OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
-XTA_p4 ea_p4 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_p4 eb_p4 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_p4e OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
+XQB2_p4f OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
+XQB2_p4g OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
+XQB2_p4h OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
+XTA_p4 ea_p4 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_p4 eb_p4 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * quad at +600 mV, dummy
 XQA1_p6a OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
 XQA1_p6b OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
 XQA1_p6c OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
 XQA1_p6d OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6e OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6f OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6g OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6h OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
 XQA2_p6a OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
 XQA2_p6b OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
 XQA2_p6c OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
 XQA2_p6d OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6e OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6f OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6g OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6h OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
 XQB1_p6a OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB1_p6b OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB1_p6c OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB1_p6d OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0
+XQB1_p6e OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0
+XQB1_p6f OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0
+XQB1_p6g OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0
+XQB1_p6h OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB2_p6a OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB2_p6b OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB2_p6c OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB2_p6d OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
-XTA_p6 ea_p6 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTB_p6 eb_p6 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XQB2_p6e OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
+XQB2_p6f OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
+XQB2_p6g OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
+XQB2_p6h OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
+XTA_p6 ea_p6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTB_p6 eb_p6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * tail slope compensation
 * The quad tails gain current with drain voltage, and with an odd number of
 * quads this leaves an error of -Vd/2 times one pair's tail conductance at
 * each crossing (4 mV at +-400 mV). XQK1 follows VINP while XQK2 sits at
 * mid-ladder, so their 7 NU tails add the opposite term and no offset.
-XQK1 OUTN VINP ek1 VSS npn13G2 Nx=4 selft=0
-XQK2 OUTP TAP6 ek2 VSS npn13G2 Nx=4 selft=0
-XTK1 ek1 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XTK2 ek2 NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m=7 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* Nx=8 each gives the drawn groups the width of their 7 NU tails
+XQK1 OUTN VINP ek1 VSS npn13G2 Nx=8 selft=0
+XQK2 OUTP TAP6 ek2 VSS npn13G2 Nx=8 selft=0
+XTK1 ek1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTK2 ek2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * sources 66 PU a side, about 9% over the mean collector current
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=33 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=33 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 m=33 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 m=33 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * loads to VCM, 1.2 kohm
 XRP OUTP VCM VSS rppd w=2u l=9.03u b=0

@@ -21,8 +21,8 @@ XQB4 OUTP INBN TAILB VSS npn13G2 Nx=1 selft=0
 * 5 NU per pair, 0.25 mA in all. An odd comparator next to Q or I weights the Q or I
 * pair down (4 NU), because Q and I swing about 1.3 times the ring taps and would pull
 * the averaged crossing toward their own.
-XMTA TAILA NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m={na} as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMTB TAILB NBIAS VSS VSS sg13_lv_nmos w=5u l=1u ng=1 m={nb} as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMTA TAILA NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m={na} as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMTB TAILB NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m={nb} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * loads
 * The gain is the load drop over VT. We chose 1.33 kohm (175 mV drop, gain 6.4) as a

@@ -2,8 +2,8 @@
 
 # device sizes as in cells/core.spice; w is the total width over all fingers
 array set size {
-    tail    {w 5 l 1 ng 1}
-    source  {w 20 l 0.5 ng 2}
+    tail    {w 10 l 2 ng 1}
+    source  {w 20 l 1 ng 2}
     load    {w 2 l 9.03}
     delay   {w 1 l 2.8}
     ring    {w 2}
@@ -13,13 +13,11 @@ array set size {
 set ring_length {6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25 6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25}
 
 # instance counts
-set count(quad)        4   ;# instances a device, plain quads
-set count(quad_mid)    8   ;# instances a device, I quad at 0 mV
+set count(quad)        8   ;# instances a device, every quad
 set count(pair_tail)   7   ;# NU units a quad pair tail
-set count(offset)      8   ;# XQC instances (Nx), a multiple of 4
+set count(offset)      16  ;# XQC instances (Nx), a multiple of 4
 set count(offset_tail) 14  ;# XTC NU units
-set count(match)       8   ;# XQLP and XQLN instances a side
-set count(comp)        4   ;# XQK1 and XQK2 instances (Nx) each, even
+set count(comp)        8   ;# XQK1 and XQK2 instances (Nx) each, even
 set count(comp_tail)   7   ;# XTK1 and XTK2 NU units each
 set count(source_q)    29  ;# PU units a side, Q
 set count(source_i)    33  ;# PU units a side, I
@@ -48,8 +46,8 @@ set quads(i) {
 
 # pitches and clearances, um
 set hbt_pitch    5.5
-set tail_pitch   2.6
-set source_pitch 3.2
+set tail_pitch   3.6
+set source_pitch 4.2
 set res_pitch    3.4
 set track_pitch  1.2
 set trunk_pitch  3.0
@@ -192,7 +190,7 @@ proc quad_groups {folder} {
     set groups {}
     foreach {name x tap_a tap_b} $::quads($folder) {
         set y [expr {$x eq "OUTP" ? "OUTN" : "OUTP"}]
-        set n [expr {$name eq "z0" ? $::count(quad_mid) : $::count(quad)}]
+        set n $::count(quad)
         set pair_a [list n $n a [list $x VINP] b [list $y $tap_a] e e_a_$name tail $::count(pair_tail)]
         set pair_b [list n $n a [list $x $tap_b] b [list $y VINN] e e_b_$name tail $::count(pair_tail)]
         lappend groups [list name $name pairs [list $pair_a $pair_b]]
@@ -204,14 +202,12 @@ proc folder_groups {folder} {
     set quad [quad_groups $folder]
     set half [expr {[llength $quad] / 2}]
     if {$folder eq "q"} {
-        # offset current and the matching load at the centre, the offset HBT split either side
+        # offset current at the centre, its HBT split in two halves
         set n [expr {$::count(offset) / 4}]
         set t [expr {$::count(offset_tail) / 2}]
         set offset [list n $n a {OUTN TAP9} b {OUTN TAP9} e e_c tail $t]
-        set load [list n $::count(match) a {OUTP VCM} b {OUTN VCM} e VCM tail 0]
         set middle [list \
             [list name c_left pairs [list $offset]] \
-            [list name match pairs [list $load]] \
             [list name c_right pairs [list [dict replace $offset tail [expr {$::count(offset_tail) - $t}]]]]]
         return [concat [lrange $quad 0 [expr {$half - 1}]] $middle [lrange $quad $half end]]
     }

@@ -32,17 +32,29 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def deck(template, header, netlist, replacements=()):
+def defined_subcircuits(netlist):
+    """Names of the subcircuits that a netlist defines, in lower case."""
+    names = set()
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt":
+            names.add(fields[1].lower())
+    return names
+
+
+def deck(template, header, netlist, replacements=(), schematics=()):
     """A deck from a bench template: kit header and the leaf cells first, $ROOT resolved.
 
-    The bench lists every leaf cell, so the netlist holds each one, extracted where it is drawn.
+    The bench lists every leaf cell, so the netlist holds each one, extracted where it is
+    drawn. `schematics` names cells that the bench takes from cells/ instead.
     """
     text = Path(template).read_text().replace("$ROOT", str(ROOT))
     for old, new in replacements:
         if old not in text:
             raise MeasureError(f"{template} has no line '{old}' to replace")
         text = text.replace(old, new)
-    includes = "\n".join(f".include {path}" for path in [header, netlist])
+    cells = [ROOT / f"cells/{name}.spice" for name in schematics]
+    includes = "\n".join(f".include {path}" for path in [header, netlist, *cells])
     title, _, body = text.partition("\n")
     return f"{title}\n{includes}\n{body}"
 

@@ -1,0 +1,31 @@
+"""The thresholds bench with the core's schematic in place of its extracted netlist.
+
+signoff's extraction joins the separate npn13G2 instances of each matched device into
+one device (nx = 4 or 8), which draws one area error where the layout has four or eight,
+so a mismatch sample of the extracted core overstates the HBT offsets. This bench stands
+in for the mismatch rows until that is mended.
+"""
+
+import sys
+
+from . import spice, thresholds
+from .data import MeasureError
+
+TEMPLATE = spice.ROOT / "benches/thresholds.sp"
+
+
+def main():
+    try:
+        folder, header, netlist = spice.environment()
+        if "core" in spice.defined_subcircuits(netlist):
+            raise MeasureError("the bench's netlist already holds the core; list every leaf cell but the core")
+        process, run = spice.start(folder, "thresholds", spice.deck(TEMPLATE, header, netlist, schematics=["core"]))
+        spice.finish(process, run)
+    except MeasureError as error:
+        print(f"measure.core_schematic: {error}", file=sys.stderr)
+        return 1
+    return thresholds.main(["thresholds", str(run)])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
