@@ -5,7 +5,7 @@ BUILD := build
 
 PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib
 
-.PHONY: all setup rtl logic converter unit test clean
+.PHONY: all setup rtl logic converter unit test crossed clean
 
 all: rtl
 
@@ -37,11 +37,16 @@ converter: rtl
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# the project's test command: measurement tests, then the whole sign-off
+# the project's test command: measurement tests, then the whole sign-off of every configuration
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: unit rtl layout
 	@cat signoff/pending
-	signoff run $(CONFIG) | tee $(BUILD)/signoff.log
-	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off verdict is neither PASS nor OPEN"; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+		log=$(BUILD)/$$(basename $$config .toml).signoff.log; \
+		signoff run $$config | tee $$log; \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config: verdict is neither PASS nor OPEN"; status=1; }; \
+	done; exit $$status
 
 # the drawn core from its Magic script
 .PHONY: layout
@@ -50,6 +55,12 @@ layout:
 	rm -f $(BUILD)/layout/core.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
 	@test -s $(BUILD)/layout/core.gds || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+
+# each block's shortest bench at corners that cross process, rails, temperature and
+# passives; outside CI, the results are recorded in the design notes
+CROSSED := slow_hot,fast_cold_low,slow_passives_fast,fast_passives_slow
+crossed: layout
+	signoff sim benches/crossed.toml thresholds startup headroom --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed
 
 clean:
 	rm -rf $(BUILD) spec

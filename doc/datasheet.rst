@@ -3,8 +3,9 @@ pigeon-gray datasheet
 
 pigeon-gray converts a differential input of 0.8 Vpp into a 6-bit code at 400 MS/s.
 It is a folding and interpolating converter in IHP SG13G2: npn13G2 folders on AVDD = 1.8 V, sg13_lv StrongARM comparators on DVDD = 1.2 V, and a SystemVerilog correction stage that removes the effect of the delay between the coarse and the fine path.
-Every figure below is from the schematic on transistors, with the correction stage co-simulated in Icarus, and names the run that made it.
-No block is drawn yet.
+The folder-and-interpolator core (the Q and I folders, the interpolation ring and the Q and I delay resistors) is drawn, and every bench that simulates it takes its extracted netlist.
+The other blocks are schematics with estimated wire loads.
+Each figure names its view (schematic or extracted) and the run that made it, and the README's results table holds the specification's rows.
 
 Operation
 ---------
@@ -36,9 +37,9 @@ The correction holds while the input moves less than 8 LSB between the coarse an
 Special cases
 -------------
 
-Out of range (the oor folder's decision at 0) forces 63 or 0 by the aligned g5.
-In cases 4 and 8 with the aligned g4 at 0, the I crossing at a range end lies between the two samples, so the fine sample is on the other side of that end from the coarse one, and the in-range decision is inverted.
-The code saturates when the fine sample has left the range, and 63 never wraps to 0.
+Out of range forces 63 or 0 by the aligned g5.
+Within 8 codes of either end (qf = 0 and g4 = 0) the range decision is the fine I decision ii, which crosses exactly at +-400 mV, so the code saturates exactly where the fine sample leaves the range and 63 never wraps to 0.
+Elsewhere the in-range comparator decides, so it only has to be right within 8 codes (100 mV) of its threshold, like G4R and G5R.
 The four codes that no correction can explain (cases 9 to 12) assert FLAG and repeat the previous code.
 
 Timing
@@ -70,7 +71,7 @@ Figures
 -------
 
 The figures of the specification's rows, with the runs that made them, are in the README's results table.
-The ones below describe the blocks and come from the block decks and the same runs.
+The ones below describe the blocks of the first cut (four instances on the Q and I quads, NU 5u/1u, PU 10u/0.5u, schematic) and come from the block decks and the runs named.
 
 .. list-table::
    :header-rows: 1
@@ -100,6 +101,11 @@ The ones below describe the blocks and come from the block decks and the same ru
      -
      -
      - comparator block deck, 2 and 3 seeds (an estimate)
+   * - Latch offset referred to the preamplifier input, one sigma, left out of the DC thresholds
+     - about 0.84 mV (0.07 LSB)
+     -
+     -
+     - an estimate: about 5.4 mV differential from the 6u/0.18u input pair over a preamplifier gain of 6.4
    * - VCM at 0.75 mA sink
      - 1.297 V
      - 1.287 V
@@ -115,7 +121,7 @@ The ones below describe the blocks and come from the block decks and the same ru
 Curves
 ------
 
-The curves are made by ``doc/plots.py`` from the runs named in their captions.
+The curves are made by ``doc/plots.py`` from the runs named in their captions, all of the first cut on its schematic.
 
 .. figure:: spectrum.png
 
@@ -128,3 +134,152 @@ The curves are made by ``doc/plots.py`` from the runs named in their captions.
 .. figure:: fold.png
 
    Q and I folds with the interpolator ring attached, tt (run B2 of the README).
+
+Layout
+------
+
+The core (folder_q, folder_i, the interpolation ring and the four delay resistors) is drawn by one Magic script, ``layout/core.tcl``, which ``make layout`` runs to write ``build/layout/core.gds``.
+The HBTs are the kit's npn13G2 cell from ``sg13g2_pr.gds``, read after ``gds readonly true``, and the MOS and rppd devices come from the kit's Magic generators.
+Every wire is a straight rectangle placed by the script, without a router.
+Device sizes and instance counts sit in tables at the top of the script, so a schematic change is an edit of one row.
+
+.. figure:: layout.png
+
+   The core, 403 um x 159 um, with the I folder above the ring band and the Q folder below it.
+   Made by ``make layout`` and ``$PYTHON_EXE doc/layout_image.py``.
+
+Floorplan
+~~~~~~~~~
+
+A band across the middle holds the resistors, and the I folder lies above it with the Q folder mirrored below.
+Each folder is built outward from the band in the same order, so the two are mirror images about the ring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strip, from the band outward
+     - Contents
+   * - Inner base channel
+     - M3 tracks VINP, tap, VINN
+   * - Inner HBT row
+     - bases toward the band, collectors outward
+   * - Collector channel
+     - OUTP and OUTN on M3, 2.8 um apart
+   * - Outer HBT row
+     - collectors toward the channel, bases outward
+   * - Outer base channel
+     - VINN, tap, VINP
+   * - Tails
+     - two rows of NU units under their quads, NBIAS between the rows, substrate ties either side
+   * - Sources
+     - one row of PU units in one n-well, with its n-well tie
+   * - Tap buses
+     - one M3 track for each ladder tap that the folder uses
+
+Horizontal wires are on M3 and vertical ones on M2 inside a strip.
+M4 straps cross the strips: each pair's emitter line goes out to its tail tracks, each tap track to its bus, and each folder output to its sources and to the band.
+The band holds, from left to right, the four loads, the ring and the four delay resistors, each array with a dummy at each end.
+Its Q and I buses and the phase tracks end at the right edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Where
+     - Layer
+   * - AVDD, VSS, PBIAS, NBIAS, VCM, VINP, VINN
+     - vertical trunks at the left edge, labelled at their lower ends
+     - M4
+   * - TAP1 to TAP11, VREFP, VREFN
+     - left ends of the tap buses, Q taps at the bottom and I taps at the top
+     - M3
+   * - QP, QN, IP, IN, QPD, QND, IPD, IND, PH1P to PH7N
+     - right edge of the band
+     - M3
+
+Matching
+~~~~~~~~
+
+Each pair of a quad occupies four columns of the two HBT rows, with its two devices in a common centroid, ABBA above and BAAB below.
+The I quad at 0 mV has eight instances a device and uses eight columns, ABBAABBA over BAABBAAB.
+The quads of a folder sit in one row in threshold order, with the dummy quads (+-500 mV for Q, +-600 mV for I) at the ends, for example in Q (thresholds in mV):
+
+    -500 (dummy), -300, -100, offset half, matching load, offset half, +100, +300, +500 (dummy)
+
+The centre of the Q row holds the sixteen idle HBTs of the matching load, in the same ABBA pattern of its OUTP and OUTN halves, with the eight-instance offset HBT split into two halves either side of it.
+The centre of the I row holds the quad at 0 mV, with the tail compensation HBTs XQK1 to its left and XQK2 to its right.
+These two are not interleaved, because their emitters differ.
+
+The tails of a group are two rows of NU units just outside it (on the side away from the ring), in a checkerboard of its two tails (7 NU each at present).
+The PU sources of a folder form one row in the middle of the folder, with OUTP and OUTN units alternating.
+
+The ring resistors are one array of the sixteen segments in ring order, with a dummy at each end.
+Adjacent segments share a node at alternate ends, so every ring node is a short jumper.
+The segments have equal width and pitch but different lengths (4.16 to 6.25 um), so each segment is drawn at its own length and centred on a common axis, with the same heads.
+The dummies take the longest length, and all dummies in the band have both heads on VCM, so LVS drops them as shorted devices.
+Splitting the segments into equal units was not done, because the head resistance of each unit would change the fitted ratios.
+
+Results
+~~~~~~~
+
+``signoff run signoff/core.toml`` ended with SIGNOFF PASS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, kit KLayout decks on one thread
+     - clean (antenna and density rules not run)
+   * - LVS, Magic extraction against ``cells/core.spice``
+     - matched
+   * - Area
+     - 64,262 um^2 (403 um x 159 um)
+   * - Wiring capacitance, all nets
+     - 3.02 pF
+   * - Planted fault (tests/faults/core_wrong_net.patch)
+     - caught by LVS
+
+The row on the core alone is the smaller of the peak Q and I folds, from a DC sweep of the extracted core over +-400 mV with the project's bias and ladder cells and 20 fF on every comparator input (``benches/core_fold.sp``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q peak
+     - I peak
+     - Limit
+   * - tt
+     - 97.6 mV
+     - 96.6 mV
+     - at least 60 mV
+   * - slow_cold
+     - 103.5 mV
+     - 102.0 mV
+     - at least 60 mV
+   * - fast_hot
+     - 83.5 mV
+     - 82.8 mV
+     - at least 60 mV
+
+The schematic gives 96.4 mV and 95.7 mV at tt (``signoff sim signoff/core.toml core_fold --corner tt --schematic``).
+
+The folder outputs carry the wiring that sets the fold delay:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring capacitance
+   * - QP, QN
+     - 204 fF, 209 fF (31 fF of it between the two)
+   * - IP, IN
+     - 221 fF, 225 fF (34 fF between the two)
+   * - VINP, VINN
+     - 231 fF each
+
+About 60 fF of each output's share is to AVDD and about 25 fF to PBIAS, most of it between the drain of each PU unit and its own source columns and gates.
+Shorter sources (10u/0.25u in two fingers) will roughly halve that part.
+
+Note that signoff's extracted netlist joins the parallel HBT instances of a device into one npn13g2 with nx = 4 (nx = 8 for the quad at 0 mV), and its HBTs carry no selft=0.
+A mismatch run on the extracted core therefore draws one area error a device, not one an instance, and the self-heating network is active.

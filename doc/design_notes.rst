@@ -61,15 +61,133 @@ No operating point once mismatch is drawn
    Every npn13G2 now has selft=0. A device dissipates 0.3 mW at most, and the kit's 11 K/mW for a single emitter gives 3 K, shared by both sides of a pair at its crossing.
    At slow_cold the operating point with mismatch still failed on the g5 folder, with self-heating off. Shunts of 1 Tohm on every node (rshunt) let it converge, and they draw 1 pA at 1 V.
 
-Operating points at fast_hot with mismatch
-   With mismatch at fast_hot the operating point of the thresholds bench still fails its gmin and source stepping and falls back to a transient one, which takes about 9 minutes a sample.
-   In the whole CI run 13 of the 16 fast_hot samples were void, because even the transient fallback failed (on the bias core in the noise run of seed 1).
-   This is open: a starting point for the bias core (a nodeset from the nominal run) is the first thing to try.
+Latches on a metastable point in DC sweeps
+   With mismatch, the operating point of the thresholds bench failed gmin and source stepping and fell back to a transient one at tt (samples 1 and 5 of the resized core) and at fast_hot (13 of 16 samples in the first whole CI run).
+   A nodeset of every node from the nominal run did not help, and neither did one on the latch outputs alone.
+   The same decks without the latches converged at every seed tried (tt 1, 2, 5 and fast_hot 1 to 6).
+   With CLK low the set-reset stages hold, and the nominal operating point put them on their metastable point (D0 at 0.57 V), which is no longer a solution once the devices are mismatched.
+   The latches take no part in a DC threshold, so the converter is split into the front end (``cells/frontend.spice``: ladder, bias, folders, core, preamplifiers and averaging ring) and the 21 latches, and the thresholds bench sweeps the front end alone.
+   The thresholds measurement fails a run whose log shows a transient operating point.
 
 Rppd bulk warnings
    The rppd loads of the preamplifiers sit at DVDD with their bulk on VSS, and every run warns that V(i1,c) exceeds the model's vmax.
    The kit's rppd card sets no vmax, so the limit is the default of the r3_cmc model, and the warning is left as it is.
    The kit's documentation on the rppd's voltage rating was not read here, so this stays to be checked when the core is drawn.
+
+In-range comparator narrowed the end codes
+   With 16 tt samples the largest DNL was 0.89 LSB, on code 1 (sample 16), and code 1 had a DNL sigma of 0.24 LSB against 0.09 for the other codes.
+   The in-range comparator of that sample crossed at -377.9 mV instead of -400 mV, so codes 0 and 1 met at its crossing and not at the fine one.
+   Its folder has single-instance quads and a gain of about 0.6 into an undivided preamplifier, and it cannot be made good to a fraction of an LSB at any reasonable size.
+   Near either end (qf = 0 and g4 = 0) the correction stage now takes the fine sample's side of the end from ii, as it already aligned g5 and g4 to the I fold.
+   The in-range comparator then only has to be right within 8 codes of its threshold.
+   Recomputed from the same sweeps, the largest DNL of those 16 samples fell to 0.36 LSB.
+
+Mismatch budget
+   The worst tt samples of the first cut (DNL 0.755 LSB at seed 12, midscale -1.19 LSB at seed 10) came from several classes at once.
+   Each class of devices was simulated alone with mismatch (mm_ok=0 on every other device) over 16 seeds, on the core with eight instances on the I quad at 0 mV.
+   Switching one class off changes the draws of the others, so the table gives the spread of each class alone rather than shares of one sample.
+
+   .. list-table:: Thresholds bench, 16 seeds, one class with mismatch (the nominal DNL is 0.11 LSB)
+      :header-rows: 1
+
+      * - Class
+        - Largest DNL, tt
+        - Midscale sigma, tt
+        - Midscale sigma, fast_hot
+      * - folder HBTs
+        - 0.41 LSB
+        - 0.229 LSB
+        - 0.262 LSB
+      * - folder tails and constant currents
+        - 0.15 LSB
+        - 0.141 LSB
+        - 0.155 LSB
+      * - PMOS sources
+        - 0.17 LSB
+        - 0.141 LSB
+        - 0.213 LSB
+      * - folder loads
+        - 0.12 LSB
+        - 0.018 LSB
+        - not run
+      * - preamplifier HBTs
+        - 0.29 LSB
+        - 0.065 LSB
+        - 0.090 LSB
+      * - preamplifier tails and loads
+        - 0.12 LSB
+        - 0.005 LSB
+        - not run
+      * - ladder
+        - 0.11 LSB
+        - below 0.001 LSB
+        - not run
+      * - ring, delay resistors and averaging ring
+        - 0.12 LSB
+        - 0.003 LSB
+        - not run
+      * - bias cell
+        - 0.11 LSB
+        - below 0.001 LSB
+        - not run
+      * - every class
+        - 0.89 LSB
+        - 0.335 LSB
+        - 0.434 LSB
+
+   The fast_hot column is from the core with eight instances on the Q quads at +-100 mV as well.
+   The DNL outliers were the end codes of the previous note, and halving the averaging ring resistors changed nothing (largest DNL 0.33 against 0.36 LSB, midscale sigma 0.32 against 0.32 LSB, tt).
+   The midscale error has three similar parts, so all three were resized:
+
+   .. list-table:: Resizing steps, 16 seeds each, DNL with the end logic above
+      :header-rows: 1
+
+      * - Core
+        - Corner
+        - Largest DNL
+        - Midscale
+      * - I quad at 0 mV with eight instances, idle HBTs as a matching load on Q
+        - tt
+        - 0.36 LSB
+        - -0.44 to 0.81 LSB, sigma 0.32
+      * - also the Q quads at +-100 mV with eight, no idle load
+        - tt
+        - 0.33 LSB
+        - -0.37 to 0.61 LSB, sigma 0.29
+      * - the same
+        - fast_hot
+        - 0.44 LSB
+        - -0.51 to 0.97 LSB, sigma 0.43
+      * - every Q and I quad with eight
+        - tt
+        - 0.33 LSB
+        - -0.41 to 0.33 LSB, sigma 0.23
+      * - also NU at 10u/2u and PU at 10u/1u
+        - fast_hot
+        - 0.33 LSB
+        - -0.53 to 0.40 LSB, sigma 0.23
+      * - the same
+        - slow_cold (11 of 16 seeds had finished)
+        - 0.26 LSB
+        - -0.24 to 0.19 LSB, sigma 0.13
+
+   NU went from 5u/1u to 10u/2u and PU from 10u/0.5u to 10u/1u everywhere, bias diodes included, so every mirror keeps its ratio.
+   The longer PU keeps its width, so the drain capacitance on the folder outputs is unchanged.
+   These runs were made in scratch copies of the project with ``signoff sim ... thresholds --samples 16``.
+
+Fold delay against midscale
+   The plan cut the fold delay to 370 ps with shorter PMOS sources (10u/0.25u in two fingers).
+   In a 30 ns transient of the front end alone at tt, that gave 398 ps at the slowest slope against 489 ps, and 54 ps of spread with slope against 74 ps.
+   At a quarter of the gate area the sources' mismatch doubles, and the sources were already the second part of the midscale error (0.21 LSB sigma at fast_hot), so the change would have broken the midscale row.
+   The resizing for matching went the other way: eight instances on every quad gave 525 ps, and with the longer NU and PU 557 ps (69 ps of spread).
+   The specification's rows come first, so the fold delay stays over the plan's 370 ps, and the own row fold_delay holds the figure reached on the extracted core.
+   The converter bench on the extracted core of the previous sizes gave 576 ps and 100 ps of spread at tt, with 35.2 dB SNDR against 35.5 dB on the schematic.
+
+Extracted HBT instances joined
+   signoff's extraction joins the separate npn13G2 instances of a device into one device with nx = 4 or 8, and drops selft=0.
+   The kit draws one area error a device whatever its nx, so a mismatch sample of the extracted core draws two to 2.8 times the HBT spread of the drawn layout, whose instances are separate devices.
+   On 16 tt seeds the extracted core of the previous sizes read midscale sigma 0.51 LSB against 0.32 on its schematic.
+   The mismatch rows therefore also run on the core's schematic (bench thresholds_schematic, rows dnl_schematic_core, missing_codes_schematic_core and midscale_schematic_core), and the locked rows on the extracted core stay open with a reason that starts with 'tool:' wherever they fail.
 
 Logic
 -----
@@ -80,6 +198,7 @@ End straddles wider than one code
    In cases 4 and 8 with the aligned g4 at 0 the I crossing at the end lies between the two samples, so the fine sample is on the other side of the end from the coarse one.
    The in-range decision is inverted there, so the code saturates when the fine sample has left the range and follows the table, without a flip, when it has not.
    Every straddle of up to seven codes is now exact.
+   The end logic of the note on the in-range comparator later replaced the inversion, and covers these straddles too.
 
 Benches
 -------
@@ -103,3 +222,36 @@ Aperture fit on a plateau
 Converter transient time
    The converter transient at tt ran past 26 CPU minutes with reltol = 1e-4 and a 20 ps step limit.
    It runs with reltol = 1e-3 and a 50 ps limit, which took 64% and 50% of the time on a 25 ns test; the thresholds bench keeps 1e-4, because it reads small differences.
+
+Layout
+------
+
+rppd without EXTBlock
+   Magic writes its rppd cells without EXTBlock (111/0), and a trial layout showed LVS no resistor at all.
+   After ``gds write`` the script copies the pSD box of each rppd cell onto 111/0 with KLayout, which is how the kit's own rppd PCell draws it.
+
+Label positions all read as zero
+   ``findlabel`` in Magic without a display reported "The box is not in the same coordinate system as the window", so every device pin position read as 0 and LVS found shorts between unrelated ports.
+   Setting the box inside the freshly loaded device cell before ``findlabel`` fixed it.
+
+Vias with no cut
+   Magic makes no via cut in a region narrower than 0.2 um, and the via regions on the 0.2 um MOS columns came out 0.195 um wide where both edges were rounded to the grid separately.
+   The tails and sources were open.
+   Device positions are now snapped before the vias are placed, and via regions on columns are 0.22 um wide.
+
+M2.b inside the generated MOS cells
+   With the diffusion vias over the whole finger, the generator's M2 on source and drain ends 0.105 um from its own M2 gate pad, which gave 792 M2.b errors.
+   The diffusion vias now cover 80% of the finger.
+
+Q matching load bases floating
+   The VCM strap of the Q matching load stopped at the outer HBT row and missed the outer base channel, so the bases of eight idle HBTs floated.
+   The strap now reaches the outer channel.
+
+Ring Q taps open
+   The track that joins the Q ends of the ring stopped short of its M4 strap to the QP and QN buses, and LVS showed QP and QN each missing two rppd ends.
+   The track now runs past the strap.
+
+Heavy folder outputs
+   The first clean layout put 331 to 375 fF of wiring on QP, QN, IP and IN (96 fF of it between QP and QN), from full-width tracks 0.4 to 0.8 um apart and full-length M2 on every PU source column.
+   The collector tracks are now 0.6 um wide and 2.8 um apart, AVDD and VCM run between the P and N tracks, the source and band tracks span only their devices, and the PU source columns reach AVDD through via stacks.
+   The outputs now carry 204 to 225 fF.

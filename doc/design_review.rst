@@ -103,3 +103,94 @@ Each was run in the shortest simulation that shows it, one block at one corner w
      - Handled in the startup measurement from the start: the final value comes from a copy powered from time zero, which must carry the design current within 25%, and each ramped copy must reach it within 5%.
        With the start-up kick removed and the core held at zero, the core stays at zero current at tt and slow_cold and the measurement fails.
      - ``startup`` bench; own rows ``bias_current_n`` and ``bias_current_p``
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block beside runs of the converter, thresholds and core, and the updated plan was given to one more reviewer who had no part in it.
+Findings R1 to R14 and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Mismatch over budget: DNL 0.755 LSB at tt seed 12, midscale -1.19 LSB at tt seed 10.
+     - serious
+     - Budget by device class (design notes, "Mismatch budget"). Every Q and I quad has eight instances a device, NU is 10u/2u and PU 10u/1u. The DNL outliers were the end codes, mended in the logic (R15).
+     - rows ``dnl``, ``midscale``, ``missing_codes`` and their ``_schematic_core`` stand-ins, 16 seeds at three corners
+   * - R2
+     - Void samples: the operating point with mismatch fell back to a transient one, 13 of 16 fast_hot samples void.
+     - serious
+     - The cause was the latches' set-reset stages on a metastable point. The thresholds bench sweeps the front end without the latches, and a transient operating point fails the run.
+     - measurement test on a log with the fallback; every sample of the thresholds benches runs
+   * - R3
+     - Slow fold: 403 to 473 ps from the input to the Q and I zero crossings, 70 ps more at 66 mV/ns than at 98 mV/ns.
+     - serious
+     - Not met. Shorter sources would have cut the delay to about 400 ps but doubled their share of the midscale error, so the matching work kept the sources' width and added collectors (design notes, "Fold delay against midscale").
+     - ``converter`` bench prints ``fold_delay_ps`` and ``fold_delay_spread_ps`` at every corner; own row ``fold_delay`` holds the figure reached
+   * - R4
+     - Kickback: a ring tap kicked by up to 29 mV 38 ps after the edge, which the DC thresholds cannot see.
+     - serious
+     - Measured: the dynamic thresholds of D0, D1, D7, D8, D9 and D15 lie within 0.025 LSB of the DC ones at tt, so no cancellation was added.
+     - ``make kickback``, recorded in the datasheet
+   * - R5
+     - CI time of 74 minutes.
+     - serious
+     - R2 mended, ``set xtrtol=7`` in every transient deck, the measurements' own time limits removed.
+     - whole CI time in the README
+   * - R6
+     - Command benches read the schematics of other cells, so they would not take the extracted core.
+     - serious
+     - Every command bench lists its leaf cells in ``cell``, and measure/spice.py no longer reads cells/.
+     - the run folders of supply, fast and headroom hold the extracted core
+   * - R7
+     - Folder saturation at the outer corners: 0.44 V forward base-collector bias at slow_cold 85 C.
+     - minor
+     - See the README's results for the figure on the resized core.
+     - own row ``folder_saturation``
+   * - R8
+     - The Python encoder is a second copy of the case table with no test tying it to the RTL.
+     - minor
+     - A test runs both on every fine position against every coarse position from 8 codes below to 8 above the range, and on every single bubble.
+     - tests/test_encoder_rtl.py
+   * - R9
+     - The DC thresholds leave out the latch offset.
+     - minor
+     - Stated in the datasheet as an estimate with its basis.
+     - datasheet
+   * - R10
+     - The core's ports left out the undelayed Q and I that the coarse qf and if comparators take.
+     - serious
+     - The core exports QP, QN, IP and IN beside QPD to IND and the six phase pairs.
+     - core LVS; ``converter`` bench on the extracted core
+   * - R11
+     - No affordable lever for a 300 ps fold: at a fixed swing the PMOS drains' time constant does not depend on current.
+     - serious
+     - As R3. Neutralisation was not needed (R4), and no powered isolation stage was added.
+     - own row ``fold_delay``; row ``power``
+   * - R12
+     - The midscale budget sat below the HBT floor at fast_hot.
+     - serious
+     - Eight instances on every quad, not only the one at 0 mV, and larger NU and PU, because the sources and tails were as large as the HBT part at fast_hot.
+     - ``thresholds_schematic`` bench at fast_hot, 16 seeds
+   * - R13
+     - The model's agreement row would fail by construction with DC tables alone.
+     - serious
+     - Belongs to the model, which is not built yet.
+     - ``agreement`` bench, with the model
+   * - R14
+     - The nets from the core to the comparators are not drawn and would lose their estimates.
+     - minor
+     - The front end keeps estimated wire loads on QP to IN, QPD to IND and the phases.
+     - ``converter`` bench
+   * - R15
+     - Found while closing R1: the in-range comparator of tt seed 16 crossed at -377.9 mV, 1.8 LSB inside the range, and narrowed code 1 (DNL 0.89 LSB).
+     - serious
+     - Near either end (qf = 0, g4 = 0) the correction stage takes the fine sample's side of the end from ii, so the in-range comparator only has to be right within 8 codes.
+     - ``logic`` bench walks in-range offsets of up to 7 codes; tests/test_encoder_rtl.py

@@ -57,22 +57,22 @@ That is well over the 30-minute aim, and the fast_hot operating points are the f
 
 ## Blocks
 
-Each block is one hand-written SPICE subcircuit in `cells/`.
+Each block is one hand-written SPICE subcircuit in `cells/`. The core is drawn by `layout/core.tcl`.
 
 | Block | Contents | Current at tt |
 |---|---|---|
 | `ladder` | 12 rppd segments of 50 ohm between VREFP = 1.65 V and VREFN = 1.05 V | 1.0 mA from the references |
 | `folder_g5`, `folder_g4`, `folder_oor` | cross-coupled quads at 0, +-200 and +-400 mV, single-instance devices, constant current on the even ones | 0.75 to 0.8 mA each |
-| `folder_q`, `folder_i` | 6 and 7 quads with a dummy at each end, four separate instances a device, constant current on Q | 2.45 and 2.8 mA |
-| `interpolator` | rppd ring Q to -I to -Q to I, segment ratios fitted on the simulated fold | in the folder loads |
+| `core` (drawn) | `folder_q` and `folder_i` (6 and 7 quads with a dummy at each end, eight separate instances a device, constant current on Q), the `interpolator` ring from Q to -I to -Q to I, and the four Q and I delay resistors | 2.45 and 2.8 mA |
 | `preamp` | two npn13G2 pairs on rppd loads to DVDD, tails weighted for the comparators next to Q and I | 0.27 mA each, 21 in all |
 | `latch` | sg13_lv StrongARM, buffers and NAND SR latch | about 0.07 mW each at 400 MHz |
-| `comparator` | preamp and latch | |
 | `bias` | delta-VBE PTAT cell with start-up, NBIAS and PBIAS mirrors, VCM follower | 0.38 mA |
-| `converter` | the analog top, with the averaging ring over the 16 fine preamplifier outputs | |
+| `frontend` | ladder, bias, folders, core, the 21 preamplifiers and the averaging ring over the 16 fine preamplifier outputs | |
+| `converter` | the analog top: front end and the 21 latches | |
 
 Every folder output has a PMOS source from AVDD that carries a little more than its mean collector current, and an rppd load to VCM (about 1.30 V), so the loads carry only the fold signal.
-Tails are whole multiples of the unit NU (sg13_lv_nmos 5u/1u, 25 uA at 27 C, PTAT), sources of the unit PU (sg13_lv_pmos 10u/0.5u).
+Tails are whole multiples of the unit NU (sg13_lv_nmos 10u/2u, 25 uA at 27 C, PTAT), sources of the unit PU (sg13_lv_pmos 10u/1u).
+The DC thresholds are taken on the front end, because the latches take no part in them.
 
 ## Pins
 
@@ -89,16 +89,21 @@ Decision bits: D0 to D15 are the fine comparators, D16 QF, D17 IF, D18 G4R, D19 
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog 13, make, and Python 3 with numpy, scipy and pytest (`/usr/bin/python3`).
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, Icarus Verilog 13, make, and Python 3 with numpy, scipy, pytest and matplotlib (`/usr/bin/python3`).
+`make setup` installs the Python packages from Debian's archive.
 `signoff run` is the project's sign-off, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make setup` | installs the Debian packages that the measurements, tests and plots import |
+| `make layout` | draws the core into `build/layout/core.gds` |
 | `make converter` | builds the correction stage for co-simulation and runs the converter bench at tt, printing its figures |
-| `make test` | the measurement tests, then `signoff run signoff/pigeon_gray.toml` whole; fails unless the verdict is SIGNOFF PASS or SIGNOFF OPEN |
+| `make test` | the measurement tests, the layout, then `signoff run` whole on `signoff/core.toml` and `signoff/pigeon_gray.toml`; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN |
 | `make logic` | the self-checking RTL bench alone |
+| `make kickback` | dynamic against DC thresholds of six fine comparators at tt (about 30 minutes, not in CI) |
+| `make crossed` | the thresholds, startup and headroom benches at four crossed corners (not in CI) |
 
-`.ci/run` installs the Debian packages it needs and calls `make test`.
+`.ci/run` calls `make setup` and then `make test`.
 
 ## Documents
 
