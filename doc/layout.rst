@@ -8,7 +8,7 @@ Device sizes and instance counts sit in tables at the top of the script, so a sc
 
 .. figure:: layout.png
 
-   The core, 403 um x 159 um, with the I folder above the ring band and the Q folder below it.
+   The core, 689 um x 179 um, with the I folder above the ring band and the Q folder below it.
    Made by ``make layout`` and ``$PYTHON_EXE doc/layout_image.py``.
 
 Floorplan
@@ -63,18 +63,19 @@ Its Q and I buses and the phase tracks end at the right edge.
 Matching
 ~~~~~~~~
 
-Each pair of a quad occupies four columns of the two HBT rows, with its two devices in a common centroid, ABBA above and BAAB below.
-The I quad at 0 mV has eight instances a device and uses eight columns, ABBAABBA over BAABBAAB.
+Every quad has eight instances a device, so each of its pairs occupies eight columns of the two HBT rows, with its two devices in a common centroid, ABBAABBA above and BAABBAAB below.
 The quads of a folder sit in one row in threshold order, with the dummy quads (+-500 mV for Q, +-600 mV for I) at the ends, for example in Q (thresholds in mV):
 
-    -500 (dummy), -300, -100, offset half, matching load, offset half, +100, +300, +500 (dummy)
+    -500 (dummy), -300, -100, offset half, offset half, +100, +300, +500 (dummy)
 
-The centre of the Q row holds the sixteen idle HBTs of the matching load, in the same ABBA pattern of its OUTP and OUTN halves, with the eight-instance offset HBT split into two halves either side of it.
-The centre of the I row holds the quad at 0 mV, with the tail compensation HBTs XQK1 to its left and XQK2 to its right.
+The centre of the Q row holds the offset HBT XQC (Nx = 16), split into two halves of four columns, each with half of its 14 NU tail.
+The Q matching load has left the schematic, so the two halves now abut.
+The centre of the I row holds the quad at 0 mV, with the tail compensation HBTs XQK1 to its left and XQK2 to its right (Nx = 8 each, four columns).
 These two are not interleaved, because their emitters differ.
+The offset and compensation HBTs are sized so that each group is as wide as its tail.
 
-The tails of a group are two rows of NU units just outside it (on the side away from the ring), in a checkerboard of its two tails (7 NU each at present).
-The PU sources of a folder form one row in the middle of the folder, with OUTP and OUTN units alternating.
+The tails of a group are two rows of NU units just outside it (on the side away from the ring), in a checkerboard of its two tails (7 NU of 10u/2u each at present).
+The PU sources of a folder form one row in the middle of the folder, with OUTP and OUTN units (10u/1u in two fingers) alternating.
 
 The ring resistors are one array of the sixteen segments in ring order, with a dummy at each end.
 Adjacent segments share a node at alternate ends, so every ring node is a short jumper.
@@ -97,9 +98,9 @@ Results
    * - LVS, Magic extraction against ``cells/core.spice``
      - matched
    * - Area
-     - 64,262 um^2 (403 um x 159 um)
+     - 123,644 um^2 (689 um x 179 um)
    * - Wiring capacitance, all nets
-     - 3.02 pF
+     - 4.65 pF
    * - Planted fault (tests/faults/core_wrong_net.patch)
      - caught by LVS
 
@@ -113,19 +114,19 @@ The row on the core alone is the smaller of the peak Q and I folds, from a DC sw
      - I peak
      - Limit
    * - tt
-     - 97.6 mV
-     - 96.6 mV
+     - 106.1 mV
+     - 104.4 mV
      - at least 60 mV
    * - slow_cold
-     - 103.5 mV
-     - 102.0 mV
+     - 113.2 mV
+     - 111.3 mV
      - at least 60 mV
    * - fast_hot
-     - 83.5 mV
-     - 82.8 mV
+     - 90.7 mV
+     - 89.3 mV
      - at least 60 mV
 
-The schematic gives 96.4 mV and 95.7 mV at tt (``signoff sim signoff/core.toml core_fold --corner tt --schematic``).
+The schematic gives 105.4 mV and 103.7 mV at tt (``signoff sim signoff/core.toml core_fold --corner tt --schematic``).
 
 The folder outputs carry the wiring that sets the fold delay:
 
@@ -135,14 +136,15 @@ The folder outputs carry the wiring that sets the fold delay:
    * - Net
      - Wiring capacitance
    * - QP, QN
-     - 204 fF, 209 fF (31 fF of it between the two)
+     - 244 fF, 252 fF (42 fF of it between the two)
    * - IP, IN
-     - 221 fF, 225 fF (34 fF between the two)
+     - 276 fF, 277 fF (48 fF between the two)
    * - VINP, VINN
-     - 231 fF each
+     - 386 fF, 389 fF
 
-About 60 fF of each output's share is to AVDD and about 25 fF to PBIAS, most of it between the drain of each PU unit and its own source columns and gates.
-Shorter sources (10u/0.25u in two fingers) will roughly halve that part.
+These are the sums of the coupling capacitors on each net in ``build/signoff/core/netlists/core.spice``.
+About 50 fF of each output's share is to AVDD and 30 to 40 fF to PBIAS, most of it between the drain of each PU unit and its own source columns and gates.
+Another 57 to 65 fF is to VSS.
 
-Note that signoff's extracted netlist joins the parallel HBT instances of a device into one npn13g2 with nx = 4 (nx = 8 for the quad at 0 mV), and its HBTs carry no selft=0.
+Note that signoff's extracted netlist joins the parallel HBT instances of a device into one npn13g2 with nx = 8 (nx = 16 for XQC), and its HBTs carry no selft=0.
 A mismatch run on the extracted core therefore draws one area error a device, not one an instance, and the self-heating network is active.

@@ -30,3 +30,8 @@ Heavy folder outputs
    The first clean layout put 331 to 375 fF of wiring on QP, QN, IP and IN (96 fF of it between QP and QN), from full-width tracks 0.4 to 0.8 um apart and full-length M2 on every PU source column.
    The collector tracks are now 0.6 um wide and 2.8 um apart, AVDD and VCM run between the P and N tracks, the source and band tracks span only their devices, and the PU source columns reach AVDD through via stacks.
    The outputs now carry 204 to 225 fF.
+
+Tail drains open at the longer NU
+   With NU at 10u/2u the drain of a tail unit lies 1.19 um from its centre, but its emitter track still ended 1.0 um past the outermost unit.
+   Where no emitter strap carried the track further, the drain via of the first unit stopped 0.08 um short of the track, which left 19 units open in LVS and gave 19 M3.b errors.
+   The tracks now run 0.3 um past the outermost drain vias, whatever the gate length.

@@ -278,6 +278,8 @@ proc draw_folder {folder origin sense} {
     set span [expr {2 * $tail_half * $::via_cover - 0.06}]
     set step [expr {$span / 3.0}]
     set tw [expr {min(0.8, $step - 0.5)}]
+    # The tracks run past the outer drain vias, which move out with the gate length.
+    set tail_reach [expr {abs($tail_dx) + 0.11 + 0.3}]
     set c1 [expr {$t1 + $tail_cy - $span / 2.0}]
     foreach {k name} {0 VSS 1 E2 2 E1} {
         set tail_track(1,$name) [expr {$c1 + ($k + 0.5) * $step}]
@@ -334,16 +336,12 @@ proc draw_folder {folder origin sense} {
             set xc [col_x [expr {$c + ($n - 1) / 2.0}]]
             set off [expr {$n >= 4 ? $hbt_pitch : 1.4}]
             set xs [expr {$pi == 0 ? $xc - $off : $xc + $off}]
-            if {$e eq "VCM"} {
-                lappend straps [list $xc inward VCM [list [lindex $::row_v 0] [lindex $::row_v 1] [dict get $::base_in SLOT] [dict get $::base_out SLOT]]]
-            } else {
-                lappend straps [list $xc emitter $e [lrange $::row_v 0 1] [expr {$pi == 0 ? "E1" : "E2"}]]
-                if {$slot ne ""} {
-                    lappend straps [list $xs tap $slot]
-                    if {$slot ni $taps} { lappend taps $slot }
-                }
-                lappend tail_units [list $gi $e [dict get $pair tail] [expr {$pi == 0 ? "E1" : "E2"}]]
+            lappend straps [list $xc emitter $e [lrange $::row_v 0 1] [expr {$pi == 0 ? "E1" : "E2"}]]
+            if {$slot ne ""} {
+                lappend straps [list $xs tap $slot]
+                if {$slot ni $taps} { lappend taps $slot }
             }
+            lappend tail_units [list $gi $e [dict get $pair tail] [expr {$pi == 0 ? "E1" : "E2"}]]
             incr c $n
             incr pi
         }
@@ -409,7 +407,7 @@ proc draw_folder {folder origin sense} {
                 fvia via2 [expr {$s - 0.11}] [expr {$tv - $tw / 2.0 + 0.05}] [expr {$s + 0.11}] [expr {$tv + $tw / 2.0 - 0.05}]
                 set gy [expr {$r == 1 ? $v + $tail_gy : $v - $tail_gy}]
                 fvia via2 [expr {$x - 0.25}] [expr {$gy - 0.11}] [expr {$x + 0.25}] [expr {$gy + 0.11}]
-                dict lappend track_span $pick [expr {$x - 1.0}] [expr {$x + 1.0}]
+                dict lappend track_span $pick [expr {$x - $tail_reach}] [expr {$x + $tail_reach}]
             }
         }
     }
@@ -524,12 +522,6 @@ proc draw_folder {folder origin sense} {
                     [list [list [dict get $::base_in SLOT] $base_w] [list [dict get $::base_out SLOT] $base_w] \
                           [list $bus_v($net) 0.6]]
             }
-            inward {
-                set vb [dict get $band_bus VCM]
-                fstrap $x $vb [expr {[dict get $::base_out SLOT] + 0.3}] \
-                    [concat [list [list $vb 0.6]] [lmap v [lrange [lindex $s 3] 0 1] {list $v $emitter_w}] \
-                            [lmap v [lrange [lindex $s 3] 2 3] {list $v $base_w}]]
-            }
             output {
                 set vc [dict get $::collector $net]
                 set landings [list [list $vc $collector_w]]
@@ -590,8 +582,8 @@ set band_top [expr {$y - 0.6}]
 set q_origin -0.6
 set i_origin [expr {$band_top + 0.6}]
 set band_bus [dict create \
-    q [dict create OUTP [expr {$q_origin - $band_y(QP)}] OUTN [expr {$q_origin - $band_y(QN)}] VCM [expr {$q_origin - $band_y(VCM_BOT)}]] \
-    i [dict create OUTP [expr {$band_y(IP) - $i_origin}] OUTN [expr {$band_y(IN) - $i_origin}] VCM [expr {$band_y(VCM_TOP) - $i_origin}]]]
+    q [dict create OUTP [expr {$q_origin - $band_y(QP)}] OUTN [expr {$q_origin - $band_y(QN)}]] \
+    i [dict create OUTP [expr {$band_y(IP) - $i_origin}] OUTN [expr {$band_y(IN) - $i_origin}]]]
 
 # band resistors: loads, ring and delay resistors in arrays with a dummy at each end
 set x [expr {$right_x - 6.0}]
