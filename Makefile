@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 CONFIG := signoff/pigeon_gray.toml
 BUILD := build
 
-.PHONY: all rtl logic converter unit test clean
+.PHONY: all rtl logic converter kickback unit test clean
 
 all: rtl
 
@@ -24,6 +24,14 @@ logic: $(BUILD)/rtl/tb_correction.vvp
 # one converter transient at the typical corner
 converter: rtl
 	signoff sim $(CONFIG) converter --corner tt
+
+# dynamic against DC thresholds of the fine comparators at tt, and the latch delay at slow_cold
+# The thresholds take about half an hour, so the target is not part of test.
+kickback:
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m measure.kickback config > $(BUILD)/kickback.toml
+	signoff sim $(BUILD)/kickback.toml kickback --corner tt
+	signoff sim $(BUILD)/kickback.toml kickback_latch --corner slow_cold
 
 unit:
 	$(PYTHON) -m pytest -q tests
