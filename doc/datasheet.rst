@@ -128,3 +128,73 @@ The curves are made by ``doc/plots.py`` from the runs named in their captions.
 .. figure:: fold.png
 
    Q and I folds with the interpolator ring attached, tt (run B2 of the README).
+
+Dynamic thresholds
+------------------
+
+When a StrongARM latch fires, its input pair draws charge from the averaging ring, and through the preamplifiers' base-collector capacitance from the interpolator taps as well.
+A transient of the converter at tt showed a ring tap kicked by up to 29 mV differential 38 ps after the rising edge, while the neighbouring latches were still deciding.
+The thresholds bench holds the latches in reset and cannot see this, so ``make kickback`` compares the decisions of a clocked converter with the DC thresholds of the same circuit.
+
+The dynamic threshold of a comparator is the input at which its latched decision (D0 to D15, read before the next edge) changes.
+The whole converter on transistors is clocked at 400 MS/s with 30 ps edges through 50 ohm, and a differential ramp through 50 ohm each side (common mode 1.35 V) crosses the comparator's transition at 0.01 LSB a period, once rising and once falling.
+The input is the source's differential voltage at the rising CLK edge plus the aperture delay fitted at tt (-590 ps).
+At that ramp rate, moving the instant by 0.2 ns moves a threshold by less than 0.001 LSB.
+The DC threshold is the zero crossing of the same comparator's preamplifier output difference (PRE_Pk - PRE_Nk) in a DC sweep of the same deck with CLK held low, against the same source voltage.
+
+A coarse pass at 0.05 LSB a period over 0.75 LSB either side of each DC threshold finds the transition, and a fine pass at 0.01 LSB a period over 0.1 LSB either side gives the figure.
+Both directions of a comparator share their fine samples, so the resolution is 0.005 LSB and a hysteresis would read as whole steps.
+The ramps are split into ngspice runs of at most 72 periods, three at a time, and each run starts with three periods at its first level.
+A repeat of the D8 rising ramp at 0.02 LSB a period with reltol = 1e-4 in place of 1e-3 found the same transition.
+
+.. list-table:: Fine comparator thresholds at tt without mismatch, in LSB from midscale
+   :header-rows: 1
+
+   * - Comparator
+     - Transition
+     - DC
+     - Dynamic, rising
+     - Dynamic, falling
+     - Largest shift
+   * - D0 (Q)
+     - -8
+     - -7.974
+     - -7.974
+     - -7.975
+     - 0.000
+   * - D1
+     - -7
+     - -7.070
+     - -7.044
+     - -7.045
+     - +0.025
+   * - D7
+     - -1
+     - -0.921
+     - -0.941
+     - -0.942
+     - -0.020
+   * - D8 (I)
+     - 0
+     - -0.001
+     - -0.001
+     - -0.002
+     - 0.000
+   * - D9
+     - +1
+     - +0.915
+     - +0.939
+     - +0.938
+     - +0.024
+   * - D15
+     - +7
+     - +7.066
+     - +7.046
+     - +7.046
+     - -0.020
+
+The table was made by ``make kickback`` (``signoff sim build/kickback.toml kickback --corner tt``) on the commit "Measure dynamic against DC thresholds of the fine comparators", schematic, and took 31 minutes of wall time with other simulations running.
+Every shift is within 0.026 LSB, against a budget of 0.1 LSB, and the rising and falling thresholds agree to within the step, so no hysteresis shows.
+No comparator failed, so the latch has no neutralisation and there is no table after a fix.
+The odd comparators move 0.02 to 0.025 LSB toward their ideal transitions, while D0 and D8, which decide Q and I alone, do not move.
+The same target runs the latch deck at slow_cold, which gave a decision delay of 659 ps with 1.0 mV at the latch input.
