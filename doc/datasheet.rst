@@ -146,6 +146,9 @@ A coarse pass at 0.05 LSB a period over 0.75 LSB either side of each DC threshol
 Both directions of a comparator share their fine samples, so the resolution is 0.005 LSB and a hysteresis would read as whole steps.
 The ramps are split into ngspice runs of at most 72 periods, three at a time, and each run starts with three periods at its first level.
 A repeat of the D8 rising ramp at 0.02 LSB a period with reltol = 1e-4 in place of 1e-3 found the same transition.
+To see that the bench finds a kick that does not cancel, we ran the coarse pass of D8 rising with 1 fF added from INP to DP in a copy of every latch (a check outside the make target, with the same measurement code).
+D8 moved by -0.22 LSB (to within the coarse step), and with 5 fF it left the +-0.75 LSB window, while the DC threshold cannot move.
+The drawn latch must therefore match the capacitance from each input to its own drain node on the two sides to within about 0.4 fF.
 
 .. list-table:: Fine comparator thresholds at tt without mismatch, in LSB from midscale
    :header-rows: 1
@@ -194,7 +197,42 @@ A repeat of the D8 rising ramp at 0.02 LSB a period with reltol = 1e-4 in place 
      - -0.020
 
 The table was made by ``make kickback`` (``signoff sim build/kickback.toml kickback --corner tt``) on the commit "Measure dynamic against DC thresholds of the fine comparators", schematic, and took 31 minutes of wall time with other simulations running.
-Every shift is within 0.026 LSB, against a budget of 0.1 LSB, and the rising and falling thresholds agree to within the step, so no hysteresis shows.
+The same code ran at the other two corners with ``signoff sim build/kickback.toml kickback --corner slow_cold --out build/signoff/kickback.slow_cold``, and likewise for fast_hot, in 24 and 27 minutes.
+The table below gives the larger shift of the two directions at each corner.
+
+.. list-table:: Shift of the dynamic from the DC threshold, in LSB
+   :header-rows: 1
+
+   * - Comparator
+     - tt
+     - slow_cold
+     - fast_hot
+   * - D0 (Q)
+     - 0.000
+     - -0.005
+     - 0.000
+   * - D1
+     - +0.025
+     - +0.024
+     - +0.022
+   * - D7
+     - -0.020
+     - -0.020
+     - -0.030
+   * - D8 (I)
+     - 0.000
+     - -0.003
+     - +0.005
+   * - D9
+     - +0.024
+     - +0.018
+     - +0.023
+   * - D15
+     - -0.020
+     - -0.020
+     - -0.020
+
+Every shift is within 0.030 LSB, against a budget of 0.1 LSB, and at every corner the rising and falling thresholds agree to within the step, so no hysteresis shows.
 No comparator failed, so the latch has no neutralisation and there is no table after a fix.
-The odd comparators move 0.02 to 0.025 LSB toward their ideal transitions, while D0 and D8, which decide Q and I alone, do not move.
+The odd comparators move 0.02 to 0.03 LSB toward their ideal transitions, while D0 and D8, which decide Q and I alone, move by 0.005 LSB at most.
 The same target runs the latch deck at slow_cold, which gave a decision delay of 659 ps with 1.0 mV at the latch input.
