@@ -5,7 +5,7 @@ BUILD := build
 
 PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib
 
-.PHONY: all setup rtl logic converter unit test crossed clean
+.PHONY: all setup rtl logic converter kickback unit test crossed clean
 
 all: rtl
 
@@ -33,6 +33,14 @@ logic: $(BUILD)/rtl/tb_correction.vvp
 # one converter transient at the typical corner
 converter: rtl
 	signoff sim $(CONFIG) converter --corner tt
+
+# dynamic against DC thresholds of the fine comparators at tt, and the latch delay at slow_cold
+# The thresholds take about half an hour, so the target is not part of test.
+kickback:
+	@mkdir -p $(BUILD)
+	$(PYTHON) -m measure.kickback config > $(BUILD)/kickback.toml
+	signoff sim $(BUILD)/kickback.toml kickback --corner tt
+	signoff sim $(BUILD)/kickback.toml kickback_latch --corner slow_cold
 
 unit:
 	$(PYTHON) -m pytest -q tests
