@@ -242,6 +242,8 @@ Every shift is within 0.030 LSB, against a budget of 0.1 LSB, and at every corne
 No comparator failed, so the latch has no neutralisation and there is no table after a fix.
 The odd comparators move 0.02 to 0.03 LSB toward their ideal transitions, while D0 and D8, which decide Q and I alone, move by 0.005 LSB at most.
 The same target runs the latch deck at slow_cold, which gave a decision delay of 659 ps with 1.0 mV at the latch input.
+These runs were made on the first cut's front end (four instances on the Q and I quads, NU 5u/1u, PU 10u/0.5u), and were not repeated after the resizing, which left the preamplifiers, the latches and the averaging ring as they were.
+A planted imbalance of 1 fF from INP to DP in every latch moved the D8 threshold by -0.22 LSB in a one-off run, so the drawn latch must match the input-to-drain capacitance of its two sides to about 0.4 fF.
 
 Layout
 ------
