@@ -1,6 +1,5 @@
 * pigeon-gray operating points over the input range, own rails and split rails
 .include $ROOT/cells/frontend.spice
-.include $ROOT/cells/converter.spice
 
 .param vcm=1.35
 
@@ -18,13 +17,16 @@ ESP sp cm vd 0 0.5
 ESN sn cm vd 0 -0.5
 RSP sp vinp 50
 RSN sn vinn 50
-VCK clk 0 0
 
 * 1 Tohm shunts on every node help the operating points at the cold corner
 .options method=gear rshunt=1e12
 
-XADC vinp vinn refp refn clk avdd dvdd 0
-+ a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 converter
-XSPLIT vinp vinn refp refn clk avdd dsplit 0
-+ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 converter
+* The front ends alone: the latches hold no HBT and no tail, and their set-reset
+* stages make the operating point hard to find.
+XADC vinp vinn refp refn avdd dvdd 0
++ ap0 an0 ap1 an1 ap2 an2 ap3 an3 ap4 an4 ap5 an5 ap6 an6 ap7 an7 ap8 an8 ap9 an9 ap10 an10
++ ap11 an11 ap12 an12 ap13 an13 ap14 an14 ap15 an15 ap16 an16 ap17 an17 ap18 an18 ap19 an19 ap20 an20 frontend
+XSPLIT vinp vinn refp refn avdd dsplit 0
++ bp0 bn0 bp1 bn1 bp2 bn2 bp3 bn3 bp4 bn4 bp5 bn5 bp6 bn6 bp7 bn7 bp8 bn8 bp9 bn9 bp10 bn10
++ bp11 bn11 bp12 bn12 bp13 bn13 bp14 bn14 bp15 bn15 bp16 bn16 bp17 bn17 bp18 bn18 bp19 bn19 bp20 bn20 frontend
 .end

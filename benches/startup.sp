@@ -9,7 +9,7 @@ VREF aref 0 {vdd}
 XB AVDD 0 NBIAS PBIAS VCM bias
 * tail and source replicas, one unit each
 XMN NOUT NBIAS 0 0 sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMP POUT PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMP POUT PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * gate lines of the converter's tails and sources, and the folders' excess into VCM
 CNB NBIAS 0 5p
 CPB PBIAS AVDD 10p

@@ -48,14 +48,13 @@ xn_diode2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20
 
 * PBIAS
 * two NU copies into two PU diodes
-* PU is 10u/1u, long for the matching of the folder sources, which mirror it
 xn_pout1 pdrop NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xn_pout2 pdrop NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * puts the NU copies at the drain voltage of the NBIAS diodes, because NU current rises
 * about 6% per 100 mV of drain voltage
 xr_pdrop PBIAS pdrop VSS rppd w=1u l=64u b=0
-xp_diode1 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_diode2 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_diode1 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_diode2 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * VCM gate reference
 * a PTAT gate voltage offsets the falling source-gate voltage of the hv follower
@@ -70,14 +69,14 @@ xc_refgate4 refgate VSS cap_cmim w=40u l=40u
 
 * VCM follower
 * eight PU units hold the follower near 300 ohm with no load current
-xp_vcm1 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm2 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm3 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm4 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm5 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm6 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm7 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_vcm8 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm1 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm2 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm3 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm4 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm5 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm6 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm7 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_vcm8 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * hv since VCM sits across it, wide for about 80 ohm at 1.5 mA
 xp_follow VSS refgate VCM VCM sg13_hv_pmos w=800u l=0.45u ng=80 as=155p ad=155p ps=850u pd=850u
 * about 10 pF, takes over from the follower above a few MHz

@@ -249,10 +249,10 @@ XQC OUTN TAP9 ec VSS npn13G2 Nx=16 selft=0
 XTC ec NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=14 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * sources 58 PU a side, about 8% over the mean collector current
-* PU is 1 um long because at 0.5 um their mismatch alone gave 0.21 LSB sigma of
-* midscale error at fast_hot. The width and so the drain capacitance are unchanged.
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 m=29 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 m=29 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* PU stays 0.5 um long. At 1 um the sources' share of the midscale error halved, but
+* they left saturation at slow_cold 85 C and the base-collector bias reached 0.54 V.
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=29 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=29 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * loads to VCM, 1.2 kohm
 XRP OUTP VCM VSS rppd w=2u l=9.03u b=0
@@ -533,8 +533,8 @@ XTK1 ek1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68
 XTK2 ek2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * sources 66 PU a side, about 9% over the mean collector current
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 m=33 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 m=33 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=33 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=33 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * loads to VCM, 1.2 kohm
 XRP OUTP VCM VSS rppd w=2u l=9.03u b=0

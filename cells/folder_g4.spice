@@ -28,8 +28,8 @@ XQC OUTP TAP8 ec VSS npn13G2 Nx=2 selft=0
 XTC ec NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * sources 18 PU a side, about 10% over the mean collector current
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 m=9 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 m=9 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=9 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=9 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * loads to VCM, 500 ohm
 XRP OUTP VCM VSS rppd w=2u l=3.6u b=0

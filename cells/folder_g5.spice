@@ -13,8 +13,8 @@ XTA_z0 ea_z0 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=16 as=3.4p ad=3.4p ps=
 XTB_z0 eb_z0 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * sources 19 PU a side, about 8% over the mean collector current
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 m=19 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=10u l=1u ng=1 m=19 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 m=19 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 m=19 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * loads to VCM, 200 ohm
 XRP OUTP VCM VSS rppd w=4u l=2.9u b=0

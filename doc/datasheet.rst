@@ -322,7 +322,7 @@ These two are not interleaved, because their emitters differ.
 The offset and compensation HBTs are sized so that each group is as wide as its tail.
 
 The tails of a group are two rows of NU units just outside it (on the side away from the ring), in a checkerboard of its two tails (7 NU of 10u/2u each at present).
-The PU sources of a folder form one row in the middle of the folder, with OUTP and OUTN units (10u/1u in two fingers) alternating.
+The PU sources of a folder form one row in the middle of the folder, with OUTP and OUTN units (20u/0.5u in two fingers) alternating.
 
 The ring resistors are one array of the sixteen segments in ring order, with a dummy at each end.
 Adjacent segments share a node at alternate ends, so every ring node is a short jumper.

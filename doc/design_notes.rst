@@ -172,7 +172,8 @@ Mismatch budget
         - -0.24 to 0.19 LSB, sigma 0.13
 
    NU went from 5u/1u to 10u/2u and PU from 10u/0.5u to 10u/1u everywhere, bias diodes included, so every mirror keeps its ratio.
-   The longer PU keeps its width, so the drain capacitance on the folder outputs is unchanged.
+   The longer PU keeps its width, so the drain capacitance on the folder outputs is unchanged, but its larger saturation voltage took the sources out of saturation at slow_cold 85 C, where the outputs fell at overrange and the dummy I quad's base-collector bias reached 0.54 V (own row folder_saturation, 0.39 V with the 0.5 um PU and 0.45 V with 0.75 um).
+   PU therefore went back to 10u/0.5u, and the sources keep their share of the midscale error (last row of the table).
    These runs were made in scratch copies of the project with ``signoff sim ... thresholds --samples 16``.
 
 Fold delay against midscale

@@ -122,7 +122,7 @@ Findings R1 to R14 and what became of them:
    * - R1
      - Mismatch over budget: DNL 0.755 LSB at tt seed 12, midscale -1.19 LSB at tt seed 10.
      - serious
-     - Budget by device class (design notes, "Mismatch budget"). Every Q and I quad has eight instances a device, NU is 10u/2u and PU 10u/1u. The DNL outliers were the end codes, mended in the logic (R15).
+     - Budget by device class (design notes, "Mismatch budget"). Every Q and I quad has eight instances a device and NU is 10u/2u. The DNL outliers were the end codes, mended in the logic (R15).
      - rows ``dnl``, ``midscale``, ``missing_codes`` and their ``_schematic_core`` stand-ins, 16 seeds at three corners
    * - R2
      - Void samples: the operating point with mismatch fell back to a transient one, 13 of 16 fast_hot samples void.
@@ -177,7 +177,7 @@ Findings R1 to R14 and what became of them:
    * - R12
      - The midscale budget sat below the HBT floor at fast_hot.
      - serious
-     - Eight instances on every quad, not only the one at 0 mV, and larger NU and PU, because the sources and tails were as large as the HBT part at fast_hot.
+     - Eight instances on every quad, not only the one at 0 mV, and a larger NU, because the tails were as large as the HBT part at fast_hot. A longer PU would have halved the sources' part too, but cost the headroom of the sources at slow_cold 85 C.
      - ``thresholds_schematic`` bench at fast_hot, 16 seeds
    * - R13
      - The model's agreement row would fail by construction with DC tables alone.

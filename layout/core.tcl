@@ -3,7 +3,7 @@
 # device sizes as in cells/core.spice; w is the total width over all fingers
 array set size {
     tail    {w 10 l 2 ng 1}
-    source  {w 20 l 1 ng 2}
+    source  {w 20 l 0.5 ng 2}
     load    {w 2 l 9.03}
     delay   {w 1 l 2.8}
     ring    {w 2}
@@ -47,7 +47,7 @@ set quads(i) {
 # pitches and clearances, um
 set hbt_pitch    5.5
 set tail_pitch   3.6
-set source_pitch 4.2
+set source_pitch 3.2
 set res_pitch    3.4
 set track_pitch  1.2
 set trunk_pitch  3.0

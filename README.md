@@ -71,7 +71,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The core is drawn b
 | `converter` | the analog top: front end and the 21 latches | |
 
 Every folder output has a PMOS source from AVDD that carries a little more than its mean collector current, and an rppd load to VCM (about 1.30 V), so the loads carry only the fold signal.
-Tails are whole multiples of the unit NU (sg13_lv_nmos 10u/2u, 25 uA at 27 C, PTAT), sources of the unit PU (sg13_lv_pmos 10u/1u).
+Tails are whole multiples of the unit NU (sg13_lv_nmos 10u/2u, 25 uA at 27 C, PTAT), sources of the unit PU (sg13_lv_pmos 10u/0.5u).
 The DC thresholds are taken on the front end, because the latches take no part in them.
 
 ## Pins
