@@ -184,6 +184,12 @@ Fold delay against midscale
    The specification's rows come first, so the fold delay stays over the plan's 370 ps, and the own row fold_delay holds the figure reached on the extracted core.
    The converter bench on the extracted core of the previous sizes gave 576 ps and 100 ps of spread at tt, with 35.2 dB SNDR against 35.5 dB on the schematic.
 
+Folder saturation at the outer corners
+   The own row folder_saturation (at most 0.4 V of base-collector forward bias on any folder HBT) is set by the I folder's dummy quad at +600 mV, whose reference base sits at VREFP = 1.65 V while its collector falls at overrange.
+   Three PU lengths were run on the resized core with the headroom bench: 1 um gave 0.537 V at slow_cold 85 C, 0.75 um 0.447 V there, and 0.5 um 0.395 V there and 0.409 V at fast_hot -40 C (extracted core).
+   The first cut read 0.407 V at fast_hot -40 C.
+   The row stays open at 0.409 V. Moving the dummy quad's reference below VREFP, which would change the fold near the range ends, has not been tried.
+
 Extracted HBT instances joined
    signoff's extraction joins the separate npn13G2 instances of a device into one device with nx = 4 or 8, and drops selft=0.
    The kit draws one area error a device whatever its nx, so a mismatch sample of the extracted core draws two to 2.8 times the HBT spread of the drawn layout, whose instances are separate devices.
