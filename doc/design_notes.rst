@@ -184,11 +184,74 @@ Fold delay against midscale
    The specification's rows come first, so the fold delay stays over the plan's 370 ps, and the own row fold_delay holds the figure reached on the extracted core.
    The converter bench on the extracted core of the previous sizes gave 576 ps and 100 ps of spread at tt, with 35.2 dB SNDR against 35.5 dB on the schematic.
 
+SNDR on the extracted core at slow_cold
+   With eight instances on every quad the drawn core is 689 um wide, and each folder output carries 244 to 277 fF of wiring against 204 to 225 fF for the four-instance core.
+   In run C1 the fold delay on the extracted core was 633, 663 and 607 ps (tt, slow_cold, fast_hot) with 111 to 117 ps of spread with slope, and the SNDR 33.62, 32.996 and 34.69 dB, so the row misses by 0.004 dB at slow_cold.
+   The same core on its schematic gave 34.30 dB at slow_cold (PU at 1 um, fold delay 603 ps).
+   The four-instance core lost only 0.3 dB to its extraction at tt (35.2 against 35.5 dB), so most of the loss comes with the longer rows.
+   Two lengths of the Q and I delay resistors were tried at slow_cold on the extracted core (``signoff sim ... converter --corner slow_cold`` in scratch copies): 2.0 um gave 32.996 dB and 3.6 um 33.04 dB, against 32.996 dB at the 2.8 um drawn.
+   A gain of 0.04 dB is within what one 128-point record can tell, so the resistors stay as drawn and the row stays open.
+   The next step is the layout: the eight-instance rows could be folded in two, which would roughly halve the collector tracks.
+
 Folder saturation at the outer corners
    The own row folder_saturation (at most 0.4 V of base-collector forward bias on any folder HBT) is set by the I folder's dummy quad at +600 mV, whose reference base sits at VREFP = 1.65 V while its collector falls at overrange.
    Three PU lengths were run on the resized core with the headroom bench: 1 um gave 0.537 V at slow_cold 85 C, 0.75 um 0.447 V there, and 0.5 um 0.395 V there and 0.409 V at fast_hot -40 C (extracted core).
    The first cut read 0.407 V at fast_hot -40 C.
    The row stays open at 0.409 V. Moving the dummy quad's reference below VREFP, which would change the fold near the range ends, has not been tried.
+
+Crossed corners
+   Each block's shortest bench (thresholds without mismatch for the ladder, folders, core and preamplifiers, startup for the bias cell, headroom for every HBT and tail) was run once outside CI at four corners that the locked three do not cover (``benches/crossed.toml``, ``make crossed``): ss at 1.71 V and 1.14 V hot (slow_hot), ff at the same low rails and -40 C (fast_cold_low), ss transistors with bcs passives and wcs HBTs (slow_passives_fast), and ff transistors with wcs passives and bcs HBTs at the high rails (fast_passives_slow).
+   The headroom bench runs each at -40 C and 85 C.
+
+   .. list-table:: Crossed corners on the extracted core (run X1 of the README)
+      :header-rows: 1
+
+      * - Figure
+        - slow_hot
+        - fast_cold_low
+        - slow_passives_fast
+        - fast_passives_slow
+      * - DNL without mismatch
+        - 0.105 LSB
+        - 0.134 LSB
+        - 0.109 LSB
+        - 0.099 LSB
+      * - Peak Q and I fold
+        - 78.1 and 76.7 mV
+        - 109.8 and 106.9 mV
+        - 92.0 and 89.9 mV
+        - 101.6 and 99.0 mV
+      * - Start-up
+        - 0.11 us
+        - 0.10 us
+        - 0.13 us
+        - 0 us
+      * - NU and PU against design
+        - 0.95 and 0.83
+        - 1.24 and 1.19
+        - 1.17 and 1.05
+        - 1.01 and 1.00
+      * - Largest VCE
+        - 1.09 V
+        - 1.07 V
+        - 1.11 V
+        - 1.26 V
+      * - Largest folder base-collector bias
+        - 0.395 V
+        - 0.456 V
+        - 0.399 V
+        - 0.425 V
+      * - Smallest tail margin
+        - 0.164 V
+        - 0.163 V
+        - 0.151 V
+        - 0.175 V
+
+   Two things failed.
+   The first run of the headroom bench at fast_cold_low -40 C never found its operating point in 60 minutes, because the bench still held the latches, whose set-reset stages stall the operating point as in the thresholds bench.
+   The headroom bench now sweeps the front ends alone (the latches hold no HBT and no tail), and the case converged.
+   The own row folder_saturation misses at three crossed cases (0.456 V at fast_cold_low -40 C, 0.425 V at fast_passives_slow -40 C, 0.424 V at fast_cold_low 85 C), by the same dummy I quad as at the locked corners, and is listed with it.
+   The NU unit reaches 1.24 of its design current at fast_cold_low, close to the own row's 1.25.
 
 Extracted HBT instances joined
    signoff's extraction joins the separate npn13G2 instances of a device into one device with nx = 4 or 8, and drops selft=0.
