@@ -347,7 +347,7 @@ Results
    * - Area
      - 123,644 um^2 (689 um x 179 um)
    * - Wiring capacitance, all nets
-     - 4.65 pF
+     - 4.52 pF
    * - Planted fault (tests/faults/core_wrong_net.patch)
      - caught by LVS
 
@@ -361,19 +361,19 @@ The row on the core alone is the smaller of the peak Q and I folds, from a DC sw
      - I peak
      - Limit
    * - tt
-     - 106.1 mV
-     - 104.4 mV
+     - 99.4 mV
+     - 97.0 mV
      - at least 60 mV
    * - slow_cold
-     - 113.2 mV
-     - 111.3 mV
+     - 106.4 mV
+     - 103.7 mV
      - at least 60 mV
    * - fast_hot
-     - 90.7 mV
-     - 89.3 mV
+     - 84.6 mV
+     - 82.5 mV
      - at least 60 mV
 
-The schematic gives 105.4 mV and 103.7 mV at tt (``signoff sim signoff/core.toml core_fold --corner tt --schematic``).
+These are from run C1 of the README.
 
 The folder outputs carry the wiring that sets the fold delay:
 
@@ -383,15 +383,14 @@ The folder outputs carry the wiring that sets the fold delay:
    * - Net
      - Wiring capacitance
    * - QP, QN
-     - 244 fF, 252 fF (42 fF of it between the two)
+     - 249 fF, 256 fF
    * - IP, IN
-     - 276 fF, 277 fF (48 fF between the two)
+     - 277 fF, 277 fF
    * - VINP, VINN
      - 386 fF, 389 fF
 
-These are the sums of the coupling capacitors on each net in ``build/signoff/core/netlists/core.spice``.
-About 50 fF of each output's share is to AVDD and 30 to 40 fF to PBIAS, most of it between the drain of each PU unit and its own source columns and gates.
-Another 57 to 65 fF is to VSS.
+These are the sums of the capacitors on each net in ``build/signoff/core/netlists/core.spice`` after ``signoff run signoff/core.toml``, whose figure core.wiring_fF gives 4.52 pF for all nets (run C1).
+In a draw with 1 um PU sources, about 50 fF of each output's share was to AVDD, 30 to 40 fF to PBIAS (most of it between the drain of each PU unit and its own source columns and gates) and 57 to 65 fF to VSS. That split was not recomputed for the 0.5 um sources drawn now.
 
 Note that signoff's extracted netlist joins the parallel HBT instances of a device into one npn13g2 with nx = 8 (nx = 16 for XQC), and its HBTs carry no selft=0.
 A mismatch run on the extracted core therefore draws one area error a device, not one an instance, and the self-heating network is active.

@@ -43,7 +43,7 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 | Largest folder base-collector forward bias (own row) | at most 0.4 V | 0.388 / 0.395 / 0.409 V, unmet at fast_hot | extracted | tt / slow_cold / fast_hot | C1 |
 | Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C1 |
 | Logic bench: failures, codes walked | 0, 16 | 0, 16 | RTL | | C1 |
-| Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV) | clean, matched | clean, matched, 104.4 / 111.3 / 89.3 mV | extracted | tt / slow_cold / fast_hot | C1 |
+| Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV) | clean, matched | clean, matched, 97.0 / 103.7 / 82.5 mV | extracted | tt / slow_cold / fast_hot | C1 |
 
 Every mismatch sample ran: 48 of 48 in each of the thresholds benches, with no transient operating point.
 The mismatch rows on the extracted core are unmet because signoff's extraction joins the eight separate npn13G2 instances of each matched device into one device with one area draw, which overstates the HBT offsets by about 2.8 times.
