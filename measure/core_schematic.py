@@ -1,8 +1,8 @@
 """The thresholds bench with the core's schematic in place of its extracted netlist.
 
-signoff's extraction joins the separate npn13G2 instances of each matched device into
-one device (nx = 4 or 8), which draws one area error where the layout has four or eight,
-so a mismatch sample of the extracted core overstates the HBT offsets. This bench stands
+signoff's extraction joins the eight separate npn13G2 instances of each matched device
+into one device (nx = 8), which draws one area error where the layout has eight, so a
+mismatch sample of the extracted core overstates the HBT offsets. This bench stands
 in for the mismatch rows until that is mended.
 """
 
