@@ -11,7 +11,8 @@ The folders, ladder and bias run from AVDD = 1.8 V, the preamplifier loads, latc
  ladder ────├─> folder_oor ─┘                                (G5R G4R INR QF IF)     ├─> correction ─> CODE[5:0]
  taps       ├─> folder_q ──┬─────────────────────────────────────────────────────────┤    (RTL)          FLAG
             └─> folder_i ──┴─> interpolator ─ 8 phases ─> 16 fine preamplifiers ─────┘
-                                                          averaging ring, StrongARM latches
+                core (drawn): folder_q, folder_i,         averaging ring, StrongARM latches
+                interpolator and delay resistors
  bias: PTAT cell with start-up ─> NBIAS, PBIAS, VCM ─> every tail, folder source and load
 ```
 
@@ -54,8 +55,9 @@ The design notes give the error budget behind the resizing, and why the fold sta
 |---|---|---|
 | X1 | `signoff sim benches/crossed.toml thresholds startup headroom --corner slow_hot,fast_cold_low,slow_passives_fast,fast_passives_slow --samples 0`, the command of `make crossed` (outside CI, results in the design notes) | commit "Fold delay row at 750 ps until the extracted figures are in" |
 | C1 | `.ci/run` on a clean clone beside the shared lock, so `make test` with `signoff run` on `signoff/core.toml` and `signoff/pigeon_gray.toml`; verdicts SIGNOFF PASS (core) and SIGNOFF FAIL (pigeon_gray, only because the sndr row was not yet in the pending list) | commit "Fold delay row at 750 ps until the extracted figures are in", whose circuits, benches and layout are those of the final commit |
+| C2 | the same on a clean clone of the commit "Results of run C1 on the extracted core"; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray), exit 0, every figure equal to C1's | that commit; later commits change only documents, the layout picture and a docstring |
 
-The whole CI run C1 took 44 minutes on this 8-core machine, 42 of them in the pigeon_gray sign-off, whose ten converter transients on the extracted core ran side by side in 24 to 27 minutes of wall time.
+The whole CI run C2 took 2567 s (43 minutes) on this 8-core machine, 41 of them in the pigeon_gray sign-off, whose ten converter transients on the extracted core ran side by side in 24 to 27 minutes of wall time (run C1).
 
 ## Blocks
 
