@@ -587,8 +587,9 @@ set band_bus [dict create \
 
 # band resistors: loads, ring and delay resistors in arrays with a dummy at each end
 set x [expr {$right_x - 6.0}]
-set delay_order {DUMMY DQP DQN DIN DIP DUMMY}
-set load_order  {DUMMY RPQ RNQ RNI RPI DUMMY}
+# arrays of the band, left to right, each device as its top and bottom net
+set delay_array {{VCM_TOP VCM_BOT} {QPD QP} {QND QN} {IN IND} {IP IPD} {VCM_TOP VCM_BOT}}
+set load_array  {{VCM_TOP VCM_BOT} {VCM_TOP QP} {VCM_TOP QN} {IN VCM_BOT} {IP VCM_BOT} {VCM_TOP VCM_BOT}}
 set ring_top    {QP_RING PH2P PH2P IN IN PH6P PH6P QN_RING QN_RING PH2N PH2N IP IP PH6N PH6N QP_RING}
 set ring_bottom {PH1P PH1P PH3P PH3P PH5P PH5P PH7P PH7P PH1N PH1N PH3N PH3N PH5N PH5N PH7N PH7N}
 
@@ -609,17 +610,15 @@ proc resistor {cell x length top bottom} {
     }
 }
 
-set delay_length [dict get $size(delay) l]
-foreach name [lreverse $delay_order] {
-    switch $name {
-        DUMMY { resistor $delay_cell $x $delay_length VCM_TOP VCM_BOT }
-        DQP { resistor $delay_cell $x $delay_length QPD QP }
-        DQN { resistor $delay_cell $x $delay_length QND QN }
-        DIN { resistor $delay_cell $x $delay_length IN IND }
-        DIP { resistor $delay_cell $x $delay_length IP IPD }
+# one array placed right to left from x, which is left one pitch past its last device
+proc resistor_array {cell length array} {
+    foreach nets [lreverse $array] {
+        resistor $cell $::x $length {*}$nets
+        set ::x [expr {$::x - $::res_pitch}]
     }
-    set x [expr {$x - $res_pitch}]
 }
+
+resistor_array $delay_cell [dict get $size(delay) l] $delay_array
 set x [expr {$x - $res_pitch}]
 resistor $ring_cell($ring_dummy_length) $x $ring_dummy_length VCM_TOP VCM_BOT
 for {set k 15} {$k >= 0} {incr k -1} {
@@ -630,16 +629,7 @@ for {set k 15} {$k >= 0} {incr k -1} {
 set x [expr {$x - $res_pitch}]
 resistor $ring_cell($ring_dummy_length) $x $ring_dummy_length VCM_TOP VCM_BOT
 set x [expr {$x - 2 * $res_pitch}]
-foreach name [lreverse $load_order] {
-    switch $name {
-        DUMMY { resistor $load_cell $x $load_length VCM_TOP VCM_BOT }
-        RPQ { resistor $load_cell $x $load_length VCM_TOP QP }
-        RNQ { resistor $load_cell $x $load_length VCM_TOP QN }
-        RNI { resistor $load_cell $x $load_length IN VCM_BOT }
-        RPI { resistor $load_cell $x $load_length IP VCM_BOT }
-    }
-    set x [expr {$x - $res_pitch}]
-}
+resistor_array $load_cell $load_length $load_array
 
 set band_x0 [expr {[lindex [lsort -real [concat {*}[lmap {k v} [array get res_x] {set v}]]] 0] - 2.0}]
 set band_straps(q) {}

@@ -47,6 +47,11 @@ def joined_sweeps(folder, stem, required=()):
     """
     up = read_table(Path(folder) / f"{stem}_up.txt", required)
     down = read_table(Path(folder) / f"{stem}_down.txt", required)
+    return join_sweeps(up, down, stem)
+
+
+def join_sweeps(up, down, stem):
+    """The tables of a down and an up sweep that start at the same balanced input, as one rising sweep."""
     if set(up) != set(down):
         raise MeasureError(f"the two {stem} sweeps hold different columns")
     scale = next(iter(up))

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import spice
 from .adc import LSB, rising_edges
-from .data import MeasureError, read_table
+from .data import MeasureError, join_sweeps, read_table
 from .thresholds import crossings
 
 DC_TEMPLATE = spice.ROOT / "benches/kickback_dc.sp"
@@ -46,9 +46,7 @@ PARALLEL = 3
 
 def dc_thresholds(up, down, targets=TARGETS):
     """DC threshold of each target comparator in volts, from the two sweeps out from midscale."""
-    if up["v(vd)"][0] != 0.0 or down["v(vd)"][0] != 0.0:
-        raise MeasureError("the DC sweeps do not start at a balanced input")
-    joined = {name: np.array(down[name][:0:-1] + up[name]) for name in up}
+    joined = {name: np.array(values) for name, values in join_sweeps(up, down, "DC").items()}
     vd = joined["v(vd)"]
     if np.any(np.diff(vd) <= 0):
         raise MeasureError("the DC sweep is not monotonic")
