@@ -7,12 +7,14 @@ XFQ VINP VINN TAP1 TAP3 TAP5 TAP7 TAP9 TAP11 QP QN AVDD VSS NBIAS PBIAS VCM fold
 XFI VINP VINN VREFN TAP2 TAP4 TAP6 TAP8 TAP10 VREFP IP IN AVDD VSS NBIAS PBIAS VCM folder_i
 XRING QP QN IP IN PH1P PH2P PH3P PH5P PH6P PH7P PH1N PH2N PH3N PH5N PH6N PH7N VSS interpolator
 
-* Q and I reach their comparators about 60 ps ahead of the ring taps, so the fine
-* comparators take them through about 750 ohm into 80 fF of preamplifier inputs.
-XDQP QP QPD VSS rppd w=1u l=2.8u b=0
-XDQN QN QND VSS rppd w=1u l=2.8u b=0
-XDIP IP IPD VSS rppd w=1u l=2.8u b=0
-XDIN IN IND VSS rppd w=1u l=2.8u b=0
+* Q and I reach their preamplifiers ahead of the ring taps, whose RC adds up to 95 ps
+* toward the middle of the ring at the steepest input slope (extracted core, slow_cold).
+* The fine comparators therefore take Q and I through about 1.9 kohm into 80 fF of
+* preamplifier inputs, which brings the Q and I taps level with the middle taps.
+XDQP QP QPD VSS rppd w=1u l=7.1u b=0
+XDQN QN QND VSS rppd w=1u l=7.1u b=0
+XDIP IP IPD VSS rppd w=1u l=7.1u b=0
+XDIN IN IND VSS rppd w=1u l=7.1u b=0
 .ends core
 
 * Q folder, quads at odd hundreds of mV

@@ -16,9 +16,15 @@ XTB_z0 eb_z0 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=16 as=3.4p ad=3.4p ps=
 XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 m=19 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 m=19 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* loads to VCM, 200 ohm
-XRP OUTP VCM VSS rppd w=4u l=2.9u b=0
-XRN OUTN VCM VSS rppd w=4u l=2.9u b=0
+* loads to VCM, 90 ohm
+* At full overrange, with VINP at 1.575 V, one side takes both tails, and its collector
+* must stay within 0.4 V of that base. At fast_hot -40 C, 200 ohm swung it 77 mV below
+* its balanced level and left 0.41 V; 90 ohm swings it 37 mV and leaves 0.38 V.
+* Near its threshold the correction takes g5 from the fine path, so g5 only has to be
+* right away from it and the smaller swing costs no accuracy. The preamplifier base
+* sits lower as well.
+XRP OUTP VCM VSS rppd w=4u l=1.1u b=0
+XRN OUTN VCM VSS rppd w=4u l=1.1u b=0
 
 * estimated wiring
 CwP OUTP VSS 15f

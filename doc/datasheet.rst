@@ -24,7 +24,7 @@ The standing current of each output comes from a PMOS source on AVDD, and the rp
 A closed rppd ring from Q through -I, -Q and I makes eight phases 22.5 degrees apart.
 Sixteen fine comparators decide them: the even ones decide a phase, and the odd ones average two neighbouring phases in a preamplifier with two input pairs, so the fine crossings lie 1 LSB apart.
 Q and I swing about 1.3 times the ring taps, so an odd comparator next to Q or I weights that pair 4 to 5.
-Q and I also reach their comparators about 60 ps before the taps, and pass through 750 ohm into the comparator inputs to line up with them.
+Q and I reach their comparators ahead of the ring taps, whose RC adds up to 95 ps toward the middle of the ring at the steepest input slope, so they pass through 1.9 kohm into the comparator inputs to line up with the middle taps (design notes, "SNDR on the extracted core at slow_cold").
 A circular resistive ring joins the 16 fine preamplifier outputs and averages their offsets.
 
 All 21 comparators decide on the rising CLK edge.
@@ -144,7 +144,7 @@ The thresholds bench holds the latches in reset and cannot see this, so ``make k
 
 The dynamic threshold of a comparator is the input at which its latched decision (D0 to D15, read before the next edge) changes.
 The whole converter on transistors is clocked at 400 MS/s with 30 ps edges through 50 ohm, and a differential ramp through 50 ohm each side (common mode 1.35 V) crosses the comparator's transition at 0.01 LSB a period, once rising and once falling.
-The input is the source's differential voltage at the rising CLK edge plus the aperture delay fitted at tt (-590 ps).
+The input is the source's differential voltage at the rising CLK edge plus -590 ps, the aperture delay fitted at tt on the first cut.
 At that ramp rate, moving the instant by 0.2 ns moves a threshold by less than 0.001 LSB.
 The DC threshold is the zero crossing of the same comparator's preamplifier output difference (PRE_Pk - PRE_Nk) in a DC sweep of the same deck with CLK held low, against the same source voltage.
 
@@ -152,11 +152,11 @@ A coarse pass at 0.05 LSB a period over 0.75 LSB either side of each DC threshol
 Both directions of a comparator share their fine samples, so the resolution is 0.005 LSB and a hysteresis would read as whole steps.
 The ramps are split into ngspice runs of at most 72 periods, three at a time, and each run starts with three periods at its first level.
 A repeat of the D8 rising ramp at 0.02 LSB a period with reltol = 1e-4 in place of 1e-3 found the same transition.
-To see that the bench finds a kick that does not cancel, we ran the coarse pass of D8 rising with 1 fF added from INP to DP in a copy of every latch (a check outside the make target, with the same measurement code).
+To see that the bench finds a kick that does not cancel, the coarse pass of D8 rising was run on the first cut with 1 fF added from INP to DP in a copy of every latch (a check outside the make target, with the same measurement code).
 D8 moved by -0.22 LSB (to within the coarse step), and with 5 fF it left the +-0.75 LSB window, while the DC threshold cannot move.
 The drawn latch must therefore match the capacitance from each input to its own drain node on the two sides to within about 0.4 fF.
 
-.. list-table:: Fine comparator thresholds at tt without mismatch, in LSB from midscale
+.. list-table:: Fine comparator thresholds at tt without mismatch, in LSB from midscale (run K2 of the README, extracted core)
    :header-rows: 1
 
    * - Comparator
@@ -167,46 +167,46 @@ The drawn latch must therefore match the capacitance from each input to its own 
      - Largest shift
    * - D0 (Q)
      - -8
+     - -7.979
+     - -7.973
      - -7.974
-     - -7.974
-     - -7.975
-     - 0.000
+     - +0.005
    * - D1
      - -7
-     - -7.070
-     - -7.044
-     - -7.045
-     - +0.025
+     - -7.073
+     - -7.038
+     - -7.049
+     - +0.035
    * - D7
      - -1
-     - -0.921
-     - -0.941
-     - -0.942
+     - -0.925
+     - -0.945
+     - -0.945
      - -0.020
    * - D8 (I)
      - 0
      - -0.001
-     - -0.001
-     - -0.002
-     - 0.000
+     - -0.005
+     - -0.005
+     - -0.004
    * - D9
      - +1
-     - +0.915
-     - +0.939
-     - +0.938
-     - +0.024
+     - +0.918
+     - +0.945
+     - +0.935
+     - +0.027
    * - D15
      - +7
-     - +7.066
-     - +7.046
-     - +7.046
-     - -0.020
+     - +7.069
+     - +7.039
+     - +7.039
+     - -0.030
 
-The table was made by ``make kickback`` (``signoff sim build/kickback.toml kickback --corner tt``) on the commit "Measure dynamic against DC thresholds of the fine comparators", schematic, and took 31 minutes of wall time with other simulations running.
-The same code ran at the other two corners with ``signoff sim build/kickback.toml kickback --corner slow_cold --out build/signoff/kickback.slow_cold``, and likewise for fast_hot, in 24 and 27 minutes.
+The table was made by ``make kickback`` (``signoff sim build/kickback.toml kickback --corner tt``) on the extracted core of this release's design (run K2 of the README), and took 28 minutes of wall time with two other corners running.
+The same code ran at the other two corners with ``signoff sim build/kickback.toml kickback --corner slow_cold --out build/signoff/kickback.slow_cold``, and likewise for fast_hot.
 The table below gives the larger shift of the two directions at each corner.
 
-.. list-table:: Shift of the dynamic from the DC threshold, in LSB
+.. list-table:: Shift of the dynamic from the DC threshold, in LSB (run K2 of the README, extracted core)
    :header-rows: 1
 
    * - Comparator
@@ -214,36 +214,36 @@ The table below gives the larger shift of the two directions at each corner.
      - slow_cold
      - fast_hot
    * - D0 (Q)
-     - 0.000
-     - -0.005
-     - 0.000
+     - +0.005
+     - +-0.005
+     - +0.005
    * - D1
-     - +0.025
-     - +0.024
-     - +0.022
+     - +0.035
+     - +0.032
+     - +0.032
    * - D7
      - -0.020
-     - -0.020
      - -0.030
+     - -0.020
    * - D8 (I)
-     - 0.000
-     - -0.003
-     - +0.005
+     - -0.004
+     - -0.006
+     - +0.001
    * - D9
-     - +0.024
-     - +0.018
-     - +0.023
+     - +0.027
+     - +0.027
+     - +0.015
    * - D15
-     - -0.020
-     - -0.020
-     - -0.020
+     - -0.030
+     - -0.040
+     - -0.030
 
-Every shift is within 0.030 LSB, against a budget of 0.1 LSB, and at every corner the rising and falling thresholds agree to within the step, so no hysteresis shows.
-No comparator failed, so the latch has no neutralisation and there is no table after a fix.
-The odd comparators move 0.02 to 0.03 LSB toward their ideal transitions, while D0 and D8, which decide Q and I alone, move by 0.005 LSB at most.
-The same target runs the latch deck at slow_cold, which gave a decision delay of 659 ps with 1.0 mV at the latch input.
-These runs were made on the first cut's front end (four instances on the Q and I quads, NU 5u/1u, PU 10u/0.5u), and were not repeated after the resizing, which left the preamplifiers, the latches and the averaging ring as they were.
-A planted imbalance of 1 fF from INP to DP in every latch moved the D8 threshold by -0.22 LSB in a one-off run, so the drawn latch must match the input-to-drain capacitance of its two sides to about 0.4 fF.
+Every shift is within 0.040 LSB, against a budget of 0.1 LSB, so the latch has no neutralisation and there is no table after a fix.
+Rising and falling thresholds agree to within 0.011 LSB, two steps of the fine pass: at tt on D1 and D9, at slow_cold on D0, D7, D8 and D15.
+The odd comparators move 0.02 to 0.04 LSB toward their ideal transitions, while D0 and D8, which decide Q and I alone, move by 0.006 LSB at most.
+The input is read at the edge plus -590 ps, the aperture delay of the first cut at tt; the extracted core's is -773 ps, and at 0.01 LSB a period the 0.18 ns between them moves a threshold by less than 0.001 LSB.
+The first cut's front end (schematic, run in the same way) gave shifts within 0.030 LSB and no hysteresis.
+The same target runs the latch deck at slow_cold, which gave a decision delay of 658 ps with 1.0 mV at the latch input.
 
 Layout
 ------

@@ -185,25 +185,92 @@ Fold delay against midscale
    The converter bench on the extracted core of the previous sizes gave 576 ps and 100 ps of spread at tt, with 35.2 dB SNDR against 35.5 dB on the schematic.
 
 SNDR on the extracted core at slow_cold
-   With eight instances on every quad the drawn core is 689 um wide, and each folder output carries 244 to 277 fF of wiring against 204 to 225 fF for the four-instance core.
-   In run C1 the fold delay on the extracted core was 633, 663 and 607 ps (tt, slow_cold, fast_hot) with 111 to 117 ps of spread with slope, and the SNDR 33.62, 32.996 and 34.69 dB, so the row misses by 0.004 dB at slow_cold.
-   The same core on its schematic gave 34.30 dB at slow_cold (PU at 1 um, fold delay 603 ps).
-   The four-instance core lost only 0.3 dB to its extraction at tt (35.2 against 35.5 dB), so most of the loss comes with the longer rows.
-   Two lengths of the Q and I delay resistors were tried at slow_cold on the extracted core (``signoff sim ... converter --corner slow_cold`` in scratch copies): 2.0 um gave 32.996 dB and 3.6 um 33.04 dB, against 32.996 dB at the 2.8 um drawn.
-   A gain of 0.04 dB is within what one 128-point record can tell, so the resistors stay as drawn and the row stays open.
-   The next step is the layout: the eight-instance rows could be folded in two, which would roughly halve the collector tracks.
+   In run C1 the SNDR on the extracted core was 33.62, 32.996 and 34.69 dB (tt, slow_cold, fast_hot), so the row missed by 0.004 dB at slow_cold.
+   The same core on its schematic gave 34.30 dB at slow_cold (PU at 1 um, fold delay 603 ps), and the four-instance core lost only 0.3 dB to its extraction at tt.
+
+   Attempts 1 and 2 changed the Q and I delay resistors to 2.0 um and 3.6 um (``signoff sim ... converter --corner slow_cold`` in scratch copies): 32.996 dB and 33.04 dB, against 32.996 dB at the 2.8 um drawn.
+   A gain of 0.04 dB is within what one 128-point record can tell, and the previous note proposed folding the eight-column rows in two.
+
+   The third attempt began with the cause.
+   The collector tracks are not the main load.
+   An AC current into QP of the front end at tt 85 C (ring attached, input balanced) saw 1.09 pF at 100 MHz with the extracted core and 0.93 pF with the core's schematic.
+   The extraction adds 249 fF of wiring to QP (63 fF to AVDD, 56 fF to VSS, 44 fF to QN); the rest is device capacitance: 104 HBT collectors, 58 PU drains and, through the ring, the preamplifier inputs.
+   Halving the rows would shorten the collector tracks by about 300 um, some 15 to 20 fF an output, or 2% of the node.
+
+   A sine fit to the 128 codes of the slow_cold record (run T1 of the README) left 0.49 LSB rms, against 0.29 LSB for quantisation alone.
+   The residual repeated every 8 codes with opposite signs on rising and falling slopes, up to 0.45 LSB: a delay that changes from tap to tap.
+   The same deck with every preamplifier output saved gave the delay from each input threshold crossing to the preamplifier's zero crossing, at the steepest slopes.
+   At slow_cold it was 775 ps for the Q and I comparators (D0, D8), 811 to 820 ps one ring tap in (D2, D6) and 868 ps at the middle taps (D4, D12); at tt 733, 766 and 818 ps.
+   The ring's RC adds up to 95 ps toward its middle, and the 750 ohm delay resistors made up only part of it.
+   At 1e8 V/s, 95 ps is 0.76 LSB from the earliest to the latest comparator.
+
+   .. list-table:: SNDR on the extracted core against the Q and I delay resistor (run T1 of the README), dB
+      :header-rows: 1
+
+      * - Q and I delay resistors
+        - tt
+        - slow_cold
+        - fast_hot
+        - Tap delay, earliest to latest, slow_cold
+      * - 2.8 um, 790 ohm (run C1)
+        - 33.62
+        - 33.00
+        - 34.69
+        - 775 to 868 ps
+      * - 5.6 um, 1.51 kohm
+        - 33.84
+        - 34.09
+        - 34.34
+        - 821 to 867 ps
+      * - 7.1 um, 1.9 kohm
+        - 34.05
+        - 34.53
+        - 34.11
+        - 825 to 872 ps
+      * - 8.6 um, 2.3 kohm
+        - 34.02
+        - 34.01
+        - 34.47
+        -
+      * - 7.1 um, and 690 ohm from each odd ring tap to its preamplifiers
+        - 34.24
+        - 33.83
+        - 33.93
+        - 882 to 893 ps
+
+   Every length from 5.6 to 8.6 um clears the row at every corner by at least 0.8 dB, and the spread between neighbouring lengths (0.3 to 0.5 dB) is what one 128-point record can tell.
+   The resistors are now 7.1 um, the middle of that range, which had the best worst corner (34.05 dB).
+   Levelling the odd ring taps as well brought every comparator within 11 ps of the others but no more SNDR, so those resistors were left out.
+   What remains is common to all taps: the fold's delay still changes with slope (117 ps), and near the peaks of the sine, where the fine path lags most, the end codes 0 and 63 do not appear (the fitted amplitude is 31.2 LSB against 31.7 LSB at the input).
+   Both come from the fold's time constant, which the PU drains set (fold delay budget, below).
+
+PU width against the fold delay
+   At a fixed current and length, a narrower PU keeps its current matching, because its threshold spread grows as fast as its overdrive, and it halves the drain capacitance with the width.
+   Its saturation voltage grows with the overdrive, though, and the PU sources have 0.16 to 0.18 V from their saturation voltage at the balanced output (op of the schematic front end at tt -40 C, slow_cold -40 and 85 C and fast_hot -40 and 85 C, 0.157 V at fast_hot 85 C), and about 60 mV less at the fold's peak.
+   Half the width would take about 0.1 V of that, so the sources would leave saturation at the fold's peak at fast_hot and slow_cold 85 C, as the 1 um PU did.
+   It was not tried on the converter.
 
 Folder saturation at the outer corners
-   The own row folder_saturation (at most 0.4 V of base-collector forward bias on any folder HBT) is set by the I folder's dummy quad at +600 mV, whose reference base sits at VREFP = 1.65 V while its collector falls at overrange.
-   Three PU lengths were run on the resized core with the headroom bench: 1 um gave 0.537 V at slow_cold 85 C, 0.75 um 0.447 V there, and 0.5 um 0.395 V there and 0.409 V at fast_hot -40 C (extracted core).
-   The first cut read 0.407 V at fast_hot -40 C.
-   The row stays open at 0.409 V. Moving the dummy quad's reference below VREFP, which would change the fold near the range ends, has not been tried.
+   The own row folder_saturation allows at most 0.4 V of base-collector forward bias on any folder HBT over the input range.
+   In run C1 it read 0.388, 0.395 and 0.409 V (tt, slow_cold, fast_hot).
+   The earlier notes put every miss on the I folder's dummy quad, whose reference base sits at VREFP = 1.65 V.
+   That device is the worst only at slow_cold 85 C (0.395 V).
+   A device-by-device reading of the headroom sweeps showed that at fast_hot -40 C and at every crossed corner with a miss, the worst is folder_g5's input device on VINP at full overrange (VINP = 1.575 V at +450 mV).
+   There both g5 pairs steer into one output, which fell 77 mV below its balanced level through the 200 ohm load, so the collector sat 0.409 V below its base.
+   Three PU lengths on the core were tried earlier (1 um: 0.537 V, 0.75 um: 0.447 V, 0.5 um: 0.395 V at slow_cold 85 C), and three g5 changes now, each with ``signoff sim ... headroom --corner fast_hot`` (run H1 of the README):
+
+   * 26 PU a side into 160 ohm: 0.351 V. The extra 0.38 mA into VCM lifted it by about 25 mV, so every folder output and every preamplifier base rose with it, and the preamplifiers' base-collector bias reached 0.758 V at 85 C against 0.731 V. Not kept.
+   * 19 PU into 110 ohm: 0.385 V, preamplifier bias back to 0.723 V.
+   * 19 PU into 90 ohm: 0.380 V, with the low output 37 mV below its balanced level. Kept.
+
+   g5 only has to be right away from its threshold, because near it the correction takes g5 from the fine path, so the smaller swing costs no accuracy, and the smaller load makes g5 faster.
+   The row is now met at every locked corner, with the I folder's dummy quad at slow_cold 85 C (0.395 V) as the tightest device.
 
 Crossed corners
    Each block's shortest bench (thresholds without mismatch for the ladder, folders, core and preamplifiers, startup for the bias cell, headroom for every HBT and tail) was run once outside CI at four corners that the locked three do not cover (``benches/crossed.toml``, ``make crossed``): ss at 1.71 V and 1.14 V hot (slow_hot), ff at the same low rails and -40 C (fast_cold_low), ss transistors with bcs passives and wcs HBTs (slow_passives_fast), and ff transistors with wcs passives and bcs HBTs at the high rails (fast_passives_slow).
    The headroom bench runs each at -40 C and 85 C.
 
-   .. list-table:: Crossed corners on the extracted core (run X1 of the README)
+   .. list-table:: Crossed corners on the extracted core (run X2 of the README, after the g5 load and delay resistor changes)
       :header-rows: 1
 
       * - Figure
@@ -212,14 +279,14 @@ Crossed corners
         - slow_passives_fast
         - fast_passives_slow
       * - DNL without mismatch
-        - 0.105 LSB
-        - 0.134 LSB
-        - 0.109 LSB
-        - 0.099 LSB
+        - 0.092 LSB
+        - 0.132 LSB
+        - 0.100 LSB
+        - 0.096 LSB
       * - Peak Q and I fold
         - 78.1 and 76.7 mV
         - 109.8 and 106.9 mV
-        - 92.0 and 89.9 mV
+        - 92.0 and 89.8 mV
         - 101.6 and 99.0 mV
       * - Start-up
         - 0.11 us
@@ -237,10 +304,10 @@ Crossed corners
         - 1.11 V
         - 1.26 V
       * - Largest folder base-collector bias
+        - 0.394 V
+        - 0.423 V
+        - 0.398 V
         - 0.395 V
-        - 0.456 V
-        - 0.399 V
-        - 0.425 V
       * - Smallest tail margin
         - 0.164 V
         - 0.163 V
@@ -248,9 +315,12 @@ Crossed corners
         - 0.175 V
 
    Two things failed.
-   The first run of the headroom bench at fast_cold_low -40 C never found its operating point in 60 minutes, because the bench still held the latches, whose set-reset stages stall the operating point as in the thresholds bench.
+   The first run of the headroom bench at fast_cold_low -40 C (run X1) never found its operating point in 60 minutes, because the bench still held the latches, whose set-reset stages stall the operating point as in the thresholds bench.
    The headroom bench now sweeps the front ends alone (the latches hold no HBT and no tail), and the case converged.
-   The own row folder_saturation misses at three crossed cases (0.456 V at fast_cold_low -40 C, 0.425 V at fast_passives_slow -40 C, 0.424 V at fast_cold_low 85 C), by the same dummy I quad as at the locked corners, and is listed with it.
+   In run X1 the own row folder_saturation missed at three crossed cases (0.456 V at fast_cold_low -40 C, 0.425 V at fast_passives_slow -40 C, 0.424 V at fast_cold_low 85 C).
+   Those were folder_g5's and folder_g4's input devices at full overrange, not the I folder's dummy quad as first written; the smaller g5 load (above) brought the last two under 0.4 V.
+   At fast_cold_low -40 C it still reads 0.423 V on g5 and 0.420 V on g4, because VCM falls to about 1.19 V there and the g5 and g4 outputs sit 43 to 54 mV lower than at fast_hot -40 C.
+   Mending it would mean a VCM that holds up at low AVDD and -40 C, so the case is listed (crossed_corners in the pending list).
    The NU unit reaches 1.24 of its design current at fast_cold_low, close to the own row's 1.25.
 
 Extracted HBT instances joined

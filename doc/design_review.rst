@@ -132,7 +132,7 @@ Findings R1 to R14 and what became of them:
    * - R3
      - Slow fold: 403 to 473 ps from the input to the Q and I zero crossings, 70 ps more at 66 mV/ns than at 98 mV/ns.
      - serious
-     - Not met. Shorter sources would have cut the delay to about 400 ps but doubled their share of the midscale error, so the matching work kept the sources' width and added collectors (design notes, "Fold delay against midscale").
+     - Not met. Shorter sources would have cut the delay to about 400 ps but doubled their share of the midscale error, so the matching work kept the sources' width and added collectors (design notes, "Fold delay against midscale"). On the extracted core the ring taps lagged Q and I by up to 95 ps at the steepest slope; longer Q and I delay resistors level them and gained 1.1 to 1.5 dB at slow_cold in the trials (design notes, "SNDR on the extracted core at slow_cold").
      - ``converter`` bench prints ``fold_delay_ps`` and ``fold_delay_spread_ps`` at every corner; own row ``fold_delay`` holds the figure reached
    * - R4
      - Kickback: a ring tap kicked by up to 29 mV 38 ps after the edge, which the DC thresholds cannot see.
@@ -152,7 +152,7 @@ Findings R1 to R14 and what became of them:
    * - R7
      - Folder saturation at the outer corners: 0.44 V forward base-collector bias at slow_cold 85 C.
      - minor
-     - See the README's results for the figure on the resized core.
+     - Met at the locked corners. The worst device at fast_hot -40 C turned out to be folder_g5's input device at full overrange, not the I dummy quad; its load went from 200 to 90 ohm (design notes, "Folder saturation at the outer corners"). One crossed corner still misses and is listed.
      - own row ``folder_saturation``
    * - R8
      - The Python encoder is a second copy of the case table with no test tying it to the RTL.

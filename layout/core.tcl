@@ -5,7 +5,7 @@ array set size {
     tail    {w 10 l 2 ng 1}
     source  {w 20 l 0.5 ng 2}
     load    {w 2 l 9.03}
-    delay   {w 1 l 2.8}
+    delay   {w 1 l 7.1}
     ring    {w 2}
 }
 
