@@ -61,8 +61,8 @@ Timing
      - two rising edges from sample to CODE
      - RTL
    * - Aperture delay
-     - -590 ps at tt, -606 ps at slow_cold, -548 ps at fast_hot
-     - run S1 of the README
+     - -773 ps at tt, -813 ps at slow_cold, -727 ps at fast_hot
+     - run C3 of the README, extracted core
 
 The aperture delay is negative, because the comparators see the input as it was one folder and ring delay before the edge.
 The converter bench fits it from the record and compares every code with the input at the edge plus that delay.
@@ -241,7 +241,7 @@ The table below gives the larger shift of the two directions at each corner.
 Every shift is within 0.040 LSB, against a budget of 0.1 LSB, so the latch has no neutralisation and there is no table after a fix.
 Rising and falling thresholds agree to within 0.011 LSB, two steps of the fine pass: at tt on D1 and D9, at slow_cold on D0, D7, D8 and D15.
 The odd comparators move 0.02 to 0.04 LSB toward their ideal transitions, while D0 and D8, which decide Q and I alone, move by 0.006 LSB at most.
-The input is read at the edge plus -590 ps, the aperture delay of the first cut at tt; the extracted core's is -773 ps, and at 0.01 LSB a period the 0.18 ns between them moves a threshold by less than 0.001 LSB.
+The input is read at the edge plus -590 ps, the aperture delay of the first cut at tt; the extracted core's is -773 ps (run C3), and at 0.01 LSB a period the 0.18 ns between them moves a threshold by less than 0.001 LSB.
 The first cut's front end (schematic, run in the same way) gave shifts within 0.030 LSB and no hysteresis.
 The same target runs the latch deck at slow_cold, which gave a decision delay of 658 ps with 1.0 mV at the latch input.
 

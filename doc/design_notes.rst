@@ -52,7 +52,7 @@ VCM follower
 
 Fine comparators late on Q and I, and averaged crossings pulled toward them
    A transient of the core at tt showed Q and I reaching their comparators about 60 ps before the ring taps, which moves the fine thresholds by up to 0.58 LSB at full scale and 40 MHz.
-   Q and I now pass through about 750 ohm into the fine comparators that use them.
+   Q and I then passed through about 750 ohm into the fine comparators that use them; on the extracted eight-instance core that was too little, and they now pass through 1.9 kohm ("SNDR on the extracted core at slow_cold", below).
    The odd comparators next to Q and I averaged signals of unequal swing (Q and I about 1.3 times the taps), which pulled their crossings 0.14 to 0.18 LSB toward Q or I; their Q or I pair now has 4 NU against 5.
    The converter bench at tt went from 33.4 dB to 35.8 dB with both changes, and the DC DNL without mismatch fell to 0.10 LSB.
 

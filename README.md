@@ -24,40 +24,50 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | Value | View | Corner | Run |
 |---|---|---|---|---|---|
-| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB | 33.62 / 32.996 / 34.69 dB, unmet at slow_cold | extracted | tt / slow_cold / fast_hot | C1 |
-| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C1 |
-| Aperture delay (fitted, printed) | | -753 / -778 / -694 ps | extracted | tt / slow_cold / fast_hot | C1 |
-| Fold delay, slowest crossing (own row) | at most 670 ps, the figure reached; the plan's budget is 370 ps | 633 / 663 / 607 ps, over the plan's budget | extracted | tt / slow_cold / fast_hot | C1 |
-| Fold delay spread with input slope | the plan's budget is 35 ps | 111 / 117 / 115 ps | extracted | tt / slow_cold / fast_hot | C1 |
-| Power, AVDD, DVDD and references | at most 32 mW | 25.4 mW | extracted | tt | C1 |
-| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | -0.36 / -0.10 / -0.12 dB | extracted | tt / slow_cold / fast_hot | C1 |
-| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 8.1 dB, unmet | extracted | tt | C1 |
-| Largest DNL, 16 seeds | at most 0.5 LSB | 0.535 / 0.457 / 0.772 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C1 |
-| Midscale transition, 16 seeds | within 1 LSB | -1.16 to 0.36 / -0.80 to 0.31 / -1.62 to 0.43 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C1 |
-| Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C1 |
-| Largest DNL, 16 seeds, core's schematic (own row) | at most 0.5 LSB | 0.313 / 0.287 / 0.402 LSB | schematic | tt / slow_cold / fast_hot | C1 |
-| Midscale transition, 16 seeds, core's schematic (own row) | within 1 LSB | -0.39 to 0.39 / -0.28 to 0.27 / -0.59 to 0.55 LSB | schematic | tt / slow_cold / fast_hot | C1 |
-| Missing codes, 16 seeds, core's schematic (own row) | none | none | schematic | tt / slow_cold / fast_hot | C1 |
-| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.103 / 0.135 / 0.102 LSB | extracted | tt / slow_cold / fast_hot | C1 |
-| Comparator noise, an estimate from .noise | | 0.021 LSB rms | extracted | tt | C1 |
-| Largest VCE, -40 and 85 C | at most 1.5 V | 1.15 / 1.09 / 1.23 V | extracted | tt / slow_cold / fast_hot | C1 |
-| Largest folder base-collector forward bias (own row) | at most 0.4 V | 0.388 / 0.395 / 0.409 V, unmet at fast_hot | extracted | tt / slow_cold / fast_hot | C1 |
-| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C1 |
-| Logic bench: failures, codes walked | 0, 16 | 0, 16 | RTL | | C1 |
-| Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV) | clean, matched | clean, matched, 97.0 / 103.7 / 82.5 mV | extracted | tt / slow_cold / fast_hot | C1 |
+| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB | 34.05 / 34.53 / 34.11 dB | extracted | tt / slow_cold / fast_hot | C3 |
+| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C3 |
+| Aperture delay (fitted, printed) | | -773 / -813 / -727 ps | extracted | tt / slow_cold / fast_hot | C3 |
+| Fold delay, slowest crossing (own row) | at most 670 ps, the figure reached; the plan's budget is 370 ps | 625 / 655 / 600 ps, over the plan's budget | extracted | tt / slow_cold / fast_hot | C3 |
+| Fold delay spread with input slope | the plan's budget is 35 ps | 111 / 117 / 116 ps | extracted | tt / slow_cold / fast_hot | C3 |
+| Power, AVDD, DVDD and references | at most 32 mW | 25.4 mW | extracted | tt | C3 |
+| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0.18 / 0 / -0.28 dB | extracted | tt / slow_cold / fast_hot | C3 |
+| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 3.0 dB, unmet | extracted | tt | C3 |
+| Largest DNL, 16 seeds | at most 0.5 LSB | 0.571 / 0.493 / 0.768 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C3 |
+| Midscale transition, 16 seeds | within 1 LSB | -1.11 to 0.39 / -0.75 to 0.35 / -1.56 to 0.45 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C3 |
+| Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C3 |
+| Largest DNL, 16 seeds, core's schematic (own row) | at most 0.5 LSB | 0.309 / 0.285 / 0.401 LSB | schematic | tt / slow_cold / fast_hot | C3 |
+| Midscale transition, 16 seeds, core's schematic (own row) | within 1 LSB | -0.39 to 0.39 / -0.28 to 0.27 / -0.59 to 0.55 LSB | schematic | tt / slow_cold / fast_hot | C3 |
+| Missing codes, 16 seeds, core's schematic (own row) | none | none | schematic | tt / slow_cold / fast_hot | C3 |
+| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.098 / 0.130 / 0.097 LSB | extracted | tt / slow_cold / fast_hot | C3 |
+| Comparator noise, an estimate from .noise | | 0.020 LSB rms | extracted | tt | C3 |
+| Largest VCE, -40 and 85 C | at most 1.5 V | 1.15 / 1.09 / 1.23 V | extracted | tt / slow_cold / fast_hot | C3 |
+| Largest folder base-collector forward bias (own row) | at most 0.4 V | 0.357 / 0.394 / 0.380 V | extracted | tt / slow_cold / fast_hot | C3 |
+| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C3 |
+| Logic bench: failures, codes walked | 0, 16 | 0, 16 | RTL | | C3 |
+| Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV) | clean, matched | clean, matched, 97.0 / 103.7 / 82.5 mV | extracted | tt / slow_cold / fast_hot | C3 |
 
 Every mismatch sample ran: 48 of 48 in each of the thresholds benches, with no transient operating point.
 The mismatch rows on the extracted core are unmet because signoff's extraction joins the eight separate npn13G2 instances of each matched device into one device with one area draw, which overstates the HBT offsets by about 2.8 times.
 They stand in the pending list with a reason that starts with 'tool:', and the own rows on the core's schematic hold the same limits over the same seeds.
-The design notes give the error budget behind the resizing, and why the fold stays slower than the plan's budget.
+The design notes give the error budget behind the resizing, why the fold stays slower than the plan's budget, and how the Q and I delay resistors were set to level the comparators' delays.
 
 | Run | What was run | Design |
 |---|---|---|
+| S1 | `signoff run signoff/pigeon_gray.toml` on a clean clone; stopped once the transients and the tt and slow_cold threshold samples had finished, with 3 of 16 fast_hot samples run | first cut, commit "Turn off HBT self-heating" |
+| B1 | `signoff sim ... startup --corner tt` | first cut, first commit; the bias cell has not changed since but for selft |
+| B2, B3 | `signoff sim ... thresholds --samples 0`, at tt and at fast_hot | first cut, commit "Turn off HBT self-heating" |
+| B7, B8 | `signoff sim ... startup` at slow_cold and at fast_hot | first cut, commit "Turn off HBT self-heating" |
 | X1 | `signoff sim benches/crossed.toml thresholds startup headroom --corner slow_hot,fast_cold_low,slow_passives_fast,fast_passives_slow --samples 0`, the command of `make crossed` (outside CI, results in the design notes) | commit "Fold delay row at 750 ps until the extracted figures are in" |
-| C1 | `.ci/run` on a clean clone beside the shared lock, so `make test` with `signoff run` on `signoff/core.toml` and `signoff/pigeon_gray.toml`; verdicts SIGNOFF PASS (core) and SIGNOFF FAIL (pigeon_gray, only because the sndr row was not yet in the pending list) | commit "Fold delay row at 750 ps until the extracted figures are in", whose circuits, benches and layout are those of the final commit |
-| C2 | the same on a clean clone of the commit "Results of run C1 on the extracted core"; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray), exit 0, every figure equal to C1's | that commit; later commits change only documents, the layout picture and a docstring |
+| C1 | `.ci/run` on a clean clone beside the shared lock, so `make test` with `signoff run` on `signoff/core.toml` and `signoff/pigeon_gray.toml`; verdicts SIGNOFF PASS (core) and SIGNOFF FAIL (pigeon_gray, only because the sndr row was not yet in the pending list) | commit "Fold delay row at 750 ps until the extracted figures are in" |
+| C2 | the same on a clean clone of the commit "Results of run C1 on the extracted core"; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray), exit 0, every figure equal to C1's | that commit |
+| T1 | the converter deck that `signoff sim signoff/pigeon_gray.toml converter --corner slow_cold` wrote on commit "One sweep join for the kickback DC thresholds" (extracted core, 2.8 um delay resistors), copied with every preamplifier output and decision saved, with the model lines and rails of tt and fast_hot in further copies, and with the Q and I delay resistors changed in the extracted netlist (and, in one variant, a resistor from each odd ring tap to its preamplifiers); ngspice 45 on each copy, outside CI | that commit, with the changes named in the design notes |
+| H1 | `signoff sim signoff/pigeon_gray.toml headroom --corner fast_hot` with each of three folder_g5 variants | that commit, with the g5 variants |
+| X2 | `make crossed` (outside CI) | commit "Level the ring taps with 7.1 um Q and I delay resistors" |
+| K2 | `make kickback`, then `signoff sim build/kickback.toml kickback --corner slow_cold` and `--corner fast_hot` with their own `--out` (outside CI) | the same commit |
+| C3 | `.ci/run` with an empty HOME on a clean clone of that commit beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 20 of 29 spec items passed, every failing item in the pending list), exit 0 | the same commit; later commits change only documents, the layout picture and the pending list's reasons |
 
-The whole CI run C2 took 2567 s (43 minutes) on this 8-core machine, 41 of them in the pigeon_gray sign-off, whose ten converter transients on the extracted core ran side by side in 24 to 27 minutes of wall time (run C1).
+The whole CI run C3 took 2385 s (40 minutes) on this 8-core machine, 2311 s of it in the pigeon_gray spec check, whose ten converter transients on the extracted core ran side by side.
+Run T1 printed the same SNDR at each corner as run C3 for the chosen 7.1 um resistors (34.05, 34.53 and 34.11 dB).
 
 ## Blocks
 
