@@ -193,7 +193,7 @@ SNDR on the extracted core at slow_cold
 
    The third attempt began with the cause.
    The collector tracks are not the main load.
-   An AC current into QP of the front end at tt 85 C (ring attached, input balanced) saw 1.09 pF at 100 MHz with the extracted core and 0.93 pF with the core's schematic.
+   An AC current into QP of the front end at tt 85 C (ring attached, input balanced, run P1 of the README) saw 1.09 pF at 100 MHz with the extracted core and 0.93 pF with the core's schematic.
    The extraction adds 249 fF of wiring to QP (63 fF to AVDD, 56 fF to VSS, 44 fF to QN); the rest is device capacitance: 104 HBT collectors, 58 PU drains and, through the ring, the preamplifier inputs.
    Halving the rows would shorten the collector tracks by about 300 um, some 15 to 20 fF an output, or 2% of the node.
 
@@ -246,7 +246,7 @@ SNDR on the extracted core at slow_cold
 
 PU width against the fold delay
    At a fixed current and length, a narrower PU keeps its current matching, because its threshold spread grows as fast as its overdrive, and it halves the drain capacitance with the width.
-   Its saturation voltage grows with the overdrive, though, and the PU sources have 0.16 to 0.18 V from their saturation voltage at the balanced output (op of the schematic front end at tt -40 C, slow_cold -40 and 85 C and fast_hot -40 and 85 C, 0.157 V at fast_hot 85 C), and about 60 mV less at the fold's peak.
+   Its saturation voltage grows with the overdrive, though, and the I folder's PU sources sit 0.157 V (fast_hot 85 C) to 0.246 V (fast_hot -40 C) above their saturation voltage at the balanced output (run P1 of the README, schematic front end at tt -40 C, slow_cold -40 and 85 C and fast_hot -40 and 85 C), and about 60 mV less at the fold's peak.
    Half the width would take about 0.1 V of that, so the sources would leave saturation at the fold's peak at fast_hot and slow_cold 85 C, as the 1 um PU did.
    It was not tried on the converter.
 

@@ -61,6 +61,7 @@ The design notes give the error budget behind the resizing, why the fold stays s
 | C1 | `.ci/run` on a clean clone beside the shared lock, so `make test` with `signoff run` on `signoff/core.toml` and `signoff/pigeon_gray.toml`; verdicts SIGNOFF PASS (core) and SIGNOFF FAIL (pigeon_gray, only because the sndr row was not yet in the pending list) | commit "Fold delay row at 750 ps until the extracted figures are in" |
 | C2 | the same on a clean clone of the commit "Results of run C1 on the extracted core"; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray), exit 0, every figure equal to C1's | that commit |
 | T1 | the converter deck that `signoff sim signoff/pigeon_gray.toml converter --corner slow_cold` wrote on commit "One sweep join for the kickback DC thresholds" (extracted core, 2.8 um delay resistors), copied with every preamplifier output and decision saved, with the model lines and rails of tt and fast_hot in further copies, and with the Q and I delay resistors changed in the extracted netlist (and, in one variant, a resistor from each odd ring tap to its preamplifiers); ngspice 45 on each copy, outside CI | that commit, with the changes named in the design notes |
+| P1 | hand-written ngspice decks outside CI on the headroom bench's corner headers: an operating point of the schematic front end printing the PU sources' VDS and saturation voltage at tt -40 C, slow_cold -40 and 85 C and fast_hot -40 and 85 C, and an AC current into QP at tt 85 C with the core's schematic and with its extracted netlist | commit "One sweep join for the kickback DC thresholds", with a trial folder_g5 of 24 PU a side in the working tree, which sends more current into VCM than the design and so reads the PU margins somewhat low |
 | H1 | `signoff sim signoff/pigeon_gray.toml headroom --corner fast_hot` with each of three folder_g5 variants | that commit, with the g5 variants |
 | X2 | `make crossed` (outside CI) | commit "Level the ring taps with 7.1 um Q and I delay resistors" |
 | K2 | `make kickback`, then `signoff sim build/kickback.toml kickback --corner slow_cold` and `--corner fast_hot` with their own `--out` (outside CI) | the same commit |
