@@ -26,9 +26,39 @@ $(BUILD)/rtl/tb_correction.vvp: rtl/correction.sv benches/logic/tb_correction.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# self-checking RTL bench; prints failures and codes_walked
-logic: $(BUILD)/rtl/tb_correction.vvp
-	vvp -n $<
+$(BUILD)/rtl/tb_reset.vvp: rtl/correction.sv benches/logic/tb_reset.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+# self-checking RTL bench and reset test; prints failures, codes_walked and unknown_outputs
+# Each bench must exit cleanly and print its own figures, or the target fails.
+LOGIC_FIGURES := tb_correction:failures tb_correction:codes_walked tb_reset:unknown_outputs
+
+logic: $(BUILD)/rtl/tb_correction.vvp $(BUILD)/rtl/tb_reset.vvp
+	@for bench in tb_correction tb_reset; do \
+		vvp -n $(BUILD)/rtl/$$bench.vvp > $(BUILD)/rtl/$$bench.log 2>&1; status=$$?; \
+		cat $(BUILD)/rtl/$$bench.log; \
+		[ $$status -eq 0 ] || { echo "$$bench: vvp exited with $$status"; exit 1; }; \
+	done
+	@for pair in $(LOGIC_FIGURES); do \
+		bench=$${pair%%:*}; figure=$${pair#*:}; \
+		grep -Eq "^$$figure = [0-9]+$$" $(BUILD)/rtl/$$bench.log || { echo "$$bench: no $$figure printed"; exit 1; }; \
+	done
+
+# known-answer testbench of the real-number model
+$(BUILD)/model/tb_converter_model.vvp: rtl/correction.sv model/converter_model.sv model/tb_converter_model.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+.PHONY: model
+model: $(BUILD)/model/tb_converter_model.vvp
+	vvp -n $< | tee $(BUILD)/model/tb_converter_model.log
+	@grep -q '^model_check_failures = 0$$' $(BUILD)/model/tb_converter_model.log
+
+# correction stage through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py $(BUILD)/flow
 
 # one converter transient at the typical corner
 converter: rtl

@@ -42,6 +42,62 @@ Within 8 codes of either end (qf = 0 and g4 = 0) the range decision is the fine 
 Elsewhere the in-range comparator decides, so it only has to be right within 8 codes (100 mV) of its threshold, like G4R and G5R.
 The four codes that no correction can explain (cases 9 to 12) assert FLAG and repeat the previous code.
 
+Pins
+----
+
+.. list-table:: Analog top (``converter``)
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - VINP, VINN
+     - input
+     - differential input, 0.8 Vpp full scale around 1.35 V, driven through 50 ohm
+   * - VREFP, VREFN
+     - input
+     - ladder ends, 1.65 V and 1.05 V
+   * - CLK
+     - input
+     - sample clock on DVDD levels, all comparators decide on the rising edge
+   * - AVDD
+     - supply
+     - 1.8 V (1.71 to 1.89 V), folders, ladder and bias
+   * - DVDD
+     - supply
+     - 1.2 V (1.14 to 1.26 V), preamplifier loads and latches
+   * - VSS
+     - supply
+     - ground
+   * - D0 to D15
+     - output
+     - fine decisions
+   * - D16, D17, D18, D19, D20
+     - output
+     - coarse decisions QF, IF, G4R, G5R and in range
+
+.. list-table:: Correction stage (``rtl/correction.sv``)
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the converter's CLK
+   * - rst_n
+     - input
+     - asynchronous reset, active low; clears the decision and output registers
+   * - d[20:0]
+     - input
+     - D0 to D20, valid 0.167 to 0.8 ns after the rising edge
+   * - code[5:0]
+     - output
+     - corrected binary code, two rising edges after the sample
+   * - flag
+     - output
+     - asserted for a sample that no case of the table explains, while code repeats the previous value
+
 Timing
 ------
 
@@ -244,6 +300,34 @@ The odd comparators move 0.02 to 0.04 LSB toward their ideal transitions, while 
 The input is read at the edge plus -590 ps, the aperture delay of the first cut at tt; the extracted core's is -773 ps (run C3), and at 0.01 LSB a period the 0.18 ns between them moves a threshold by less than 0.001 LSB.
 The first cut's front end (schematic, run in the same way) gave shifts within 0.030 LSB and no hysteresis.
 The same target runs the latch deck at slow_cold, which gave a decision delay of 658 ps with 1.0 mV at the latch input.
+
+Real-number model
+-----------------
+
+The model (``model/converter_model.sv``) is SystemVerilog with real-valued signals, run in Icarus around the RTL correction stage itself.
+Records too long for a transistor run, such as the 1024-point delay sweep and SNDR against frequency, come from it.
+It takes every parameter from block runs at the corner that the correction and agreement benches make through signoff, on the extracted core:
+
+* the DC transfer of each of the 21 comparators, the preamplifier output difference against the input, from the thresholds deck (``benches/thresholds.sp``);
+* a pole and a delay for each comparator, fitted to the delays of its preamplifier output behind the input's threshold crossings on ramps of 25 and 100 mV/ns (``benches/model_slopes.sp``, latches loading the preamplifiers with CLK low);
+* an extra delay for each threshold and direction of a comparator, what the fast ramp's delay leaves after the pole and delay;
+* the instant at which the latches sample, from 21 latches on the converter's clock whose inputs cross zero 8 ps apart (``benches/model_latch.sp``);
+* the comparator noise, an estimate from ``.noise`` at the midscale comparator, drawn from a seeded generator.
+
+Comparator k sees its transfer T_k evaluated on the input u(t - D_k - E_k) at the latches' sampling instant, where D_k is its delay and E_k the extra delay of the threshold nearest the input in the input's direction.
+That signal passes through the pole tau_k, which the model steps exactly for an input that is linear over each sixteenth of a period.
+The decision is the sign of the result plus the noise draw times the transfer's slope.
+The coarse comparators QF, IF, G4R, G5R and in range are shifted in time by the coarse-to-fine delay under test, less the one the blocks already have.
+The 21 decisions go through ``rtl/correction.sv``; an uncorrected code takes g5, g4 and g3 straight from G5R, G4R and QF beside it.
+
+A self-checking testbench (``model/tb_converter_model.sv``) gives the model ideal transfers with no pole, delay or noise and checks known answers: its SNDR equals that of an ideal 6-bit quantizer on the same record within 0.2 dB at 17/1024 fs and 13/128 fs, the correction still holds at 2.3 periods while the uncorrected code loses at least 10 dB, and the correction fails at 3.5 periods.
+The correction and agreement benches run it first and print model_check_failures.
+
+A block run that fails, or a transfer, ramp or latch record that can't be read, fails the bench; the model never runs on default parameters.
+A comparator that never crosses zero inside the full scale keeps its transfer and gets no pole or delay, because its decision can't change.
+
+Fitting one pole and one delay to each comparator left a model 1.6 dB above the transistors at 13/128 fs, so the latch sampling instant and the extra delays were added (design notes, "Model agreement").
+The kickback measured in run K2 moves a threshold by 0.040 LSB at most and is left out.
 
 Layout
 ------

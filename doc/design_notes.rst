@@ -329,6 +329,27 @@ Extracted HBT instances joined
    On 16 tt seeds the extracted core of the previous sizes read midscale sigma 0.51 LSB against 0.32 on its schematic.
    The mismatch rows therefore also run on the core's schematic (bench thresholds_schematic, rows dnl_schematic_core, missing_codes_schematic_core and midscale_schematic_core), and the locked rows on the extracted core stay open with a reason that starts with 'tool:' wherever they fail.
 
+Model
+-----
+
+Model agreement
+   The model's first form gave each comparator its DC transfer, one pole and one delay, fitted to its preamplifier output's delays on ramps of 25 and 100 mV/ns.
+   At tt it read 35.65 dB at 13/128 fs against 34.05 dB on the transistors (run C3), 1.6 dB apart against a limit of 1.5 dB (first attempt, run M1 of the README).
+   A converter transient at tt with every preamplifier output and decision saved (run D1) showed where the difference came from.
+   The latches decide on the sign of their preamplifier output 30 ps after CLK reaches half of DVDD (7 disagreements in 2,730 decisions at that instant, 36 at the edge), and CLK itself reaches half of DVDD 35 ps after the clock source's edge starts, while the model sampled at the start of the source's edge.
+   The model predicted each preamplifier output's zero crossings within 5 to 11 ps on average, but with a spread of 13 to 26 ps, and the spread was not noise.
+   The residual of each threshold and direction on the sine matched that on the fast ramp, for example +25 and -2 ps rising and falling through +5 LSB on the sine against +20 and -7 ps on the ramp, alternating in sign every 8 LSB as the mix of Q and I in the comparator changes.
+   A second form gave Q and I each a pole and a delay before the ring and mixed them into each fine comparator with weights fitted to its DC transfer (second attempt, in Python on the records of runs M1 and D1).
+   It left residuals of 75 ps, because the Q and I poles fitted from the sine do not reproduce the ramps, and it was dropped.
+   The third form kept one pole and one delay per comparator, and added the latches' sampling instant from a latch block run (69 ps after the source's edge starts at tt) and an extra delay for each threshold and direction from the fast ramp.
+   It reads 33.83 dB against 34.05 dB, 0.22 dB apart (run A1).
+
+Delay sweep at zero delay
+   The correction bench's delay under test is the whole coarse-to-fine delay, so its zero is where QF and IF see the input at the same instant as the fine comparators.
+   The blocks themselves have about 0.08 periods of it (190 ps at tt, the fine comparators' mean delay on the slow ramp less that of QF and IF), so the coarse comparators are shifted by the delay under test less that.
+   The first sweep fitted poles from every crossing of the ramps, and G5R, which crosses once, got a pole of 1.6 ns and a delay of -1.1 ns from a crossing 0.2 ns after the ramp started.
+   Crossings within 1 ns of the start or a turn of the ramps are now left out of the fits.
+
 Logic
 -----
 

@@ -95,8 +95,8 @@ Each was run in the shortest simulation that shows it, one block at one corner w
    * - 3
      - No minimum decision delay is budgeted, so a hold failure between the latches and the correction stage can pass sign-off.
      - serious
-     - Not built yet: the flow applies the shortest decision delay as the minimum input delay with the propagated clock, and 0.8 ns as the maximum. The shortest delay seen at block level is 167 ps (fast_hot, 150 mV input).
-     - pending row ``hold_min_delay``, with the flow
+     - The flow's SDC sets the shortest decision delay, 167 ps (fast_hot, 150 mV input, comparator block deck), as the minimum input delay on d and 0.8 ns as the maximum, with the propagated clock. The flow's repair after the clock tree found hold misses on all 21 inputs (-0.084 ns at worst) and added hold buffers.
+     - ``flow`` bench, rows ``slack_slow`` and ``slack_fast`` (worst of setup and hold at each corner)
    * - 4
      - A bias cell that never starts reads as settled, because its tails are within 5% of a final value of zero.
      - serious
@@ -108,7 +108,7 @@ Review of the first cut
 -----------------------
 
 The first cut was read block by block beside runs of the converter, thresholds and core, and the updated plan was given to one more reviewer who had no part in it.
-Findings R1 to R14 and what became of them:
+Findings R1 to R17 and what became of them (R16 and R17 came while planning the model):
 
 .. list-table::
    :header-rows: 1
@@ -182,8 +182,8 @@ Findings R1 to R14 and what became of them:
    * - R13
      - The model's agreement row would fail by construction with DC tables alone.
      - serious
-     - Belongs to the model, which is not built yet.
-     - ``agreement`` bench, with the model
+     - Each comparator's DC transfer passes through its own pole and delay, fitted on two ramp slopes, with the latches' sampling instant and an extra delay for each threshold and direction (design notes, "Model agreement"). The first form, without the last two, was 1.6 dB apart.
+     - ``agreement`` bench at tt, row ``model_agreement``
    * - R14
      - The nets from the core to the comparators are not drawn and would lose their estimates.
      - minor
@@ -194,3 +194,13 @@ Findings R1 to R14 and what became of them:
      - serious
      - Near either end (qf = 0, g4 = 0) the correction stage takes the fine sample's side of the end from ii, so the in-range comparator only has to be right within 8 codes.
      - ``logic`` bench walks in-range offsets of up to 7 codes; tests/test_encoder_rtl.py
+   * - R16
+     - Found while planning the model: a block run that fails, or a fit that finds nothing, could leave the model on default parameters and still print figures.
+     - serious
+     - The correction and agreement benches exit non-zero when a block run fails, a record can't be read, a fit needs a pole beyond 1.2 ns or the latch decisions do not change once. A comparator that never crosses zero keeps its transfer and has no pole, because its decision can't change.
+     - tests/test_model.py (fits, latch instant, garbled code records); the planted g4 fault, whose block run passes a g4 transfer that never crosses into the model
+   * - R17
+     - Found while planning the model: a delay sweep that stops at 2.3 periods can't show where the correction fails, so the bound fin x delay <= 1/(8 pi) would go untested.
+     - minor
+     - The sweep runs from 0 to 3.5 periods and prints bound_periods (2.397 at 17/1024 fs) beside first_fall_periods, the first delay at which the corrected SNDR falls by 0.5 dB. The known-answer testbench checks that ideal transfers hold at 2.3 periods and fail at 3.5.
+     - ``correction`` bench at every corner; tests/test_model.py

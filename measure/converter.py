@@ -29,33 +29,40 @@ def crossing_times(t, v, level=0.0):
     return t[index] + fraction * (t[index + 1] - t[index]), slope
 
 
-def fold_delays(t, vd, fold, thresholds, start):
-    """Delay from each threshold crossing of the input to the fold's zero crossing that follows it.
+def crossing_delays(t, vd, signal, thresholds, start):
+    """Delay from each threshold crossing of the input to the zero crossing of `signal` that follows it.
 
-    Returns (delays, input slopes in V/s). A fold crossing with no input crossing in the
-    1.5 ns before it, or an input crossing with no fold crossing after it, is an error.
+    Returns (input crossing times, delays, input slopes in V/s). An input crossing with
+    no signal crossing after it in the record is left out; one whose signal crossing
+    comes more than 1.5 ns later is an error.
     """
     inputs = []
     for level in thresholds:
         times, slopes = crossing_times(t, vd, level)
         inputs += [(time, abs(slope)) for time, slope in zip(times, slopes) if time >= start]
     inputs.sort()
-    outputs, _ = crossing_times(t, fold)
+    outputs, _ = crossing_times(t, signal)
     outputs = outputs[outputs >= start]
     if not inputs or not len(outputs):
-        raise MeasureError("the record has no threshold crossing of the input or no fold crossing")
-    delays, speeds = [], []
+        raise MeasureError("the record has no threshold crossing of the input or no crossing of the signal")
+    found = []
     for time, slope in inputs:
         later = outputs[outputs > time]
         if not len(later):
             continue
         if later[0] - time > LONGEST_FOLD_DELAY:
-            raise MeasureError(f"no fold crossing within 1.5 ns of the input crossing at {time * 1e9:.3f} ns")
-        delays.append(later[0] - time)
-        speeds.append(slope)
+            raise MeasureError(f"no crossing within 1.5 ns of the input crossing at {time * 1e9:.3f} ns")
+        found.append((time, later[0] - time, slope))
+    times, delays, speeds = (np.array(column) for column in zip(*found)) if found else ([], [], [])
+    return np.asarray(times), np.asarray(delays), np.asarray(speeds)
+
+
+def fold_delays(t, vd, fold, thresholds, start):
+    """Delays from the input's threshold crossings to the fold's zero crossings, with the input slopes."""
+    _, delays, speeds = crossing_delays(t, vd, fold, thresholds, start)
     if len(delays) < 4:
         raise MeasureError(f"only {len(delays)} fold crossings follow an input crossing")
-    return np.array(delays), np.array(speeds)
+    return delays, speeds
 
 
 def measure(table_path, record=RECORD):

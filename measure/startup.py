@@ -41,6 +41,7 @@ def measure(table, temp_c):
         raise MeasureError("the record ends less than 10 us after the slow ramp")
 
     figures = {}
+    notes = []
     worst = 0.0
     for side in "np":
         reference = abs(columns[f"i(v{side}ref)"][-1])
@@ -53,13 +54,15 @@ def measure(table, temp_c):
         for copy, length in RAMPS.items():
             current = np.abs(np.array(columns[f"i(v{side}{copy})"]))
             settled = settle_time(t, current, reference, RAMP_START + length)
+            # A copy still off at the end of the record has settled no sooner than that end.
             if settled is None:
-                raise MeasureError(f"the {copy} ramp's {side} unit ends at {current[-1] * 1e6:.3g} uA, "
-                                   f"not within 5% of {reference * 1e6:.3g} uA")
+                settled = t[-1] - (RAMP_START + length)
+                notes.append(f"the {copy} ramp's {side} unit ends at {current[-1] * 1e6:.3g} uA, not within 5% of "
+                             f"{reference * 1e6:.3g} uA, so its settle time is the record's end, a lower bound")
             figures[f"settle_{copy}_{side}_us"] = settled * 1e6
             worst = max(worst, settled)
     figures["settle_us"] = worst * 1e6
-    return figures
+    return figures, notes
 
 
 def main(argv):
@@ -68,10 +71,12 @@ def main(argv):
         if "SIGNOFF_TEMP" not in os.environ:
             raise MeasureError("SIGNOFF_TEMP is not set; run this bench through signoff")
         temp_c = float(os.environ["SIGNOFF_TEMP"])
-        figures = measure(folder / "startup.txt", temp_c)
+        figures, notes = measure(folder / "startup.txt", temp_c)
     except (MeasureError, ValueError) as error:
         print(f"measure.startup: {error}", file=sys.stderr)
         return 1
+    for note in notes:
+        print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

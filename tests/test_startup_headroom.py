@@ -27,13 +27,14 @@ def record(path, fast_tau=0.5e-6, slow_tau=0.5e-6, reference=UNIT, stuck=None):
 
 def test_known_time_constant(tmp_path):
     # 5% is reached after ln(20) time constants
-    figures = startup.measure(record(tmp_path / "s.txt", fast_tau=1e-6, slow_tau=0.2e-6), 27.0)
+    figures, notes = startup.measure(record(tmp_path / "s.txt", fast_tau=1e-6, slow_tau=0.2e-6), 27.0)
+    assert not notes
     assert figures["settle_us"] == pytest.approx(np.log(20) * 1.0, abs=0.02)
 
 
 def test_slowest_ramp_is_reported_in_both_orders(tmp_path):
-    first = startup.measure(record(tmp_path / "a.txt", fast_tau=2e-6, slow_tau=0.5e-6), 27.0)
-    second = startup.measure(record(tmp_path / "b.txt", fast_tau=0.5e-6, slow_tau=2e-6), 27.0)
+    first, _ = startup.measure(record(tmp_path / "a.txt", fast_tau=2e-6, slow_tau=0.5e-6), 27.0)
+    second, _ = startup.measure(record(tmp_path / "b.txt", fast_tau=0.5e-6, slow_tau=2e-6), 27.0)
     assert first["settle_us"] == pytest.approx(np.log(20) * 2, abs=0.03)
     assert second["settle_us"] == pytest.approx(np.log(20) * 2, abs=0.03)
 
@@ -43,9 +44,11 @@ def test_dead_reference_fails(tmp_path):
         startup.measure(record(tmp_path / "s.txt", reference=1e-9), 27.0)
 
 
-def test_copy_that_never_starts_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        startup.measure(record(tmp_path / "s.txt", stuck="slow"), 27.0)
+def test_copy_that_never_starts_reads_the_record_end(tmp_path):
+    figures, notes = startup.measure(record(tmp_path / "s.txt", stuck="slow"), 27.0)
+    end = 121e-6 - startup.RAMP_START - startup.RAMPS["slow"]
+    assert figures["settle_us"] == pytest.approx(end * 1e6)
+    assert len(notes) == 2
 
 
 def test_reference_at_half_the_design_current_fails(tmp_path):

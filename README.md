@@ -66,6 +66,10 @@ The design notes give the error budget behind the resizing, why the fold stays s
 | X2 | `make crossed` (outside CI) | commit "Level the ring taps with 7.1 um Q and I delay resistors" |
 | K2 | `make kickback`, then `signoff sim build/kickback.toml kickback --corner slow_cold` and `--corner fast_hot` with their own `--out` (outside CI) | the same commit |
 | C3 | `.ci/run` with an empty HOME on a clean clone of that commit beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 20 of 29 spec items passed, every failing item in the pending list), exit 0 | the same commit; later commits change only documents, the layout picture and the pending list's reasons |
+| M1 | `signoff sim signoff/pigeon_gray.toml correction --corner tt`, and at fast_hot, with the model's first form (one pole and one delay a comparator), and that model on the agreement record in Icarus (outside CI) | the working tree of the model's first form, on commit "Name the run behind the PU margin and QP capacitance figures" |
+| D1 | the converter deck of run C3 at tt, copied with every preamplifier output and decision saved, ngspice 45, and the model's equations in Python on that record (outside CI) | the same commit |
+| A1 | `signoff sim signoff/pigeon_gray.toml agreement --corner tt`, and `correction` at tt and slow_cold, with the model's third form (outside CI) | the working tree of the model as committed |
+| F1 | `signoff sim signoff/pigeon_gray.toml flow --corner tt` and `logic --corner tt` | the working tree of the flow as committed |
 
 The whole CI run C3 took 2385 s (40 minutes) on this 8-core machine, 2311 s of it in the pigeon_gray spec check, whose ten converter transients on the extracted core ran side by side.
 Run T1 printed the same SNDR at each corner as run C3 for the chosen 7.1 um resistors (34.05, 34.53 and 34.11 dB).
@@ -104,7 +108,7 @@ Decision bits: D0 to D15 are the fine comparators, D16 QF, D17 IF, D18 G4R, D19 
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, Icarus Verilog 13, make, and Python 3 with numpy, scipy, pytest and matplotlib (`/usr/bin/python3`).
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, make, and Python 3 with numpy, scipy, pytest and matplotlib (`/usr/bin/python3`).
 `make setup` installs the Python packages from Debian's archive.
 `signoff run` is the project's sign-off, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
 
@@ -114,7 +118,9 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | `make layout` | draws the core into `build/layout/core.gds` |
 | `make converter` | builds the correction stage for co-simulation and runs the converter bench at tt, printing its figures |
 | `make test` | the measurement tests, the layout, then `signoff run` whole on `signoff/core.toml` and `signoff/pigeon_gray.toml`; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN |
-| `make logic` | the self-checking RTL bench alone |
+| `make logic` | the self-checking RTL bench and the reset test in Icarus |
+| `make model` | the real-number model's known-answer testbench in Icarus |
+| `make flow` | the correction stage through the stock OpenROAD flow into `build/flow`, timed at the slow and fast corners |
 | `make kickback` | dynamic against DC thresholds of six fine comparators at tt (about 30 minutes, not in CI) |
 | `make crossed` | the thresholds, startup and headroom benches at four crossed corners (not in CI) |
 
@@ -122,6 +128,6 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 
 ## Documents
 
-- `doc/datasheet.rst`: operation, figures and curves.
+- `doc/datasheet.rst`: operation, pins, figures, the real-number model, the correction stage's implementation and curves.
 - `doc/design_review.rst`: the plan's reviews, their failing cases and the tests that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
