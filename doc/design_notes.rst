@@ -337,10 +337,10 @@ Model agreement
    At tt it read 35.65 dB at 13/128 fs against 34.05 dB on the transistors (run C3), 1.6 dB apart against a limit of 1.5 dB (first attempt, run M1 of the README).
    A converter transient at tt with every preamplifier output and decision saved (run D1) showed where the difference came from.
    The latches decide on the sign of their preamplifier output 30 ps after CLK reaches half of DVDD (7 disagreements in 2,730 decisions at that instant, 36 at the edge), and CLK itself reaches half of DVDD 35 ps after the clock source's edge starts, while the model sampled at the start of the source's edge.
-   The model predicted each preamplifier output's zero crossings within 5 to 11 ps on average, but with a spread of 13 to 26 ps, and the spread was not noise.
+   The model predicted each preamplifier output's zero crossings within 11 ps on average, but with a spread of 8 to 26 ps from crossing to crossing, and the spread was not noise.
    The residual of each threshold and direction on the sine matched that on the fast ramp, for example +25 and -2 ps rising and falling through +5 LSB on the sine against +20 and -7 ps on the ramp, alternating in sign every 8 LSB as the mix of Q and I in the comparator changes.
-   A second form gave Q and I each a pole and a delay before the ring and mixed them into each fine comparator with weights fitted to its DC transfer (second attempt, in Python on the records of runs M1 and D1).
-   It left residuals of 75 ps, because the Q and I poles fitted from the sine do not reproduce the ramps, and it was dropped.
+   A second form gave Q and I each a pole and a delay before the ring and mixed them into each fine comparator with weights fitted to its DC transfer (second attempt, in Python on the records of runs M1 and D1, with the Q and I poles fitted on the sine of run C3 because the ramp run did not save the folds).
+   It read 33.31 dB, but its crossings were off by 75 ps rms on the sine and by about 100 ps on the ramps, so the SNDR agreed by chance, and it was dropped.
    The third form kept one pole and one delay per comparator, and added the latches' sampling instant from a latch block run (69 ps after the source's edge starts at tt) and an extra delay for each threshold and direction from the fast ramp.
    It reads 33.83 dB against 34.05 dB, 0.22 dB apart (run A1).
 
@@ -383,6 +383,12 @@ Aperture fit on a plateau
 Converter transient time
    The converter transient at tt ran past 26 CPU minutes with reltol = 1e-4 and a 20 ps step limit.
    It runs with reltol = 1e-3 and a 50 ps limit, which took 64% and 50% of the time on a 25 ns test; the thresholds bench keeps 1e-4, because it reads small differences.
+
+A bias copy that never starts broke the startup bench
+   The planted fault that removes the bias cell's start-up device left the copy under the 100 us ramp off at slow_cold, and the startup measurement exited with an error, which signoff takes for a broken run and not for a failing row.
+   The measurement gave up in the same way when the powered copy was more than 25% off its design current, so the rows bias_current_n and bias_current_p could error but never fail.
+   A copy that is still off at the end of the record now reads the record's end as its settle time, a lower bound (20 us after the slow ramp), and the powered copy's ratio is printed whatever it is.
+   With the fault, the startup row reads 69.83 us at slow_cold, from the copy under the 1 us ramp.
 
 Layout
 ------

@@ -95,13 +95,14 @@ Each was run in the shortest simulation that shows it, one block at one corner w
    * - 3
      - No minimum decision delay is budgeted, so a hold failure between the latches and the correction stage can pass sign-off.
      - serious
-     - The flow's SDC sets the shortest decision delay, 167 ps (fast_hot, 150 mV input, comparator block deck), as the minimum input delay on d and 0.8 ns as the maximum, with the propagated clock. The flow's repair after the clock tree found hold misses on all 21 inputs (-0.084 ns at worst) and added hold buffers.
+     - The flow's SDC sets the shortest decision delay, 167 ps (fast_hot, 150 mV input, comparator block deck), as the minimum input delay on d and 0.8 ns as the maximum, with the propagated clock. The flow's repair after the clock tree found hold misses on all 21 inputs (-0.084 ns at worst, with the flow's hold margin of 0.05 ns) and added 21 hold buffers.
      - ``flow`` bench, rows ``slack_slow`` and ``slack_fast`` (worst of setup and hold at each corner)
    * - 4
      - A bias cell that never starts reads as settled, because its tails are within 5% of a final value of zero.
      - serious
      - Handled in the startup measurement from the start: the final value comes from a copy powered from time zero, which must carry the design current within 25%, and each ramped copy must reach it within 5%.
-       With the start-up kick removed and the core held at zero, the core stays at zero current at tt and slow_cold and the measurement fails.
+       A copy still off at the end of the record reads that end as its settle time, and a reference that never started reads a ratio near zero, so both fail their rows rather than the bench.
+       The planted fault that removes the kick (tests/faults/bias_no_kick.patch) leaves the copy under the 100 us ramp off at slow_cold, and the one under the 1 us ramp starts after about 70 us, so the startup row fails there. At tt and fast_hot leakage starts the cell anyway.
      - ``startup`` bench; own rows ``bias_current_n`` and ``bias_current_p``
 
 Review of the first cut

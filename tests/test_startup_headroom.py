@@ -39,9 +39,11 @@ def test_slowest_ramp_is_reported_in_both_orders(tmp_path):
     assert second["settle_us"] == pytest.approx(np.log(20) * 2, abs=0.03)
 
 
-def test_dead_reference_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        startup.measure(record(tmp_path / "s.txt", reference=1e-9), 27.0)
+def test_dead_reference_reads_zero(tmp_path):
+    figures, notes = startup.measure(record(tmp_path / "s.txt", reference=1e-9), 27.0)
+    assert figures["n_unit_ratio"] < 1e-3
+    assert figures["p_unit_ratio"] < 1e-3
+    assert notes
 
 
 def test_copy_that_never_starts_reads_the_record_end(tmp_path):
@@ -51,9 +53,10 @@ def test_copy_that_never_starts_reads_the_record_end(tmp_path):
     assert len(notes) == 2
 
 
-def test_reference_at_half_the_design_current_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        startup.measure(record(tmp_path / "s.txt", reference=UNIT / 2), 27.0)
+def test_reference_at_half_the_design_current_reads_half(tmp_path):
+    figures, _ = startup.measure(record(tmp_path / "s.txt", reference=UNIT / 2), 27.0)
+    assert figures["n_unit_ratio"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["p_unit_ratio"] == pytest.approx(0.5, rel=1e-3)
 
 
 def test_missing_temperature_fails(tmp_path, monkeypatch):

@@ -19,32 +19,39 @@ The folders, ladder and bias run from AVDD = 1.8 V, the preamplifier loads, latc
 ## Results
 
 The core is drawn, and every bench that simulates it takes its extracted netlist (capacitance only); the other blocks are schematics with estimated wire loads.
-The correction stage is co-simulated in Icarus.
+The correction stage is co-simulated in Icarus, and the real-number model takes its parameters from block runs on the extracted core at each corner.
 Rows that are not met yet stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | Value | View | Corner | Run |
 |---|---|---|---|---|---|
-| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB | 34.05 / 34.53 / 34.11 dB | extracted | tt / slow_cold / fast_hot | C3 |
-| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C3 |
-| Aperture delay (fitted, printed) | | -773 / -813 / -727 ps | extracted | tt / slow_cold / fast_hot | C3 |
-| Fold delay, slowest crossing (own row) | at most 670 ps, the figure reached; the plan's budget is 370 ps | 625 / 655 / 600 ps, over the plan's budget | extracted | tt / slow_cold / fast_hot | C3 |
-| Fold delay spread with input slope | the plan's budget is 35 ps | 111 / 117 / 116 ps | extracted | tt / slow_cold / fast_hot | C3 |
-| Power, AVDD, DVDD and references | at most 32 mW | 25.4 mW | extracted | tt | C3 |
-| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0.18 / 0 / -0.28 dB | extracted | tt / slow_cold / fast_hot | C3 |
-| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 3.0 dB, unmet | extracted | tt | C3 |
-| Largest DNL, 16 seeds | at most 0.5 LSB | 0.571 / 0.493 / 0.768 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C3 |
-| Midscale transition, 16 seeds | within 1 LSB | -1.11 to 0.39 / -0.75 to 0.35 / -1.56 to 0.45 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C3 |
-| Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C3 |
-| Largest DNL, 16 seeds, core's schematic (own row) | at most 0.5 LSB | 0.309 / 0.285 / 0.401 LSB | schematic | tt / slow_cold / fast_hot | C3 |
-| Midscale transition, 16 seeds, core's schematic (own row) | within 1 LSB | -0.39 to 0.39 / -0.28 to 0.27 / -0.59 to 0.55 LSB | schematic | tt / slow_cold / fast_hot | C3 |
-| Missing codes, 16 seeds, core's schematic (own row) | none | none | schematic | tt / slow_cold / fast_hot | C3 |
-| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.098 / 0.130 / 0.097 LSB | extracted | tt / slow_cold / fast_hot | C3 |
-| Comparator noise, an estimate from .noise | | 0.020 LSB rms | extracted | tt | C3 |
-| Largest VCE, -40 and 85 C | at most 1.5 V | 1.15 / 1.09 / 1.23 V | extracted | tt / slow_cold / fast_hot | C3 |
-| Largest folder base-collector forward bias (own row) | at most 0.4 V | 0.357 / 0.394 / 0.380 V | extracted | tt / slow_cold / fast_hot | C3 |
-| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C3 |
-| Logic bench: failures, codes walked | 0, 16 | 0, 16 | RTL | | C3 |
-| Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV) | clean, matched | clean, matched, 97.0 / 103.7 / 82.5 mV | extracted | tt / slow_cold / fast_hot | C3 |
+| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB | 34.05 / 34.53 / 34.11 dB | extracted | tt / slow_cold / fast_hot | C4 |
+| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C4 |
+| Aperture delay (fitted, printed) | | -773 / -813 / -727 ps | extracted | tt / slow_cold / fast_hot | C4 |
+| Fold delay, slowest crossing (own row) | at most 670 ps, the figure reached; the plan's budget is 370 ps | 625 / 655 / 600 ps, over the plan's budget | extracted | tt / slow_cold / fast_hot | C4 |
+| Fold delay spread with input slope | the plan's budget is 35 ps | 111 / 117 / 116 ps | extracted | tt / slow_cold / fast_hot | C4 |
+| Power, AVDD, DVDD and references | at most 32 mW | 25.4 mW | extracted | tt | C4 |
+| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0.18 / 0 / -0.28 dB | extracted | tt / slow_cold / fast_hot | C4 |
+| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 3.0 dB, unmet | extracted | tt | C4 |
+| Largest DNL, 16 seeds | at most 0.5 LSB | 0.571 / 0.493 / 0.768 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C4 |
+| Midscale transition, 16 seeds | within 1 LSB | -1.11 to 0.39 / -0.75 to 0.35 / -1.56 to 0.45 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C4 |
+| Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C4 |
+| Largest DNL, 16 seeds, core's schematic (own row) | at most 0.5 LSB | 0.309 / 0.285 / 0.401 LSB | schematic | tt / slow_cold / fast_hot | C4 |
+| Midscale transition, 16 seeds, core's schematic (own row) | within 1 LSB | -0.39 to 0.39 / -0.28 to 0.27 / -0.59 to 0.55 LSB | schematic | tt / slow_cold / fast_hot | C4 |
+| Missing codes, 16 seeds, core's schematic (own row) | none | none | schematic | tt / slow_cold / fast_hot | C4 |
+| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.098 / 0.130 / 0.097 LSB | extracted | tt / slow_cold / fast_hot | C4 |
+| Comparator noise, an estimate from .noise | | 0.020 LSB rms | extracted | tt | C4 |
+| Largest VCE, -40 and 85 C | at most 1.5 V | 1.15 / 1.09 / 1.23 V | extracted | tt / slow_cold / fast_hot | C4 |
+| Largest folder base-collector forward bias (own row) | at most 0.4 V | 0.357 / 0.394 / 0.380 V | extracted | tt / slow_cold / fast_hot | C4 |
+| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C4 |
+| Logic bench: failures, codes walked, unknown outputs after reset | 0, 16, 0 | 0, 16, 0 | RTL | | C4 |
+| Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV) | clean, matched | clean, matched, 97.0 / 103.7 / 82.5 mV | extracted | tt / slow_cold / fast_hot | C4 |
+| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | 0 / 0 / 0 dB | model | tt / slow_cold / fast_hot | C4 |
+| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | 21.97 / 21.79 / 21.83 dB | model | tt / slow_cold / fast_hot | C4 |
+| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | 2.5 / 2.5 / 2.5 periods | model | tt / slow_cold / fast_hot | C4 |
+| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | 33.83 dB against 34.05 dB, 0.22 dB apart | model, extracted | tt | C4 |
+| Model known-answer checks (own row) | none failed | none failed | model | tt / slow_cold / fast_hot | C4 |
+| Correction stage in the stock flow: route and antenna violations | none | none | routed | | C4 |
+| Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | 0.327 ns (slow), 0.094 ns (fast) | routed | slow and fast Liberty | C4 |
 
 Every mismatch sample ran: 48 of 48 in each of the thresholds benches, with no transient operating point.
 The mismatch rows on the extracted core are unmet because signoff's extraction joins the eight separate npn13G2 instances of each matched device into one device with one area draw, which overstates the HBT offsets by about 2.8 times.
@@ -70,8 +77,10 @@ The design notes give the error budget behind the resizing, why the fold stays s
 | D1 | the converter deck of run C3 at tt, copied with every preamplifier output and decision saved, ngspice 45, and the model's equations in Python on that record (outside CI) | the same commit |
 | A1 | `signoff sim signoff/pigeon_gray.toml agreement --corner tt`, and `correction` at tt and slow_cold, with the model's third form (outside CI) | the working tree of the model as committed |
 | F1 | `signoff sim signoff/pigeon_gray.toml flow --corner tt` and `logic --corner tt` | the working tree of the flow as committed |
+| C4 | `.ci/run` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 28 of 30 spec items passed, the two failing ones in the pending list, and 3 of 3 planted faults caught), exit 0 | commit "Real-number model with its correction and agreement benches"; the commit after it changes the startup measurement for a reference that never starts (which no passing run meets) and documents only |
 
-The whole CI run C3 took 2385 s (40 minutes) on this 8-core machine, 2311 s of it in the pigeon_gray spec check, whose ten converter transients on the extracted core ran side by side.
+The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
+Run C3 took 2385 s before the model, the flow and the faults were added.
 Run T1 printed the same SNDR at each corner as run C3 for the chosen 7.1 um resistors (34.05, 34.53 and 34.11 dB).
 
 ## Blocks
