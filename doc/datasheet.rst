@@ -643,7 +643,7 @@ The agreement bench runs the transistor converter (extracted core, correction co
      - 0.22 dB
 
 The same bench sweeps the model from 13/128 fs to just below Nyquist, 1024 samples for each frequency.
-The SNDR falls as the input's slope grows, because each comparator's delay depends on the slope and its pole lags the fold.
+In the model the loss comes from the comparators' poles and delays, which differ from comparator to comparator and with the input's slope, so their timing errors cost more of an LSB as the slope grows.
 It falls 3 dB below its value at 105/1024 fs (34.6 dB) near 0.14 fs (56 MHz at 400 MS/s), which an oscilloscope user can take as the resolution bandwidth, and reads 8.7 dB just below Nyquist.
 
 .. figure:: frequency.png

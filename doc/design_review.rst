@@ -198,7 +198,7 @@ Findings R1 to R17 and what became of them (R16 and R17 came while planning the 
    * - R16
      - Found while planning the model: a block run that fails, or a fit that finds nothing, could leave the model on default parameters and still print figures.
      - serious
-     - The correction and agreement benches exit non-zero when a block run fails, a record can't be read, a fit needs a pole beyond 1.2 ns or the latch decisions do not change once. A comparator that never crosses zero keeps its transfer and has no pole, because its decision can't change.
+     - The correction and agreement benches exit non-zero when a block run fails, a record can't be read, a fit needs a pole beyond 2 ns or the latch decisions do not change once. A comparator that never crosses zero keeps its transfer and has no pole, because its decision can't change.
      - tests/test_model.py (fits, latch instant, garbled code records); the planted g4 fault, whose block run passes a g4 transfer that never crosses into the model
    * - R17
      - Found while planning the model: a delay sweep that stops at 2.3 periods can't show where the correction fails, so the bound fin x delay <= 1/(8 pi) would go untested.

@@ -78,9 +78,10 @@ The design notes give the error budget behind the resizing, why the fold stays s
 | A1 | `signoff sim signoff/pigeon_gray.toml agreement --corner tt`, and `correction` at tt and slow_cold, with the model's third form (outside CI) | the working tree of the model as committed |
 | F1 | `signoff sim signoff/pigeon_gray.toml flow --corner tt` and `logic --corner tt` | the working tree of the flow as committed |
 | C4 | `.ci/run` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 28 of 30 spec items passed, the two failing ones in the pending list, and 3 of 3 planted faults caught), exit 0 | commit "Real-number model with its correction and agreement benches"; the commit after it changes the startup measurement for a reference that never starts (which no passing run meets) and documents only |
+| C5 | the same on a clean clone of commit "Startup measurement reads a reference that never starts as a zero ratio"; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 28 of 30 spec items, 3 of 3 faults caught), exit 0, every spec figure equal to C4's | that commit; later commits change only documents and the pending list's reasons |
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
-Run C3 took 2385 s before the model, the flow and the faults were added.
+Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.
 Run T1 printed the same SNDR at each corner as run C3 for the chosen 7.1 um resistors (34.05, 34.53 and 34.11 dB).
 
 ## Blocks
