@@ -53,8 +53,8 @@ def crossing_delays(t, vd, signal, thresholds, start):
         if later[0] - time > LONGEST_FOLD_DELAY:
             raise MeasureError(f"no crossing within 1.5 ns of the input crossing at {time * 1e9:.3f} ns")
         found.append((time, later[0] - time, slope))
-    times, delays, speeds = (np.array(column) for column in zip(*found)) if found else ([], [], [])
-    return np.asarray(times), np.asarray(delays), np.asarray(speeds)
+    found = np.array(found, dtype=float).reshape(-1, 3)
+    return found[:, 0], found[:, 1], found[:, 2]
 
 
 def fold_delays(t, vd, fold, thresholds, start):

@@ -14,7 +14,7 @@ LIMIT = 2.3
 ALLOWED_CHANGE = 0.5
 
 
-def sweep_figures(records, sample_rate=400e6):
+def sweep_figures(records):
     """Corrected and uncorrected SNDR against delay, and the figures of the sweep."""
     rows = []
     for delay in sorted(records):

@@ -227,7 +227,7 @@ module converter_model;
   endfunction
 
   // correction stage
-  // A vector applied previous one rising edge shows at the output after the next one.
+  // A vector applied before one rising edge shows at the output after the next one.
   task automatic convert();
     flagged = 0;
     rst_n = 1'b0;
