@@ -1,7 +1,5 @@
 * bias cell: PTAT reference, NBIAS and PBIAS mirrors, VCM buffer
 .subckt bias AVDD VSS NBIAS PBIAS VCM
-* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
-* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
 
 * delta-VBE core, 1 against 8
 * separate instances draw their own area mismatch, and the eight average it down

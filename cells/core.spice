@@ -1,10 +1,10 @@
 * folder-and-interpolator core: Q and I folders, interpolation ring and the Q and I delay resistors
-.subckt core VINP VINN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 VREFP VREFN
+.subckt core VINP VINN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VREFN
 + QP QN IP IN QPD QND IPD IND PH1P PH2P PH3P PH5P PH6P PH7P PH1N PH2N PH3N PH5N PH6N PH7N
 + AVDD VSS NBIAS PBIAS VCM
 
-XFQ VINP VINN TAP1 TAP3 TAP5 TAP7 TAP9 TAP11 QP QN AVDD VSS NBIAS PBIAS VCM folder_q
-XFI VINP VINN VREFN TAP2 TAP4 TAP6 TAP8 TAP10 VREFP IP IN AVDD VSS NBIAS PBIAS VCM folder_i
+XFQ VINP VINN TAP1 TAP3 TAP5 TAP7 TAP9 QP QN AVDD VSS NBIAS PBIAS VCM folder_q
+XFI VINP VINN VREFN TAP2 TAP4 TAP6 TAP8 TAP10 IP IN AVDD VSS NBIAS PBIAS VCM folder_i
 XRING QP QN IP IN PH1P PH2P PH3P PH5P PH6P PH7P PH1N PH2N PH3N PH5N PH6N PH7N VSS interpolator
 
 * Q and I reach their preamplifiers ahead of the ring taps, whose RC adds up to 95 ps
@@ -18,15 +18,15 @@ XDIN IN IND VSS rppd w=1u l=7.1u b=0
 .ends core
 
 * Q folder, quads at odd hundreds of mV
-.subckt folder_q VINP VINN TAP1 TAP3 TAP5 TAP7 TAP9 TAP11 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
-* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
-* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
+.subckt folder_q VINP VINN TAP1 TAP3 TAP5 TAP7 TAP9 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
 * Every HBT is eight separate Nx=1 instances: the kit draws area mismatch per
 * instance, so copies made with m= or Nx would not average it. Four gave midscale
 * errors of 0.43 LSB sigma at fast_hot, most of it from the HBTs.
 * pair tails 7 NU (175 uA at 27 C)
 
 * quad at -500 mV, dummy
+* Both pairs compare VINP with TAP1, which switches exactly like a pair of TAP11 and
+* VINN over any input, and keeps the TAP11 base 0.35 V above the output off it.
 XQA1_m5a OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA1_m5b OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA1_m5c OUTP VINP ea_m5 VSS npn13G2 Nx=1 selft=0
@@ -43,22 +43,22 @@ XQA2_m5e OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA2_m5f OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA2_m5g OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
 XQA2_m5h OUTN TAP1 ea_m5 VSS npn13G2 Nx=1 selft=0
-XQB1_m5a OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB1_m5b OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB1_m5c OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB1_m5d OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB1_m5e OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB1_m5f OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB1_m5g OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB1_m5h OUTP TAP11 eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB2_m5a OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB2_m5b OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB2_m5c OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB2_m5d OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB2_m5e OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB2_m5f OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB2_m5g OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
-XQB2_m5h OUTN VINN eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5a OUTP VINP eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5b OUTP VINP eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5c OUTP VINP eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5d OUTP VINP eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5e OUTP VINP eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5f OUTP VINP eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5g OUTP VINP eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB1_m5h OUTP VINP eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5a OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5b OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5c OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5d OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5e OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5f OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5g OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
+XQB2_m5h OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
 XTA_m5 ea_m5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XTB_m5 eb_m5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
@@ -206,23 +206,23 @@ XQB2_p3h OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
 XTA_p3 ea_p3 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XTB_p3 eb_p3 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* quad at +500 mV, dummy
-XQA1_p5a OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA1_p5b OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA1_p5c OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA1_p5d OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA1_p5e OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA1_p5f OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA1_p5g OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA1_p5h OUTN VINP ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA2_p5a OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA2_p5b OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA2_p5c OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA2_p5d OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA2_p5e OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA2_p5f OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA2_p5g OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
-XQA2_p5h OUTP TAP11 ea_p5 VSS npn13G2 Nx=1 selft=0
+* quad at +500 mV, dummy, both pairs TAP1 against VINN
+XQA1_p5a OUTN TAP1 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5b OUTN TAP1 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5c OUTN TAP1 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5d OUTN TAP1 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5e OUTN TAP1 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5f OUTN TAP1 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5g OUTN TAP1 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA1_p5h OUTN TAP1 ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5a OUTP VINN ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5b OUTP VINN ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5c OUTP VINN ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5d OUTP VINN ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5e OUTP VINN ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5f OUTP VINN ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5g OUTP VINN ea_p5 VSS npn13G2 Nx=1 selft=0
+XQA2_p5h OUTP VINN ea_p5 VSS npn13G2 Nx=1 selft=0
 XQB1_p5a OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB1_p5b OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB1_p5c OUTN TAP1 eb_p5 VSS npn13G2 Nx=1 selft=0
@@ -246,9 +246,11 @@ XTB_p5 eb_p5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=2
 * The offset current runs through an HBT on TAP9 rather than straight into the
 * output. Its tail then sits at the mean drain voltage of the alternating quad
 * tails, so the NU output conductance cancels at every crossing.
-* Nx=16 gives the drawn group the width of its 14 NU tails
-XQC OUTN TAP9 ec VSS npn13G2 Nx=16 selft=0
-XTC ec NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=14 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* two halves, since the model holds Nx up to 10
+XQC1 OUTN TAP9 ec1 VSS npn13G2 Nx=8 selft=0
+XQC2 OUTN TAP9 ec2 VSS npn13G2 Nx=8 selft=0
+XTC1 ec1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTC2 ec2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * sources 58 PU a side, about 8% over the mean collector current
 * PU stays 0.5 um long. At 1 um the sources' share of the midscale error halved, but
@@ -263,15 +265,13 @@ XRN OUTN VCM VSS rppd w=2u l=9.03u b=0
 .ends folder_q
 
 * I folder, quads at even hundreds of mV
-.subckt folder_i VINP VINN TAP0 TAP2 TAP4 TAP6 TAP8 TAP10 TAP12 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
-* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
-* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
+.subckt folder_i VINP VINN TAP0 TAP2 TAP4 TAP6 TAP8 TAP10 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
 * Every HBT is eight separate Nx=1 instances: the kit draws area mismatch per
 * instance, so copies made with m= or Nx would not average it. Four gave midscale
 * errors of 0.43 LSB sigma at fast_hot, most of it from the HBTs.
 * pair tails 7 NU (175 uA at 27 C)
 
-* quad at -600 mV, dummy
+* quad at -600 mV, dummy, both pairs VINP against VREFN, so no base sits at VREFP
 XQA1_m6a OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA1_m6b OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA1_m6c OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
@@ -288,22 +288,22 @@ XQA2_m6e OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA2_m6f OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA2_m6g OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
 XQA2_m6h OUTN TAP0 ea_m6 VSS npn13G2 Nx=1 selft=0
-XQB1_m6a OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB1_m6b OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB1_m6c OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB1_m6d OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB1_m6e OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB1_m6f OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB1_m6g OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB1_m6h OUTP TAP12 eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB2_m6a OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB2_m6b OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB2_m6c OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB2_m6d OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB2_m6e OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB2_m6f OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB2_m6g OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
-XQB2_m6h OUTN VINN eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6a OUTP VINP eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6b OUTP VINP eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6c OUTP VINP eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6d OUTP VINP eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6e OUTP VINP eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6f OUTP VINP eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6g OUTP VINP eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB1_m6h OUTP VINP eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6a OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6b OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6c OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6d OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6e OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6f OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6g OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
+XQB2_m6h OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
 XTA_m6 ea_m6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XTB_m6 eb_m6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
@@ -487,23 +487,23 @@ XQB2_p4h OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
 XTA_p4 ea_p4 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XTB_p4 eb_p4 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* quad at +600 mV, dummy
-XQA1_p6a OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA1_p6b OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA1_p6c OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA1_p6d OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA1_p6e OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA1_p6f OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA1_p6g OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA1_p6h OUTP VINP ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA2_p6a OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA2_p6b OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA2_p6c OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA2_p6d OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA2_p6e OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA2_p6f OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA2_p6g OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
-XQA2_p6h OUTN TAP12 ea_p6 VSS npn13G2 Nx=1 selft=0
+* quad at +600 mV, dummy, both pairs VREFN against VINN
+XQA1_p6a OUTP TAP0 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6b OUTP TAP0 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6c OUTP TAP0 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6d OUTP TAP0 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6e OUTP TAP0 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6f OUTP TAP0 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6g OUTP TAP0 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA1_p6h OUTP TAP0 ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6a OUTN VINN ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6b OUTN VINN ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6c OUTN VINN ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6d OUTN VINN ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6e OUTN VINN ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6f OUTN VINN ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6g OUTN VINN ea_p6 VSS npn13G2 Nx=1 selft=0
+XQA2_p6h OUTN VINN ea_p6 VSS npn13G2 Nx=1 selft=0
 XQB1_p6a OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB1_p6b OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB1_p6c OUTP TAP0 eb_p6 VSS npn13G2 Nx=1 selft=0

@@ -1,7 +1,5 @@
 * coarse folder g4, quads at -200 and +200 mV
 .subckt folder_g4 VINP VINN TAP4 TAP8 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
-* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
-* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
 * pair tails 5 NU (125 uA at 27 C)
 
 * quad at -200 mV

@@ -1,7 +1,5 @@
 * coarse folder g5, one quad at 0 mV
 .subckt folder_g5 VINP VINN TAP6 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
-* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
-* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
 * pair tails 16 NU (400 uA at 27 C)
 
 * quad at +0 mV

@@ -1,7 +1,5 @@
 * range folder, quads at -400 and +400 mV
 .subckt folder_oor VINP VINN TAP2 TAP10 OUTP OUTN AVDD VSS NBIAS PBIAS VCM
-* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
-* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
 * pair tails 5 NU (125 uA at 27 C)
 
 * quad at -400 mV

@@ -13,7 +13,7 @@ XBIAS AVDD VSS NBIAS PBIAS VCM bias
 XG5 VINP VINN TAP6 G5P G5N AVDD VSS NBIAS PBIAS VCM folder_g5
 XG4 VINP VINN TAP4 TAP8 G4P G4N AVDD VSS NBIAS PBIAS VCM folder_g4
 XOOR VINP VINN TAP2 TAP10 OORP OORN AVDD VSS NBIAS PBIAS VCM folder_oor
-XCORE VINP VINN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 VREFP VREFN
+XCORE VINP VINN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VREFN
 + QP QN IP IN QPD QND IPD IND PH1P PH2P PH3P PH5P PH6P PH7P PH1N PH2N PH3N PH5N PH6N PH7N
 + AVDD VSS NBIAS PBIAS VCM core
 

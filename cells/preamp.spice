@@ -1,7 +1,5 @@
 * preamplifier of a fine comparator, two npn13G2 pairs summed on rppd loads
 .subckt preamp INAP INAN INBP INBN OUTP OUTN DVDD VSS NBIAS na=5 nb=5
-* selft=0 on every HBT: with mismatch drawn, the kit's self-heating network returns a NaN
-* temperature and no operating point. At 0.3 mW and 11 K/mW a device warms by 3 K at most.
 
 * pair A
 * Each transistor is two Nx=1 instances, which averages the kit's per-instance area
