@@ -15,33 +15,33 @@ set ring_length {6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25 6.22 4.21 4.16 6.09 6.0
 # instance counts
 set count(quad)        8   ;# instances a device, every quad
 set count(pair_tail)   7   ;# NU units a quad pair tail
-set count(offset)      16  ;# XQC instances (Nx), a multiple of 4
-set count(offset_tail) 14  ;# XTC NU units
+set count(offset)      8   ;# XQC1 and XQC2 instances (Nx) each, even
+set count(offset_tail) 7   ;# XTC1 and XTC2 NU units each
 set count(comp)        8   ;# XQK1 and XQK2 instances (Nx) each, even
 set count(comp_tail)   7   ;# XTK1 and XTK2 NU units each
 set count(source_q)    29  ;# PU units a side, Q
 set count(source_i)    33  ;# PU units a side, I
-if {$count(offset) % 4 || $count(comp) % 2} {
-    error "the offset HBT is drawn in two halves of two rows, the compensation HBTs in two rows"
+if {$count(offset) % 2 || $count(comp) % 2} {
+    error "the offset and compensation HBTs are drawn in two rows each"
 }
 
-# quads in threshold order: name, QA1 and QB1 collector, QA2 base tap, QB1 base tap
+# quads in threshold order: name, QA1 and QB1 collector, bases of QA1 QA2 QB1 QB2
 set quads(q) {
-    m5 OUTP TAP1  TAP11
-    m3 OUTN TAP3  TAP9
-    m1 OUTP TAP5  TAP7
-    p1 OUTN TAP7  TAP5
-    p3 OUTP TAP9  TAP3
-    p5 OUTN TAP11 TAP1
+    m5 OUTP  VINP  TAP1   VINP  TAP1
+    m3 OUTN  VINP  TAP3   TAP9  VINN
+    m1 OUTP  VINP  TAP5   TAP7  VINN
+    p1 OUTN  VINP  TAP7   TAP5  VINN
+    p3 OUTP  VINP  TAP9   TAP3  VINN
+    p5 OUTN  TAP1  VINN   TAP1  VINN
 }
 set quads(i) {
-    m6 OUTP VREFN VREFP
-    m4 OUTN TAP2  TAP10
-    m2 OUTP TAP4  TAP8
-    z0 OUTN TAP6  TAP6
-    p2 OUTP TAP8  TAP4
-    p4 OUTN TAP10 TAP2
-    p6 OUTP VREFP VREFN
+    m6 OUTP  VINP  VREFN  VINP  VREFN
+    m4 OUTN  VINP  TAP2   TAP10 VINN
+    m2 OUTP  VINP  TAP4   TAP8  VINN
+    z0 OUTN  VINP  TAP6   TAP6  VINN
+    p2 OUTP  VINP  TAP8   TAP4  VINN
+    p4 OUTN  VINP  TAP10  TAP2  VINN
+    p6 OUTP  VREFN VINN   VREFN VINN
 }
 
 # pitches and clearances, um
@@ -188,11 +188,11 @@ set hbt_reach 1.135
 # of devices A and B in the pattern above, sharing one emitter.
 proc quad_groups {folder} {
     set groups {}
-    foreach {name x tap_a tap_b} $::quads($folder) {
+    foreach {name x base_a1 base_a2 base_b1 base_b2} $::quads($folder) {
         set y [expr {$x eq "OUTP" ? "OUTN" : "OUTP"}]
         set n $::count(quad)
-        set pair_a [list n $n a [list $x VINP] b [list $y $tap_a] e e_a_$name tail $::count(pair_tail)]
-        set pair_b [list n $n a [list $x $tap_b] b [list $y VINN] e e_b_$name tail $::count(pair_tail)]
+        set pair_a [list n $n a [list $x $base_a1] b [list $y $base_a2] e e_a_$name tail $::count(pair_tail)]
+        set pair_b [list n $n a [list $x $base_b1] b [list $y $base_b2] e e_b_$name tail $::count(pair_tail)]
         lappend groups [list name $name pairs [list $pair_a $pair_b]]
     }
     return $groups
@@ -202,13 +202,13 @@ proc folder_groups {folder} {
     set quad [quad_groups $folder]
     set half [expr {[llength $quad] / 2}]
     if {$folder eq "q"} {
-        # offset current at the centre, its HBT split in two halves
-        set n [expr {$::count(offset) / 4}]
-        set t [expr {$::count(offset_tail) / 2}]
-        set offset [list n $n a {OUTN TAP9} b {OUTN TAP9} e e_c tail $t]
-        set middle [list \
-            [list name c_left pairs [list $offset]] \
-            [list name c_right pairs [list [dict replace $offset tail [expr {$::count(offset_tail) - $t}]]]]]
+        # offset current at the centre, XQC1 left and XQC2 right
+        set n [expr {$::count(offset) / 2}]
+        set middle {}
+        foreach k {1 2} {
+            set offset [list n $n a {OUTN TAP9} b {OUTN TAP9} e e_c$k tail $::count(offset_tail)]
+            lappend middle [list name c$k pairs [list $offset]]
+        }
         return [concat [lrange $quad 0 [expr {$half - 1}]] $middle [lrange $quad $half end]]
     }
     # tail slope compensation either side of the quad at 0 mV
