@@ -59,8 +59,8 @@ XQB2_m5e OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB2_m5f OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB2_m5g OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB2_m5h OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
-XTA_m5 ea_m5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_m5 eb_m5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_m5 ea_m5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_m5 eb_m5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at -300 mV
 XQA1_m3a OUTN VINP ea_m3 VSS npn13G2 Nx=1 selft=0
@@ -95,8 +95,8 @@ XQB2_m3e OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB2_m3f OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB2_m3g OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB2_m3h OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
-XTA_m3 ea_m3 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_m3 eb_m3 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_m3 ea_m3 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_m3 eb_m3 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at -100 mV
 XQA1_m1a OUTP VINP ea_m1 VSS npn13G2 Nx=1 selft=0
@@ -131,8 +131,8 @@ XQB2_m1e OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB2_m1f OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB2_m1g OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB2_m1h OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
-XTA_m1 ea_m1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_m1 eb_m1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_m1 ea_m1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_m1 eb_m1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at +100 mV
 XQA1_p1a OUTN VINP ea_p1 VSS npn13G2 Nx=1 selft=0
@@ -167,8 +167,8 @@ XQB2_p1e OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB2_p1f OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB2_p1g OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB2_p1h OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
-XTA_p1 ea_p1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_p1 eb_p1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_p1 ea_p1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_p1 eb_p1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at +300 mV
 XQA1_p3a OUTP VINP ea_p3 VSS npn13G2 Nx=1 selft=0
@@ -203,8 +203,8 @@ XQB2_p3e OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB2_p3f OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB2_p3g OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB2_p3h OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
-XTA_p3 ea_p3 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_p3 eb_p3 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_p3 ea_p3 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_p3 eb_p3 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at +500 mV, dummy, both pairs TAP1 against VINN
 XQA1_p5a OUTN TAP1 ea_p5 VSS npn13G2 Nx=1 selft=0
@@ -239,8 +239,8 @@ XQB2_p5e OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB2_p5f OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB2_p5g OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB2_p5h OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
-XTA_p5 ea_p5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_p5 eb_p5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_p5 ea_p5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_p5 eb_p5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * offset current, one quad's worth, into OUTN
 * The offset current runs through an HBT on TAP9 rather than straight into the
@@ -249,14 +249,14 @@ XTB_p5 eb_p5 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=2
 * two halves, since the model holds Nx up to 10
 XQC1 OUTN TAP9 ec1 VSS npn13G2 Nx=8 selft=0
 XQC2 OUTN TAP9 ec2 VSS npn13G2 Nx=8 selft=0
-XTC1 ec1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTC2 ec2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTC1 ec1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTC2 ec2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * sources 58 PU a side, about 8% over the mean collector current
 * PU stays 0.5 um long. At 1 um the sources' share of the midscale error halved, but
 * they left saturation at slow_cold 85 C and the base-collector bias reached 0.54 V.
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=29 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=29 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=580u l=0.5u ng=58 m=1 as=111.7p ad=110.2p ps=612.34u pd=602.04u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=580u l=0.5u ng=58 m=1 as=111.7p ad=110.2p ps=612.34u pd=602.04u
 
 * loads to VCM, 1.2 kohm
 XRP OUTP VCM VSS rppd w=2u l=9.03u b=0
@@ -304,8 +304,8 @@ XQB2_m6e OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB2_m6f OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB2_m6g OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB2_m6h OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
-XTA_m6 ea_m6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_m6 eb_m6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_m6 ea_m6 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_m6 eb_m6 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at -400 mV
 XQA1_m4a OUTN VINP ea_m4 VSS npn13G2 Nx=1 selft=0
@@ -340,8 +340,8 @@ XQB2_m4e OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB2_m4f OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB2_m4g OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB2_m4h OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
-XTA_m4 ea_m4 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_m4 eb_m4 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_m4 ea_m4 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_m4 eb_m4 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at -200 mV
 XQA1_m2a OUTP VINP ea_m2 VSS npn13G2 Nx=1 selft=0
@@ -376,8 +376,8 @@ XQB2_m2e OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB2_m2f OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB2_m2g OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB2_m2h OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
-XTA_m2 ea_m2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_m2 eb_m2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_m2 ea_m2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_m2 eb_m2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at 0 mV
 XQA1_z0a OUTN VINP ea_z0 VSS npn13G2 Nx=1 selft=0
@@ -412,8 +412,8 @@ XQB2_z0e OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
 XQB2_z0f OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
 XQB2_z0g OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
 XQB2_z0h OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
-XTA_z0 ea_z0 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_z0 eb_z0 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_z0 ea_z0 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_z0 eb_z0 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at +200 mV
 XQA1_p2a OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
@@ -448,8 +448,8 @@ XQB2_p2e OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB2_p2f OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB2_p2g OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB2_p2h OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
-XTA_p2 ea_p2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_p2 eb_p2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_p2 ea_p2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_p2 eb_p2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at +400 mV
 XQA1_p4a OUTN VINP ea_p4 VSS npn13G2 Nx=1 selft=0
@@ -484,8 +484,8 @@ XQB2_p4e OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB2_p4f OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB2_p4g OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB2_p4h OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
-XTA_p4 ea_p4 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_p4 eb_p4 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_p4 ea_p4 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_p4 eb_p4 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * quad at +600 mV, dummy, both pairs VREFN against VINN
 XQA1_p6a OUTP TAP0 ea_p6 VSS npn13G2 Nx=1 selft=0
@@ -520,8 +520,8 @@ XQB2_p6e OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB2_p6f OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB2_p6g OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB2_p6h OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
-XTA_p6 ea_p6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTB_p6 eb_p6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTA_p6 ea_p6 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTB_p6 eb_p6 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * tail slope compensation
 * The quad tails gain current with drain voltage, and with an odd number of
@@ -531,12 +531,12 @@ XTB_p6 eb_p6 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=2
 * Nx=8 each gives the drawn groups the width of their 7 NU tails
 XQK1 OUTN VINP ek1 VSS npn13G2 Nx=8 selft=0
 XQK2 OUTP TAP6 ek2 VSS npn13G2 Nx=8 selft=0
-XTK1 ek1 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XTK2 ek2 NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=7 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XTK1 ek1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTK2 ek2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * sources 66 PU a side, about 9% over the mean collector current
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=33 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=33 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=660u l=0.5u ng=66 m=1 as=126.9p ad=125.4p ps=695.38u pd=685.08u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=660u l=0.5u ng=66 m=1 as=126.9p ad=125.4p ps=695.38u pd=685.08u
 
 * loads to VCM, 1.2 kohm
 XRP OUTP VCM VSS rppd w=2u l=9.03u b=0

@@ -2,25 +2,21 @@
 
 # device sizes as in cells/core.spice; w is the total width over all fingers
 array set size {
-    tail    {w 10 l 2 ng 1}
-    source  {w 20 l 0.5 ng 2}
-    load    {w 2 l 9.03}
-    delay   {w 1 l 7.1}
-    ring    {w 2}
+    tail     {w 70 l 2 ng 7}
+    source_q {w 580 l 0.5 ng 58}
+    source_i {w 660 l 0.5 ng 66}
+    load     {w 2 l 9.03}
+    delay    {w 1 l 7.1}
+    ring     {w 2}
 }
 
 # ring segments in order round the ring, XRQP_1 to XRPH7N_4
 set ring_length {6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25 6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25}
 
 # instance counts
-set count(quad)        8   ;# instances a device, every quad
-set count(pair_tail)   7   ;# NU units a quad pair tail
-set count(offset)      8   ;# XQC1 and XQC2 instances (Nx) each, even
-set count(offset_tail) 7   ;# XTC1 and XTC2 NU units each
-set count(comp)        8   ;# XQK1 and XQK2 instances (Nx) each, even
-set count(comp_tail)   7   ;# XTK1 and XTK2 NU units each
-set count(source_q)    29  ;# PU units a side, Q
-set count(source_i)    33  ;# PU units a side, I
+set count(quad)   8   ;# instances a device, every quad
+set count(offset) 8   ;# XQC1 and XQC2 instances (Nx) each, even
+set count(comp)   8   ;# XQK1 and XQK2 instances (Nx) each, even
 if {$count(offset) % 2 || $count(comp) % 2} {
     error "the offset and compensation HBTs are drawn in two rows each"
 }
@@ -46,8 +42,6 @@ set quads(i) {
 
 # pitches and clearances, um
 set hbt_pitch    5.5
-set tail_pitch   3.6
-set source_pitch 3.2
 set res_pitch    3.4
 set track_pitch  1.2
 set trunk_pitch  3.0
@@ -84,24 +78,40 @@ proc label_at {cell name} {
     list [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}] [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
 }
 
-set tail_cell   [mos_cell sg13_lv_nmos $size(tail)]
-# The PMOS AVDD columns get no M2 of their own, which would run beside the drain's
-# over the whole finger: a via stack at each AVDD track is enough.
-set source_cell [mos_cell sg13_lv_pmos $size(source) 0]
+# diffusion columns of a multi-finger cell: x of the first, pitch, count
+proc mos_columns {cell ng} {
+    set x0 [lindex [label_at $cell D0] 0]
+    set pitch [expr {[lindex [label_at $cell S1] 0] - $x0}]
+    list $x0 $pitch [expr {$ng + 1}]
+}
+
+set tail_cell [mos_cell sg13_lv_nmos $size(tail)]
+lassign [mos_columns $tail_cell [dict get $size(tail) ng]] tail_x0 tail_step tail_columns
+set tail_cy [lindex [label_at $tail_cell D0] 1]
+set tail_gy [lindex [label_at $tail_cell G] 1]
+set tail_half [expr {[dict get $size(tail) w] / [dict get $size(tail) ng] / 2.0}]
+
+# XSP and XSN share one row of fingers, their drains alternating, so each
+# source diffusion lies between an OUTP and an OUTN finger. The AVDD columns
+# get no M2 of their own, which would run beside the drain's over the whole
+# finger: a via stack at each AVDD track is enough.
+foreach folder {q i} {
+    set spec $size(source_$folder)
+    dict set spec w [expr {2 * [dict get $spec w]}]
+    dict set spec ng [expr {2 * [dict get $spec ng]}]
+    set source_cell($folder) [mos_cell sg13_lv_pmos $spec 0]
+    set source_col($folder) [mos_columns $source_cell($folder) [dict get $spec ng]]
+}
+set source_cy [lindex [label_at $source_cell(q) D0] 1]
+set source_gy [lindex [label_at $source_cell(q) G] 1]
+set source_half [expr {[dict get $size(source_q) w] / [dict get $size(source_q) ng] / 2.0}]
+
 set load_cell   [res_cell [dict get $size(load) w] [dict get $size(load) l]]
 set delay_cell  [res_cell [dict get $size(delay) w] [dict get $size(delay) l]]
 foreach length [lsort -unique -real $ring_length] {
     set ring_cell($length) [res_cell [dict get $size(ring) w] $length]
 }
 set ring_dummy_length [lindex [lsort -real $ring_length] end]
-
-lassign [label_at $tail_cell D] tail_dx tail_cy
-set tail_gy [lindex [label_at $tail_cell G] 1]
-set tail_half [expr {[dict get $size(tail) w] / 2.0}]
-lassign [label_at $source_cell D0] source_dx source_cy
-set source_gy [lindex [label_at $source_cell G] 1]
-set source_half [expr {[dict get $size(source) w] / [dict get $size(source) ng] / 2.0}]
-set source_ng [dict get $size(source) ng]
 
 cellname create core
 load core
@@ -191,8 +201,8 @@ proc quad_groups {folder} {
     foreach {name x base_a1 base_a2 base_b1 base_b2} $::quads($folder) {
         set y [expr {$x eq "OUTP" ? "OUTN" : "OUTP"}]
         set n $::count(quad)
-        set pair_a [list n $n a [list $x $base_a1] b [list $y $base_a2] e e_a_$name tail $::count(pair_tail)]
-        set pair_b [list n $n a [list $x $base_b1] b [list $y $base_b2] e e_b_$name tail $::count(pair_tail)]
+        set pair_a [list n $n a [list $x $base_a1] b [list $y $base_a2] e e_a_$name]
+        set pair_b [list n $n a [list $x $base_b1] b [list $y $base_b2] e e_b_$name]
         lappend groups [list name $name pairs [list $pair_a $pair_b]]
     }
     return $groups
@@ -206,15 +216,15 @@ proc folder_groups {folder} {
         set n [expr {$::count(offset) / 2}]
         set middle {}
         foreach k {1 2} {
-            set offset [list n $n a {OUTN TAP9} b {OUTN TAP9} e e_c$k tail $::count(offset_tail)]
+            set offset [list n $n a {OUTN TAP9} b {OUTN TAP9} e e_c$k]
             lappend middle [list name c$k pairs [list $offset]]
         }
         return [concat [lrange $quad 0 [expr {$half - 1}]] $middle [lrange $quad $half end]]
     }
     # tail slope compensation either side of the quad at 0 mV
     set n [expr {$::count(comp) / 2}]
-    set k1 [list name k1 pairs [list [list n $n a {OUTN VINP} b {OUTN VINP} e e_k1 tail $::count(comp_tail)]]]
-    set k2 [list name k2 pairs [list [list n $n a {OUTP TAP6} b {OUTP TAP6} e e_k2 tail $::count(comp_tail)]]]
+    set k1 [list name k1 pairs [list [list n $n a {OUTN VINP} b {OUTN VINP} e e_k1]]]
+    set k2 [list name k2 pairs [list [list n $n a {OUTP TAP6} b {OUTP TAP6} e e_k2]]]
     return [concat [lrange $quad 0 [expr {$half - 1}]] [list $k1 [lindex $quad $half] $k2] [lrange $quad [expr {$half + 1}] end]]
 }
 
@@ -260,9 +270,9 @@ proc hbt {x v outward base_net collector_net} {
 }
 
 proc draw_folder {folder origin sense} {
-    global hbt_pitch tail_pitch source_pitch track_pitch base_w collector_w emitter_w
-    global tail_cell source_cell tail_dx tail_cy tail_gy tail_half
-    global source_dx source_cy source_gy source_half source_ng
+    global hbt_pitch track_pitch base_w collector_w emitter_w
+    global tail_cell tail_x0 tail_step tail_columns tail_cy tail_gy tail_half
+    global source_cy source_gy source_half
     set ::origin $origin
     set ::sense $sense
     set width [expr {[folder_columns $folder] * $hbt_pitch}]
@@ -276,12 +286,10 @@ proc draw_folder {folder origin sense} {
     set t2 [expr {2 * ($t1 + $tail_gy) + 0.75 - $t1}]
     set nbias_v [expr {$t1 + $tail_gy + 0.375}]
     set span [expr {2 * $tail_half * $::via_cover - 0.06}]
-    set step [expr {$span / 3.0}]
+    set step [expr {$span / 2.0}]
     set tw [expr {min(0.8, $step - 0.5)}]
-    # The tracks run past the outer drain vias, which move out with the gate length.
-    set tail_reach [expr {abs($tail_dx) + 0.11 + 0.3}]
     set c1 [expr {$t1 + $tail_cy - $span / 2.0}]
-    foreach {k name} {0 VSS 1 E2 2 E1} {
+    foreach {k name} {0 VSS 1 E} {
         set tail_track(1,$name) [expr {$c1 + ($k + 0.5) * $step}]
         set tail_track(2,$name) [expr {2 * $nbias_v - $tail_track(1,$name)}]
     }
@@ -336,12 +344,12 @@ proc draw_folder {folder origin sense} {
             set xc [col_x [expr {$c + ($n - 1) / 2.0}]]
             set off [expr {$n >= 4 ? $hbt_pitch : 1.4}]
             set xs [expr {$pi == 0 ? $xc - $off : $xc + $off}]
-            lappend straps [list $xc emitter $e [lrange $::row_v 0 1] [expr {$pi == 0 ? "E1" : "E2"}]]
+            lappend straps [list $xc emitter $e [expr {$pi + 1}]]
             if {$slot ne ""} {
                 lappend straps [list $xs tap $slot]
                 if {$slot ni $taps} { lappend taps $slot }
             }
-            lappend tail_units [list $gi $e [dict get $pair tail] [expr {$pi == 0 ? "E1" : "E2"}]]
+            lappend tail_units [list $gi $e [expr {$pi + 1}]]
             incr c $n
             incr pi
         }
@@ -366,50 +374,29 @@ proc draw_folder {folder origin sense} {
         ftrack m3 [expr {$x0 - 1.0}] [expr {$x1 + 1.0}] [dict get $::collector $net] $collector_w
     }
 
-    # tail units, two rows under each group, a checkerboard where a group has two tails
+    # tails centred under their groups, the first pair's in the first row, tracks
+    # 0.41 um past the outer columns
+    set tail_reach [expr {0.41 - $tail_x0}]
     set track_span [dict create]
-    set track_slot [dict create]
-    foreach gi [lsort -unique -integer [lmap u $tail_units {lindex $u 0}]] {
-        set left [dict create]
-        set total 0
-        foreach u $tail_units {
-            lassign $u g e m slot
-            if {$g != $gi} continue
-            dict set left $e $m
-            dict set track_slot $e $slot
-            incr total $m
-        }
-        set order [dict keys $left]
-        set cols [expr {($total + 1) / 2}]
+    set track_row [dict create]
+    foreach u $tail_units {
+        lassign $u gi e r
         lassign $group_x($gi) gx0 gx1
-        if {$cols * $tail_pitch > $gx1 - $gx0} {
-            error "tails of group $gi need [expr {$cols * $tail_pitch}] um, the group is [expr {$gx1 - $gx0}] um wide"
+        if {2 * $tail_reach > $gx1 - $gx0} {
+            error "a tail needs [expr {2 * $tail_reach}] um, group $gi is [expr {$gx1 - $gx0}] um wide"
         }
-        set xstart [expr {($gx0 + $gx1) / 2.0 - ($cols - 1) * $tail_pitch / 2.0}]
-        set placed 0
-        for {set k 0} {$k < $cols} {incr k} {
-            foreach r {1 2} {
-                if {$placed >= $total} break
-                set pick [lindex $order [expr {($k + $r) % [llength $order]}]]
-                if {[dict get $left $pick] == 0} {
-                    foreach o $order { if {[dict get $left $o] > 0} { set pick $o } }
-                }
-                dict incr left $pick -1
-                incr placed
-                set x [snap [expr {$xstart + $k * $tail_pitch}]]
-                set v [expr {$r == 1 ? $t1 : $t2}]
-                fplace $tail_cell $x $v [expr {$r == 1}]
-                set d [expr {$x + $tail_dx}]
-                set s [expr {$x - $tail_dx}]
-                set tv $tail_track($r,[dict get $track_slot $pick])
-                fvia via2 [expr {$d - 0.11}] [expr {$tv - $tw / 2.0 + 0.05}] [expr {$d + 0.11}] [expr {$tv + $tw / 2.0 - 0.05}]
-                set tv $tail_track($r,VSS)
-                fvia via2 [expr {$s - 0.11}] [expr {$tv - $tw / 2.0 + 0.05}] [expr {$s + 0.11}] [expr {$tv + $tw / 2.0 - 0.05}]
-                set gy [expr {$r == 1 ? $v + $tail_gy : $v - $tail_gy}]
-                fvia via2 [expr {$x - 0.25}] [expr {$gy - 0.11}] [expr {$x + 0.25}] [expr {$gy + 0.11}]
-                dict lappend track_span $pick [expr {$x - $tail_reach}] [expr {$x + $tail_reach}]
-            }
+        set x [snap [expr {($gx0 + $gx1) / 2.0}]]
+        set v [expr {$r == 1 ? $t1 : $t2}]
+        fplace $tail_cell $x $v [expr {$r == 1}]
+        for {set k 0} {$k < $tail_columns} {incr k} {
+            set cx [expr {$x + $tail_x0 + $k * $tail_step}]
+            set tv $tail_track($r,[expr {$k % 2 ? "VSS" : "E"}])
+            fvia via2 [expr {$cx - 0.11}] [expr {$tv - $tw / 2.0 + 0.05}] [expr {$cx + 0.11}] [expr {$tv + $tw / 2.0 - 0.05}]
         }
+        set gy [expr {$r == 1 ? $v + $tail_gy : $v - $tail_gy}]
+        fvia via2 [expr {$x + $tail_x0 + 0.25}] [expr {$gy - 0.11}] [expr {$x - $tail_x0 - 0.25}] [expr {$gy + 0.11}]
+        dict lappend track_span $e [expr {$x - $tail_reach}] [expr {$x + $tail_reach}]
+        dict set track_row $e $r
     }
     foreach s $straps {
         if {[lindex $s 1] eq "emitter"} {
@@ -418,10 +405,7 @@ proc draw_folder {folder origin sense} {
     }
     dict for {e xs} $track_span {
         set xs [lsort -real $xs]
-        set slot [dict get $track_slot $e]
-        foreach r {1 2} {
-            ftrack m3 [lindex $xs 0] [lindex $xs end] $tail_track($r,$slot) $tw
-        }
+        ftrack m3 [lindex $xs 0] [lindex $xs end] $tail_track([dict get $track_row $e],E) $tw
     }
     foreach r {1 2} {
         ftrack m3 $::trunk_x(VSS) [expr {$x1 + 1.0}] $tail_track($r,VSS) $tw
@@ -442,34 +426,37 @@ proc draw_folder {folder origin sense} {
         }
     }
 
-    # PMOS sources, OUTP and OUTN alternating
-    set units [expr {2 * $::count(source_$folder)}]
-    set xstart [expr {$::core_x - ($units - 1) * $source_pitch / 2.0}]
-    for {set k 0} {$k < $units} {incr k} {
-        set x [snap [expr {$xstart + $k * $source_pitch}]]
-        fplace $source_cell $x $s1 1
-        set net [expr {$k % 2 ? "OUTN" : "OUTP"}]
-        for {set f 0} {$f <= $source_ng} {incr f} {
-            set cx [expr {$x + $source_dx + $f * 2 * abs($source_dx) / $source_ng}]
-            if {$f % 2} {
-                set tv $source_track($net)
-                fvia via2 [expr {$cx - 0.11}] [expr {$tv - $sw / 2.0 + 0.05}] [expr {$cx + 0.11}] [expr {$tv + $sw / 2.0 - 0.05}]
-                continue
-            }
-            foreach t {AVDD1 AVDD2} {
-                set tv $source_track($t)
-                set sign [expr {$t eq "AVDD1" ? -1 : 1}]
-                set edge [expr {$tv + $sign * $sw / 2.0}]
-                fvia via1 [expr {$cx - 0.11}] $edge [expr {$cx + 0.11}] [expr {$edge + $sign * 0.3}]
-                frect m2 [expr {$cx - 0.11}] [expr {$edge + $sign * 0.3}] [expr {$cx + 0.11}] [expr {$tv - $sign * ($sw / 2.0 - 0.05)}]
-                fvia via2 [expr {$cx - 0.11}] [expr {$tv - $sw / 2.0 + 0.05}] [expr {$cx + 0.11}] [expr {$tv + $sw / 2.0 - 0.05}]
-            }
+    # PMOS sources, one cell at the centre, drains OUTP and OUTN in turn
+    lassign $::source_col($folder) col_x0 col_step columns
+    set x [snap $::core_x]
+    fplace $::source_cell($folder) $x $s1 1
+    for {set k 0} {$k < $columns} {incr k} {
+        set cx [expr {$x + $col_x0 + $k * $col_step}]
+        if {$k % 2} {
+            set tv $source_track([expr {$k % 4 == 1 ? "OUTP" : "OUTN"}])
+            fvia via2 [expr {$cx - 0.11}] [expr {$tv - $sw / 2.0 + 0.05}] [expr {$cx + 0.11}] [expr {$tv + $sw / 2.0 - 0.05}]
+            continue
         }
-        set gx [expr {abs($source_dx) - 0.3}]
-        fvia via2 [expr {$x - $gx}] [expr {$pbias_v - 0.11}] [expr {$x + $gx}] [expr {$pbias_v + 0.11}]
+        foreach t {AVDD1 AVDD2} {
+            set tv $source_track($t)
+            set sign [expr {$t eq "AVDD1" ? -1 : 1}]
+            set edge [expr {$tv + $sign * $sw / 2.0}]
+            fvia via1 [expr {$cx - 0.11}] $edge [expr {$cx + 0.11}] [expr {$edge + $sign * 0.3}]
+            frect m2 [expr {$cx - 0.11}] [expr {$edge + $sign * 0.3}] [expr {$cx + 0.11}] [expr {$tv - $sign * ($sw / 2.0 - 0.05)}]
+            fvia via2 [expr {$cx - 0.11}] [expr {$tv - $sw / 2.0 + 0.05}] [expr {$cx + 0.11}] [expr {$tv + $sw / 2.0 - 0.05}]
+        }
     }
-    set sx0 [expr {$xstart - 3.0}]
-    set sx1 [expr {$xstart + ($units - 1) * $source_pitch + 3.0}]
+    set first [expr {$x + $col_x0}]
+    set last [expr {$x - $col_x0}]
+    fvia via2 [expr {$first + 0.3}] [expr {$pbias_v - 0.11}] [expr {$last - 0.3}] [expr {$pbias_v + 0.11}]
+
+    # The cell is narrower than the quads, whose output straps can miss it, so the
+    # row has straps of its own at both ends.
+    foreach {net dx} {OUTP 1.2 OUTN 2.4} {
+        lappend straps [list [expr {$first - $dx}] output $net] [list [expr {$last + $dx}] output $net]
+    }
+    set sx0 [expr {$first - 3.6}]
+    set sx1 [expr {$last + 3.6}]
     foreach t {AVDD1 AVDD2} {
         ftrack m3 $::trunk_x(AVDD) [expr {$x1 + 1.0}] $source_track($t) $sw
         lappend ::trunk_taps(AVDD) [list [fy $source_track($t)] $sw]
@@ -507,15 +494,18 @@ proc draw_folder {folder origin sense} {
     set ::folder_end($folder) [expr {$bus_v0 + $k * $track_pitch}]
 
     # straps on M4
+    set xs [lsort -real [lmap s $straps {lindex $s 0}]]
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right - $left < $::strap_width + 0.4} { error "straps at $left and $right um are too close" }
+    }
     set band_bus [dict get $::band_bus $folder]
     foreach s $straps {
         lassign $s x kind net
         switch $kind {
             emitter {
-                set slot [lindex $s 4]
-                fstrap $x [expr {[lindex $::row_v 0] - 0.5}] [expr {$tail_track(2,$slot) + $tw / 2.0}] \
-                    [list [list [lindex $::row_v 0] $emitter_w] [list [lindex $::row_v 1] $emitter_w] \
-                          [list $tail_track(1,$slot) $tw] [list $tail_track(2,$slot) $tw]]
+                set tv $tail_track([lindex $s 3],E)
+                fstrap $x [expr {[lindex $::row_v 0] - 0.5}] [expr {$tv + $tw / 2.0}] \
+                    [list [list [lindex $::row_v 0] $emitter_w] [list [lindex $::row_v 1] $emitter_w] [list $tv $tw]]
             }
             tap {
                 fstrap $x [expr {[dict get $::base_in SLOT] - 0.3}] [expr {$bus_v($net) + 0.3}] \
