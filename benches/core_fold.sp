@@ -14,7 +14,7 @@ ESN sn cm vd 0 -0.5
 RSP sp vinp 50
 RSN sn vinn 50
 
-XBIAS avdd 0 nbias pbias vcm bias
+XBIAS avdd 0 nbias pbias vcm tap4 bias
 XLAD refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 0 ladder
 XCORE vinp vinn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 refn
 + qp qn ip in qpd qnd ipd ind ph1p ph2p ph3p ph5p ph6p ph7p ph1n ph2n ph3n ph5n ph6n ph7n

@@ -1,5 +1,5 @@
 * bias cell: PTAT reference, NBIAS and PBIAS mirrors, VCM buffer
-.subckt bias AVDD VSS NBIAS PBIAS VCM
+.subckt bias AVDD VSS NBIAS PBIAS VCM REF
 
 * delta-VBE core, 1 against 8
 * separate instances draw their own area mismatch, and the eight average it down
@@ -55,15 +55,22 @@ xp_diode1 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p p
 xp_diode2 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * VCM gate reference
-* a PTAT gate voltage offsets the falling source-gate voltage of the hv follower
+* A PTAT copy into the resistor puts VCM near 1.1 V, and the regulation below adds what
+* brings it to REF. The PTAT gate alone drifted VCM by +0.6 mV/K, which the folders'
+* base-collector junctions cannot take at both ends of the temperature range.
 xp_ref refgate pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* sets VCM to 1.30 V at 0.75 mA load
-xr_refgate refgate VSS VSS rppd w=1u l=81u b=0
-* about 10 pF, several times the follower gate, so the gate stays put when VCM moves
-xc_refgate1 refgate VSS cap_cmim w=40u l=40u
-xc_refgate2 refgate VSS cap_cmim w=40u l=40u
-xc_refgate3 refgate VSS cap_cmim w=40u l=40u
-xc_refgate4 refgate VSS cap_cmim w=40u l=40u
+xr_refgate refgate VSS VSS rppd w=1u l=53u b=0
+
+* VCM regulation against REF
+xn_amp1 vdiode VCM vtail VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xn_amp2 vamp REF vtail VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xn_amptail vtail NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xp_ampdiode vdiode vdiode AVDD AVDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xp_ampmirror vamp vdiode AVDD AVDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xc_amp vamp AVDD cap_cmim w=40u l=40u
+* trim current into the gate resistor, degenerated to set the loop gain
+xp_trim refgate vamp vtrim AVDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xr_trim AVDD vtrim VSS rppd w=1u l=37u b=0
 
 * VCM follower
 * eight PU units hold the follower near 300 ohm with no load current

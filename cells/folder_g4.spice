@@ -29,9 +29,11 @@ XTC ec NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=10 as=3.4p ad=3.4p ps=20.68u
 XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=9 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=9 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* loads to VCM, 500 ohm
-XRP OUTP VCM VSS rppd w=2u l=3.6u b=0
-XRN OUTN VCM VSS rppd w=2u l=3.6u b=0
+* loads to VCM, 250 ohm
+* Near its thresholds the correction takes g4 from the fine path, so g4 only has to be
+* right away from them, and a smaller swing keeps its preamplifier out of saturation.
+XRP OUTP VCM VSS rppd w=4u l=3.6u b=0
+XRN OUTN VCM VSS rppd w=4u l=3.6u b=0
 
 * estimated wiring
 CwP OUTP VSS 15f

@@ -29,9 +29,11 @@ XTC ec NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=10 as=3.4p ad=3.4p ps=20.68u
 XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=9 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m=9 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
-* loads to VCM, 500 ohm
-XRP OUTP VCM VSS rppd w=2u l=3.6u b=0
-XRN OUTN VCM VSS rppd w=2u l=3.6u b=0
+* loads to VCM, 250 ohm
+* The flag only has to be right a few codes away from its threshold, and a smaller swing
+* keeps its preamplifier out of saturation at 85 C with DVDD at 1.14 V.
+XRP OUTP VCM VSS rppd w=4u l=3.6u b=0
+XRN OUTN VCM VSS rppd w=4u l=3.6u b=0
 
 * estimated wiring
 CwP OUTP VSS 15f

@@ -1,4 +1,4 @@
-* analog front end: ladder, bias, folders, core, preamplifiers and averaging ring
+* analog front end: ladder, bias, folders, core and its common-mode loop, preamplifiers and averaging ring
 .subckt frontend VINP VINN VREFP VREFN AVDD DVDD VSS
 + PRE_P0 PRE_N0 PRE_P1 PRE_N1 PRE_P2 PRE_N2 PRE_P3 PRE_N3 PRE_P4 PRE_N4 PRE_P5 PRE_N5 PRE_P6 PRE_N6 PRE_P7 PRE_N7 PRE_P8 PRE_N8 PRE_P9 PRE_N9 PRE_P10 PRE_N10
 + PRE_P11 PRE_N11 PRE_P12 PRE_N12 PRE_P13 PRE_N13 PRE_P14 PRE_N14 PRE_P15 PRE_N15 PRE_P16 PRE_N16 PRE_P17 PRE_N17 PRE_P18 PRE_N18 PRE_P19 PRE_N19 PRE_P20 PRE_N20
@@ -7,7 +7,7 @@
 XLAD VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 VSS ladder
 
 * bias, mirror lines and load node
-XBIAS AVDD VSS NBIAS PBIAS VCM bias
+XBIAS AVDD VSS NBIAS PBIAS VCM TAP4 bias
 
 * folders
 XG5 VINP VINN TAP6 G5P G5N AVDD VSS NBIAS PBIAS VCM folder_g5
@@ -15,32 +15,33 @@ XG4 VINP VINN TAP4 TAP8 G4P G4N AVDD VSS NBIAS PBIAS VCM folder_g4
 XOOR VINP VINN TAP2 TAP10 OORP OORN AVDD VSS NBIAS PBIAS VCM folder_oor
 XCORE VINP VINN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VREFN
 + QP QN IP IN QPD QND IPD IND PH1P PH2P PH3P PH5P PH6P PH7P PH1N PH2N PH3N PH5N PH6N PH7N
-+ AVDD VSS NBIAS PBIAS VCM core
++ AVDD VSS NBIAS PQ VCM core
+XCM QP QN IP IN TAP4 PQ AVDD VSS NBIAS fold_cm
 
 * fine preamplifiers: even ones take a phase, odd ones the mean of two neighbours
-XP0 QPD QND QPD QND PRE_P0 PRE_N0 DVDD VSS NBIAS preamp
-XP1 QPD QND PH1P PH1N PRE_P1 PRE_N1 DVDD VSS NBIAS preamp na=4 nb=5
-XP2 PH1P PH1N PH1P PH1N PRE_P2 PRE_N2 DVDD VSS NBIAS preamp
-XP3 PH1P PH1N PH2P PH2N PRE_P3 PRE_N3 DVDD VSS NBIAS preamp
-XP4 PH2P PH2N PH2P PH2N PRE_P4 PRE_N4 DVDD VSS NBIAS preamp
-XP5 PH2P PH2N PH3P PH3N PRE_P5 PRE_N5 DVDD VSS NBIAS preamp
-XP6 PH3P PH3N PH3P PH3N PRE_P6 PRE_N6 DVDD VSS NBIAS preamp
-XP7 PH3P PH3N IND IPD PRE_P7 PRE_N7 DVDD VSS NBIAS preamp na=5 nb=4
-XP8 IND IPD IND IPD PRE_P8 PRE_N8 DVDD VSS NBIAS preamp
-XP9 IND IPD PH5P PH5N PRE_P9 PRE_N9 DVDD VSS NBIAS preamp na=4 nb=5
-XP10 PH5P PH5N PH5P PH5N PRE_P10 PRE_N10 DVDD VSS NBIAS preamp
-XP11 PH5P PH5N PH6P PH6N PRE_P11 PRE_N11 DVDD VSS NBIAS preamp
-XP12 PH6P PH6N PH6P PH6N PRE_P12 PRE_N12 DVDD VSS NBIAS preamp
-XP13 PH6P PH6N PH7P PH7N PRE_P13 PRE_N13 DVDD VSS NBIAS preamp
-XP14 PH7P PH7N PH7P PH7N PRE_P14 PRE_N14 DVDD VSS NBIAS preamp
-XP15 PH7P PH7N QND QPD PRE_P15 PRE_N15 DVDD VSS NBIAS preamp na=5 nb=4
+XP0 QPD QND QPD QND PRE_P0 PRE_N0 AVDD DVDD VSS NBIAS PBIAS preamp
+XP1 QPD QND PH1P PH1N PRE_P1 PRE_N1 AVDD DVDD VSS NBIAS PBIAS preamp na=4 nb=5
+XP2 PH1P PH1N PH1P PH1N PRE_P2 PRE_N2 AVDD DVDD VSS NBIAS PBIAS preamp
+XP3 PH1P PH1N PH2P PH2N PRE_P3 PRE_N3 AVDD DVDD VSS NBIAS PBIAS preamp
+XP4 PH2P PH2N PH2P PH2N PRE_P4 PRE_N4 AVDD DVDD VSS NBIAS PBIAS preamp
+XP5 PH2P PH2N PH3P PH3N PRE_P5 PRE_N5 AVDD DVDD VSS NBIAS PBIAS preamp
+XP6 PH3P PH3N PH3P PH3N PRE_P6 PRE_N6 AVDD DVDD VSS NBIAS PBIAS preamp
+XP7 PH3P PH3N IND IPD PRE_P7 PRE_N7 AVDD DVDD VSS NBIAS PBIAS preamp na=5 nb=4
+XP8 IND IPD IND IPD PRE_P8 PRE_N8 AVDD DVDD VSS NBIAS PBIAS preamp
+XP9 IND IPD PH5P PH5N PRE_P9 PRE_N9 AVDD DVDD VSS NBIAS PBIAS preamp na=4 nb=5
+XP10 PH5P PH5N PH5P PH5N PRE_P10 PRE_N10 AVDD DVDD VSS NBIAS PBIAS preamp
+XP11 PH5P PH5N PH6P PH6N PRE_P11 PRE_N11 AVDD DVDD VSS NBIAS PBIAS preamp
+XP12 PH6P PH6N PH6P PH6N PRE_P12 PRE_N12 AVDD DVDD VSS NBIAS PBIAS preamp
+XP13 PH6P PH6N PH7P PH7N PRE_P13 PRE_N13 AVDD DVDD VSS NBIAS PBIAS preamp
+XP14 PH7P PH7N PH7P PH7N PRE_P14 PRE_N14 AVDD DVDD VSS NBIAS PBIAS preamp
+XP15 PH7P PH7N QND QPD PRE_P15 PRE_N15 AVDD DVDD VSS NBIAS PBIAS preamp na=5 nb=4
 
 * coarse preamplifiers
-XP16 QP QN QP QN PRE_P16 PRE_N16 DVDD VSS NBIAS preamp
-XP17 IP IN IP IN PRE_P17 PRE_N17 DVDD VSS NBIAS preamp
-XP18 G4P G4N G4P G4N PRE_P18 PRE_N18 DVDD VSS NBIAS preamp
-XP19 G5P G5N G5P G5N PRE_P19 PRE_N19 DVDD VSS NBIAS preamp
-XP20 OORP OORN OORP OORN PRE_P20 PRE_N20 DVDD VSS NBIAS preamp
+XP16 QP QN QP QN PRE_P16 PRE_N16 AVDD DVDD VSS NBIAS PBIAS preamp
+XP17 IP IN IP IN PRE_P17 PRE_N17 AVDD DVDD VSS NBIAS PBIAS preamp
+XP18 G4P G4N G4P G4N PRE_P18 PRE_N18 AVDD DVDD VSS NBIAS PBIAS preamp
+XP19 G5P G5N G5P G5N PRE_P19 PRE_N19 AVDD DVDD VSS NBIAS PBIAS preamp
+XP20 OORP OORN OORP OORN PRE_P20 PRE_N20 AVDD DVDD VSS NBIAS PBIAS preamp
 
 * averaging ring over the fine preamplifier outputs, one preamplifier load per segment
 * The wrap crosses over because FINE[16] is NOT FINE[0].
@@ -101,5 +102,6 @@ CwPH6N PH6N VSS 10f
 CwPH7N PH7N VSS 10f
 CwNBIAS NBIAS VSS 1p
 CwPBIAS PBIAS AVDD 1p
+CwPQ PQ AVDD 1p
 CwVCM VCM VSS 500f
 .ends frontend
