@@ -67,7 +67,11 @@ xn_amp2 vamp REF vtail VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u
 xn_amptail vtail NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp_ampdiode vdiode vdiode AVDD AVDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xp_ampmirror vamp vdiode AVDD AVDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xc_amp vamp AVDD cap_cmim w=40u l=40u
+* about 10 pF, so the loop crosses unity near 4 MHz, below the pole of the follower gate
+xc_amp1 vamp AVDD cap_cmim w=40u l=40u
+xc_amp2 vamp AVDD cap_cmim w=40u l=40u
+xc_amp3 vamp AVDD cap_cmim w=40u l=40u
+xc_amp4 vamp AVDD cap_cmim w=40u l=40u
 * trim current into the gate resistor, degenerated to set the loop gain
 xp_trim refgate vamp vtrim AVDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xr_trim AVDD vtrim VSS rppd w=1u l=37u b=0

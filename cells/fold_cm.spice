@@ -9,20 +9,28 @@ XRSIP IP S VSS rppd w=1u l=74u b=0
 XRSIN IN S VSS rppd w=1u l=74u b=0
 
 * error amplifier
-XM1 D REF TAIL VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XM2 O S TAIL VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* The input pair is degenerated and the output carries four MIM units, which puts the
+* loop's unity gain near 4 MHz, below the pole of the heavily loaded PQ line.
+XM1 D REF SD VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM2 O S SO VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XRD SD TAIL VSS rppd w=1u l=74u b=0
+XRO SO TAIL VSS rppd w=1u l=74u b=0
 XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XM3 D D AVDD AVDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XM4 O D AVDD AVDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XCC O AVDD cap_cmim w=40u l=40u
+XCC1 O AVDD cap_cmim w=40u l=40u
+XCC2 O AVDD cap_cmim w=40u l=40u
+XCC3 O AVDD cap_cmim w=40u l=40u
+XCC4 O AVDD cap_cmim w=40u l=40u
 
 * PQ diode
-* Two NU into 1.5 PU, less what the degenerated PMOS returns: the sources run at about
-* one PU each with the loop in the middle of its range.
-XMF PQ NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMD PQ PQ AVDD AVDD sg13_lv_pmos w=15u l=0.5u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u
-XM5 PQ O SR AVDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XRS AVDD SR VSS rppd w=1u l=18u b=0
+* Four NU into 3 PU, less what the degenerated PMOS returns: the sources run at about
+* one PU each with the loop in the middle of its range. The diode carries twice the
+* current it needs, which keeps the pole of the 10 pF PQ line above 15 MHz.
+XMF PQ NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMD PQ PQ AVDD AVDD sg13_lv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=62.72u pd=30.76u
+XM5 PQ O SR AVDD sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.08u pd=41.52u
+XRS AVDD SR VSS rppd w=2u l=18u b=0
 
 * estimated wiring
 CwS S VSS 20f

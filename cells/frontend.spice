@@ -16,7 +16,7 @@ XOOR VINP VINN TAP2 TAP10 OORP OORN AVDD VSS NBIAS PBIAS VCM folder_oor
 XCORE VINP VINN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VREFN
 + QP QN IP IN QPD QND IPD IND PH1P PH2P PH3P PH5P PH6P PH7P PH1N PH2N PH3N PH5N PH6N PH7N
 + AVDD VSS NBIAS PQ VCM core
-XCM QP QN IP IN TAP4 PQ AVDD VSS NBIAS fold_cm
+XCM QP QN IP IN VCM PQ AVDD VSS NBIAS fold_cm
 
 * fine preamplifiers: even ones take a phase, odd ones the mean of two neighbours
 XP0 QPD QND QPD QND PRE_P0 PRE_N0 AVDD DVDD VSS NBIAS PBIAS preamp
