@@ -2,11 +2,18 @@
 
 import numpy as np
 
-from .data import MeasureError
+from . import signals
+from .data import MeasureError, read_table
 
 FULL_SCALE = 0.8
 BITS = 6
 LSB = FULL_SCALE / 2**BITS
+RECORD = 128
+CODE_BITS = [f"v(code{bit})" for bit in range(6)]
+FOLDS = {
+    "q": (("v(xadc.xfe.qp)", "v(xadc.xfe.qn)"), (-0.3, -0.1, 0.1, 0.3)),
+    "i": (("v(xadc.xfe.ip)", "v(xadc.xfe.in)"), (-0.4, -0.2, 0.0, 0.2, 0.4)),
+}
 
 
 def ideal_code(vd):
@@ -97,3 +104,68 @@ def mean_power(t, volts_and_currents, start, stop):
     for volts, current in volts_and_currents:
         total += -np.interp(grid, t, volts) * np.interp(grid, t, current)
     return float(np.trapezoid(total, grid) / (stop - start)) if hasattr(np, "trapezoid") else float(np.trapz(total, grid) / (stop - start))
+
+
+def fold_delays(t, vd, fold, thresholds, start):
+    """Delays from the input's threshold crossings to the fold's zero crossings, with the input slopes."""
+    _, delays, speeds = signals.crossing_delays(t, vd, fold, thresholds, start)
+    if len(delays) < 4:
+        raise MeasureError(f"only {len(delays)} fold crossings follow an input crossing")
+    return delays, speeds
+
+
+def measure(table_path, record=RECORD):
+    """Figures of a converter transient table."""
+    folds = [node for (nodes, _) in FOLDS.values() for node in nodes]
+    columns = read_table(table_path, ["time", "v(clk)", "v(vinp)", "v(vinn)", "v(flag)", *CODE_BITS, *folds])
+    t = np.array(columns["time"])
+    clock = np.array(columns["v(clk)"])
+    level = 0.5 * (clock.max() + clock.min())
+    if clock.max() - clock.min() < 0.5:
+        raise MeasureError("the clock does not swing")
+
+    edges = rising_edges(t, clock, level)
+    if len(edges) < record + 8:
+        raise MeasureError(f"{len(edges)} clock edges, {record + 8} needed")
+    period = float(np.median(np.diff(edges)))
+
+    # read each output just before the next edge
+    reads = edges[1:] - 0.1 * period
+    codes = sample_bits(t, [np.array(columns[name]) for name in CODE_BITS], reads, level)
+    flags = sample_bits(t, [np.array(columns["v(flag)"])], reads, level)
+    vd = np.array(columns["v(vinp)"]) - np.array(columns["v(vinn)"])
+
+    # the last `record` outputs, against the edges that sampled them
+    window = slice(len(codes) - record - 6, len(codes))
+    latency, delay, errors = align(codes[window], edges[window], t, vd)
+    aligned = codes[window][latency:][-record:]
+    errors = errors[-record:]
+
+    figures = {
+        "sndr_db": sndr_db(aligned),
+        "code_error_lsb": float(np.max(np.abs(errors))),
+        "aperture_delay_ps": delay * 1e12,
+        "latency_periods": latency + 1,
+        "flagged_samples": int(flags[window][latency:][-record:].sum()),
+        "sample_rate_msps": 1e-6 / period,
+    }
+
+    delays = []
+    for name, ((positive, negative), thresholds) in FOLDS.items():
+        fold = np.array(columns[positive]) - np.array(columns[negative])
+        found, _ = fold_delays(t, vd, fold, thresholds, edges[window][0])
+        delays.append(found)
+    delays = np.concatenate(delays)
+    figures["fold_delay_ps"] = float(delays.max()) * 1e12
+    figures["fold_delay_spread_ps"] = float(delays.max() - delays.min()) * 1e12
+
+    supplies = []
+    for name in ("avdd", "dvdd", "refp", "refn"):
+        volts, current = f"v({name})", f"i(v{name})"
+        if volts in columns and current in columns:
+            supplies.append((np.array(columns[volts]), np.array(columns[current])))
+    if len(supplies) < 2:
+        raise MeasureError("the table lacks the supply voltages and currents")
+    start, stop = edges[window][0], edges[window][-1]
+    figures["power_mw"] = mean_power(t, supplies, start, stop) * 1e3
+    return figures

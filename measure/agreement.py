@@ -3,7 +3,7 @@
 import csv
 import sys
 
-from . import adc, converter, model_blocks, spice
+from . import adc, model_blocks, spice
 from .data import MeasureError
 
 TEMPLATE = spice.ROOT / "benches/converter.sp"
@@ -27,7 +27,7 @@ def main():
             swept = model_blocks.run_model(folder, built, parameter_file, f"frequency_{cycles}", SWEEP_SAMPLES, cycles)
             frequency.append((cycles / SWEEP_SAMPLES, adc.sndr_db(swept[0.0]["corrected"])))
         spice.finish(*transistors)
-        measured = converter.measure(transistors[1] / "converter.txt")
+        measured = adc.measure(transistors[1] / "converter.txt")
     except MeasureError as error:
         print(f"measure.agreement: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ in for the mismatch rows until that is mended.
 
 import sys
 
-from . import spice, thresholds
+from . import spice, static
 from .data import MeasureError
 
 TEMPLATE = spice.ROOT / "benches/thresholds.sp"
@@ -21,10 +21,12 @@ def main():
             raise MeasureError("the bench's netlist already holds the core; list every leaf cell but the core")
         process, run = spice.start(folder, "thresholds", spice.deck(TEMPLATE, header, netlist, schematics=["core"]))
         spice.finish(process, run)
-    except MeasureError as error:
+        lines = static.measure(run)
+    except (MeasureError, ValueError) as error:
         print(f"measure.core_schematic: {error}", file=sys.stderr)
         return 1
-    return thresholds.main(["thresholds", str(run)])
+    print("\n".join(lines))
+    return 0
 
 
 if __name__ == "__main__":

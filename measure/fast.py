@@ -2,7 +2,7 @@
 
 import sys
 
-from . import converter, spice
+from . import adc, spice
 from .data import MeasureError
 
 TEMPLATE = spice.ROOT / "benches/converter.sp"
@@ -17,7 +17,7 @@ def main():
         folder, header, netlist = spice.environment()
         process, run = spice.start(folder, "fast", spice.deck(TEMPLATE, header, netlist, CHANGES))
         spice.finish(process, run)
-        figures = converter.measure(run / "converter.txt")
+        figures = adc.measure(run / "converter.txt")
     except MeasureError as error:
         print(f"measure.fast: {error}", file=sys.stderr)
         return 1

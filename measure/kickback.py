@@ -12,7 +12,7 @@ import numpy as np
 from . import spice
 from .adc import LSB, rising_edges
 from .data import MeasureError, join_sweeps, read_table
-from .thresholds import crossings
+from .signals import crossings
 
 DC_TEMPLATE = spice.ROOT / "benches/kickback_dc.sp"
 RAMP_TEMPLATE = spice.ROOT / "benches/kickback.sp"

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import lfilter
 
-from . import converter, encoder, spice, thresholds
+from . import encoder, signals, spice, static
 from .adc import LSB
 from .data import MeasureError, joined_sweeps, read_table
 
@@ -60,7 +60,7 @@ def prepare(folder, header, netlist):
 def finish(runs):
     """Wait for the block runs and read the model's parameters from them; a failed run is an error."""
     logs = [spice.finish(process, run) for process, run in runs]
-    thresholds.check_operating_points(logs[0])
+    spice.check_operating_points(logs[0])
     (_, dc_run), (_, slopes_run), (_, latch_run) = runs
     return parameters(dc_run, slopes_run, latch_run)
 
@@ -90,7 +90,7 @@ def delays_of(grid, vd, signal, levels):
     A crossing within 1 ns of the start or a turn of the ramps is left out, because there
     the lag depends on how long the input has been moving.
     """
-    times, delays, slopes = converter.crossing_delays(grid, vd, signal, levels, RAMP_START)
+    times, delays, slopes = signals.crossing_delays(grid, vd, signal, levels, RAMP_START)
     earlier = np.interp(times - STEADY, grid, vd)
     travelled = np.abs(np.interp(times, grid, vd) - earlier)
     steady = np.abs(travelled - slopes * STEADY) < 0.05 * slopes * STEADY
@@ -172,7 +172,7 @@ def latch_aperture(latch_run):
     half = 0.5 * np.max(columns["v(clk)"])
     found = []
     for bit in range(encoder.WIDTH):
-        crossing = thresholds.crossings(t, np.array(columns[f"v(inp{bit})"]) - np.array(columns[f"v(inn{bit})"]))
+        crossing = signals.crossings(t, np.array(columns[f"v(inp{bit})"]) - np.array(columns[f"v(inn{bit})"]))
         if len(crossing) != 1:
             raise MeasureError(f"the input of latch {bit} crosses zero {len(crossing)} times")
         decided = np.interp(LATCH_READ, t, np.array(columns[f"v(d{bit})"])) > half
@@ -189,23 +189,23 @@ def parameters(dc_run, slopes_run, latch_run):
     names = [f"v(pre_{side}{bit})" for bit in range(encoder.WIDTH) for side in "pn"]
     columns = joined_sweeps(dc_run, "thresholds", ["vd", *names])
     vd_dc = np.array(columns["vd"])
-    signals = thresholds.comparator_inputs(columns)
+    transfers = signals.comparator_inputs(columns)
     inputs = np.linspace(vd_dc[0], vd_dc[-1], len(vd_dc))
     if np.max(np.abs(inputs - vd_dc)) > 1e-6:
         raise MeasureError("the DC sweep is not on a uniform grid")
     noise_path = Path(dc_run) / "noise.txt"
     if not noise_path.is_file():
         raise MeasureError(f"no noise result at {noise_path}")
-    noise_volts = thresholds.noise_estimate_lsb(vd_dc, signals[8], noise_path.read_text()) * LSB
+    noise_volts = static.noise_estimate_lsb(vd_dc, transfers[8], noise_path.read_text()) * LSB
 
     transient_names = ["v(vinp)", "v(vinn)", *[f"v(xadc.pre_{side}{bit})" for bit in range(encoder.WIDTH) for side in "pn"]]
     grid, wave = uniform(read_table(Path(slopes_run) / "slopes.txt", ["time", *transient_names]), transient_names)
     vd = wave["v(vinp)"] - wave["v(vinn)"]
 
     poles, delays, extras, slow_delays = [], [], [], []
-    for bit, signal in enumerate(signals):
+    for bit, signal in enumerate(transfers):
         # thresholds past full scale lie too close to the ramps' turns
-        levels = thresholds.crossings(vd_dc, signal)
+        levels = signals.crossings(vd_dc, signal)
         levels = levels[np.abs(levels) <= IN_RANGE]
         if not len(levels):
             # its decision never changes, whatever its pole and delay
@@ -229,7 +229,7 @@ def parameters(dc_run, slopes_run, latch_run):
     if not np.isfinite(coarse_to_fine):
         raise MeasureError("the fine comparators or QF and IF never cross, so the coarse-to-fine delay is unknown")
     return Parameters(
-        inputs, signals, np.array(poles), np.array(delays), extras, float(noise_volts), coarse_to_fine, latch_aperture(latch_run)
+        inputs, transfers, np.array(poles), np.array(delays), extras, float(noise_volts), coarse_to_fine, latch_aperture(latch_run)
     )
 
 

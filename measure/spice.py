@@ -78,3 +78,9 @@ def finish(process, run):
     if code != 0 or errors:
         raise MeasureError(f"ngspice in {run} failed (exit {code}): {'; '.join(errors[:3])}")
     return log
+
+
+def check_operating_points(log_text):
+    """A run whose operating point fell back to a transient one is not a DC sweep of the circuit as drawn."""
+    if "Transient op started" in log_text:
+        raise MeasureError("an operating point fell back to a transient one")

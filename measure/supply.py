@@ -3,7 +3,7 @@
 import random
 import sys
 
-from . import converter, spice
+from . import adc, spice
 from .data import MeasureError
 
 TEMPLATE = spice.ROOT / "benches/converter.sp"
@@ -45,7 +45,7 @@ def main():
         figures = []
         for process, run in runs:
             spice.finish(process, run)
-            figures.append(converter.measure(run / "converter.txt"))
+            figures.append(adc.measure(run / "converter.txt"))
     except MeasureError as error:
         print(f"measure.supply: {error}", file=sys.stderr)
         return 1

@@ -60,7 +60,7 @@ def record(path, delay=150e-12, latency=2, invert_clock=False, bump=0, avdd_ma=8
 
 
 def test_perfect_quantizer_with_known_delay(tmp_path):
-    figures = converter.measure(record(tmp_path / "c.txt", delay=150e-12))
+    figures = adc.measure(record(tmp_path / "c.txt", delay=150e-12))
     assert figures["aperture_delay_ps"] == pytest.approx(150, abs=10)
     # the fitted delay may sit a few ps off, which can move a sample lying on a transition
     assert figures["code_error_lsb"] <= 1
@@ -70,25 +70,25 @@ def test_perfect_quantizer_with_known_delay(tmp_path):
 
 @pytest.mark.parametrize("delay", [60e-12, 400e-12])
 def test_delay_is_recovered_not_assumed(tmp_path, delay):
-    figures = converter.measure(record(tmp_path / "c.txt", delay=delay))
+    figures = adc.measure(record(tmp_path / "c.txt", delay=delay))
     assert figures["aperture_delay_ps"] == pytest.approx(delay * 1e12, abs=10)
 
 
 def test_swapped_clock_edge_moves_the_delay_by_half_a_period(tmp_path):
-    figures = converter.measure(record(tmp_path / "c.txt", delay=150e-12, invert_clock=True))
+    figures = adc.measure(record(tmp_path / "c.txt", delay=150e-12, invert_clock=True))
     assert abs(figures["aperture_delay_ps"] - 150) > 1000 or figures["code_error_lsb"] > 0
 
 
 @pytest.mark.parametrize("bump", [2, -2])
 def test_one_code_two_lsb_off_is_seen(tmp_path, bump):
-    figures = converter.measure(record(tmp_path / "c.txt", bump=bump))
+    figures = adc.measure(record(tmp_path / "c.txt", bump=bump))
     assert figures["code_error_lsb"] == 2
 
 
 def test_power_counts_both_rails_with_sign(tmp_path):
-    figures = converter.measure(record(tmp_path / "c.txt", avdd_ma=8.0))
+    figures = adc.measure(record(tmp_path / "c.txt", avdd_ma=8.0))
     assert figures["power_mw"] == pytest.approx(1.8 * 8.0 + 1.2 * 5.0, rel=1e-3)
-    doubled = converter.measure(record(tmp_path / "d.txt", avdd_ma=16.0))
+    doubled = adc.measure(record(tmp_path / "d.txt", avdd_ma=16.0))
     assert doubled["power_mw"] == pytest.approx(1.8 * 16.0 + 1.2 * 5.0, rel=1e-3)
 
 
@@ -106,7 +106,7 @@ def test_ideal_code_edges():
 def test_missing_column_fails(tmp_path):
     path = record(tmp_path / "c.txt", columns=["time", "v(clk)", "v(vinp)", "v(vinn)"])
     with pytest.raises(MeasureError):
-        converter.measure(path)
+        adc.measure(path)
 
 
 def test_garbled_number_fails(tmp_path):
@@ -122,51 +122,28 @@ def test_short_record_fails(tmp_path):
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:3000]) + "\n")
     with pytest.raises(MeasureError):
-        converter.measure(path)
-
-
-def test_dvdd_steps_are_100_mv_after_clock_edges_and_repeat():
-    from measure import supply
-
-    line = supply.dvdd_steps()
-    assert line == supply.dvdd_steps()
-    points = line[line.index("(") + 1 : -1].split()
-    levels = {points[i + 1] for i in range(0, len(points), 2)}
-    assert levels == {"{dvdd}", "{dvdd+0.000}", "{dvdd-0.100}"}
-    times = [float(points[i]) for i in range(2, len(points), 2)]
-    assert times == sorted(times)
-    # every step starts 100 ps after a clock edge
-    phases = [((time - supply.FIRST) % supply.PERIOD) for time in times[::2]]
-    assert all(abs(phase - 100e-12) < 1e-15 for phase in phases)
-
-
-def test_supply_bench_needs_signoff_environment(monkeypatch, capsys):
-    from measure import supply
-
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert supply.main() == 1
-    assert "SIGNOFF_DIR" in capsys.readouterr().err
+        adc.measure(path)
 
 
 def test_fold_delay_of_a_delayed_fold(tmp_path):
-    figures = converter.measure(record(tmp_path / "c.txt", fold_q_delay=400e-12, fold_i_delay=400e-12))
+    figures = adc.measure(record(tmp_path / "c.txt", fold_q_delay=400e-12, fold_i_delay=400e-12))
     assert figures["fold_delay_ps"] == pytest.approx(400, abs=5)
     assert figures["fold_delay_spread_ps"] < 5
 
 
 @pytest.mark.parametrize("q_delay, i_delay", [(300e-12, 450e-12), (450e-12, 300e-12)])
 def test_fold_delay_takes_the_slower_fold_in_both_orders(tmp_path, q_delay, i_delay):
-    figures = converter.measure(record(tmp_path / "c.txt", fold_q_delay=q_delay, fold_i_delay=i_delay))
+    figures = adc.measure(record(tmp_path / "c.txt", fold_q_delay=q_delay, fold_i_delay=i_delay))
     assert figures["fold_delay_ps"] == pytest.approx(450, abs=5)
     assert figures["fold_delay_spread_ps"] == pytest.approx(150, abs=8)
 
 
 def test_fold_that_lags_too_long_fails(tmp_path):
     with pytest.raises(MeasureError):
-        converter.measure(record(tmp_path / "c.txt", fold_i_delay=2.5e-9))
+        adc.measure(record(tmp_path / "c.txt", fold_i_delay=2.5e-9))
 
 
 def test_missing_fold_fails(tmp_path):
     names = [name for name in record(tmp_path / "full.txt").read_text().split("\n")[0].split() if name != "v(xadc.xfe.ip)"]
     with pytest.raises(MeasureError):
-        converter.measure(record(tmp_path / "c.txt", columns=names))
+        adc.measure(record(tmp_path / "c.txt", columns=names))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import encoder, thresholds
+from measure import encoder, signals, static, thresholds
 from measure.data import MeasureError, joined_sweeps
 
 LSB = 0.0125
@@ -24,7 +24,7 @@ def folds(shift=None):
 
 
 def test_perfect_converter():
-    figures = thresholds.linearity(VD, folds())
+    figures = static.linearity(VD, folds())
     assert figures["dnl_lsb"] < 1e-4
     assert figures["missing_codes"] == 0
     assert abs(figures["midscale_error_lsb"]) < 1e-6
@@ -33,20 +33,20 @@ def test_perfect_converter():
 @pytest.mark.parametrize("offset", [0.3, -0.3])
 def test_one_shifted_crossing_gives_its_dnl(offset):
     # bit 5 crosses at transitions 13 and 29, 45, 61: each moves by the offset
-    figures = thresholds.linearity(VD, folds({5: offset}))
+    figures = static.linearity(VD, folds({5: offset}))
     assert figures["dnl_lsb"] == pytest.approx(abs(offset), abs=0.01)
     assert figures["missing_codes"] == 0
 
 
 def test_worst_of_two_shifts_in_both_orders():
-    first = thresholds.linearity(VD, folds({3: 0.2, 11: -0.4}))
-    second = thresholds.linearity(VD, folds({3: -0.4, 11: 0.2}))
+    first = static.linearity(VD, folds({3: 0.2, 11: -0.4}))
+    second = static.linearity(VD, folds({3: -0.4, 11: 0.2}))
     assert first["dnl_lsb"] == pytest.approx(0.4, abs=0.01)
     assert second["dnl_lsb"] == pytest.approx(0.4, abs=0.01)
 
 
 def test_crossing_past_its_neighbour_loses_codes():
-    figures = thresholds.linearity(VD, folds({6: 1.5}))
+    figures = static.linearity(VD, folds({6: 1.5}))
     assert figures["missing_codes"] >= 1
     assert figures["dnl_lsb"] >= 1.0
 
@@ -54,7 +54,7 @@ def test_crossing_past_its_neighbour_loses_codes():
 @pytest.mark.parametrize("offset", [0.4, -0.4])
 def test_midscale_error_keeps_its_sign(offset):
     # the I comparator (bit 8) makes the 31 to 32 transition
-    figures = thresholds.linearity(VD, folds({8: offset}))
+    figures = static.linearity(VD, folds({8: offset}))
     assert figures["midscale_error_lsb"] == pytest.approx(offset, abs=0.01)
 
 
@@ -62,20 +62,20 @@ def test_coarse_offset_within_correction_range_is_harmless():
     signals = folds()
     code = (VD + 0.4) / LSB
     signals[18] = np.cos(np.pi * (code - 5 - 32) / 32)
-    figures = thresholds.linearity(VD, signals)
+    figures = static.linearity(VD, signals)
     assert figures["dnl_lsb"] < 1e-4
 
 
 def test_missing_comparator_fails():
     with pytest.raises(MeasureError):
-        thresholds.linearity(VD, folds()[:20])
+        static.linearity(VD, folds()[:20])
 
 
 def test_short_sweep_fails():
     short = VD[(VD > -0.3) & (VD < 0.3)]
     signals = [s[(VD > -0.3) & (VD < 0.3)] for s in folds()]
     with pytest.raises(MeasureError):
-        thresholds.linearity(short, signals)
+        static.linearity(short, signals)
 
 
 def write_sweeps(folder, signals, vd=VD, log="Note: Dynamic gmin stepping completed\n", start=0.0):
@@ -111,8 +111,8 @@ def test_sweeps_from_an_unbalanced_input_fail(tmp_path):
 def test_comparator_input_is_positive_minus_negative(tmp_path):
     write_sweeps(tmp_path, folds())
     columns = joined_sweeps(tmp_path, "thresholds")
-    signals = thresholds.comparator_inputs(columns)
-    assert np.allclose(signals[8], folds()[8], atol=1e-8)
+    inputs = signals.comparator_inputs(columns)
+    assert np.allclose(inputs[8], folds()[8], atol=1e-8)
 
 
 def test_transient_operating_point_fails_the_run(tmp_path):
@@ -171,11 +171,11 @@ def test_encoder_holds_the_ends():
 
 def test_noise_estimate_divides_by_the_midscale_gain():
     vd = np.linspace(-0.01, 0.01, 201)
-    assert thresholds.noise_estimate_lsb(vd, 8.0 * vd, "onoise_total = 1.0e-02\n") == pytest.approx(0.1)
-    assert thresholds.noise_estimate_lsb(vd, -4.0 * vd, "onoise_total = 1.0e-02\n") == pytest.approx(0.2)
+    assert static.noise_estimate_lsb(vd, 8.0 * vd, "onoise_total = 1.0e-02\n") == pytest.approx(0.1)
+    assert static.noise_estimate_lsb(vd, -4.0 * vd, "onoise_total = 1.0e-02\n") == pytest.approx(0.2)
 
 
 def test_noise_estimate_without_a_total_fails():
     vd = np.linspace(-0.01, 0.01, 201)
     with pytest.raises(MeasureError):
-        thresholds.noise_estimate_lsb(vd, 8.0 * vd, "no noise here\n")
+        static.noise_estimate_lsb(vd, 8.0 * vd, "no noise here\n")

@@ -1,0 +1,20 @@
+from measure import supply
+
+
+def test_dvdd_steps_are_100_mv_after_clock_edges_and_repeat():
+    line = supply.dvdd_steps()
+    assert line == supply.dvdd_steps()
+    points = line[line.index("(") + 1 : -1].split()
+    levels = {points[i + 1] for i in range(0, len(points), 2)}
+    assert levels == {"{dvdd}", "{dvdd+0.000}", "{dvdd-0.100}"}
+    times = [float(points[i]) for i in range(2, len(points), 2)]
+    assert times == sorted(times)
+    # every step starts 100 ps after a clock edge
+    phases = [((time - supply.FIRST) % supply.PERIOD) for time in times[::2]]
+    assert all(abs(phase - 100e-12) < 1e-15 for phase in phases)
+
+
+def test_supply_bench_needs_signoff_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert supply.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
