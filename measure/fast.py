@@ -5,17 +5,13 @@ import sys
 from . import adc, spice
 from .data import MeasureError
 
-TEMPLATE = spice.ROOT / "benches/converter.sp"
-CHANGES = [
-    (".param fs=400e6 period={1/fs} fin={13/128*fs}", ".param fs=600e6 period={1/fs} fin={61/128*fs}"),
-    ("tran 10p 352n 0 50p", "tran 10p 236n 0 33p"),
-]
+TEMPLATE = spice.ROOT / "benches/fast.sp"
 
 
 def main():
     try:
         folder, header, netlist = spice.environment()
-        process, run = spice.start(folder, "fast", spice.deck(TEMPLATE, header, netlist, CHANGES))
+        process, run = spice.start(folder, "fast", spice.deck(TEMPLATE, header, netlist))
         spice.finish(process, run)
         figures = adc.measure(run / "converter.txt")
     except MeasureError as error:

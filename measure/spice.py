@@ -42,13 +42,32 @@ def defined_subcircuits(netlist):
     return names
 
 
+def bench_text(path):
+    """A bench file with its includes from benches/ written in, as signoff does for a deck bench.
+
+    They are written in rather than left as includes, because $ROOT inside them must be resolved too.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no bench file at {path}")
+    lines = []
+    for line in path.read_text().splitlines(keepends=True):
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/benches/"):
+            included = bench_text(ROOT / fields[1].removeprefix("$ROOT/"))
+            lines.append(included if included.endswith("\n") else included + "\n")
+        else:
+            lines.append(line)
+    return "".join(lines)
+
+
 def deck(template, header, netlist, replacements=(), schematics=()):
     """A deck from a bench template: kit header and the leaf cells first, $ROOT resolved.
 
     The bench lists every leaf cell, so the netlist holds each one, extracted where it is
     drawn. `schematics` names cells that the bench takes from cells/ instead.
     """
-    text = Path(template).read_text().replace("$ROOT", str(ROOT))
+    text = bench_text(template).replace("$ROOT", str(ROOT))
     for old, new in replacements:
         if old not in text:
             raise MeasureError(f"{template} has no line '{old}' to replace")

@@ -6,9 +6,9 @@ import sys
 from . import adc, spice
 from .data import MeasureError
 
-TEMPLATE = spice.ROOT / "benches/converter.sp"
-CLEAN_AVDD = "VAVDD avdd 0 {vdd}"
-CLEAN_DVDD = "VDVDD dvdd 0 {dvdd}"
+CLEAN = spice.ROOT / "benches/converter.sp"
+DISTURBED = spice.ROOT / "benches/supply.sp"
+DVDD_SOURCE = "VDVDD dvdd 0 {dvdd}"
 PERIOD = 2.5e-9
 FIRST = 2 * PERIOD
 STOP = 352e-9
@@ -34,13 +34,9 @@ def dvdd_steps(seed=SEED, step=0.1, edge=50e-12):
 def main():
     try:
         folder, header, netlist = spice.environment()
-        disturbed = [
-            (CLEAN_AVDD, "VAVDD avdd 0 DC {vdd} SIN({vdd} 0.01 {15/128*fs} 0 0 0)"),
-            (CLEAN_DVDD, dvdd_steps()),
-        ]
         runs = [
-            spice.start(folder, "clean", spice.deck(TEMPLATE, header, netlist)),
-            spice.start(folder, "disturbed", spice.deck(TEMPLATE, header, netlist, disturbed)),
+            spice.start(folder, "clean", spice.deck(CLEAN, header, netlist)),
+            spice.start(folder, "disturbed", spice.deck(DISTURBED, header, netlist, [(DVDD_SOURCE, dvdd_steps())])),
         ]
         figures = []
         for process, run in runs:
