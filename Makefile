@@ -13,6 +13,7 @@ all: rtl
 setup:
 	@missing=$$(for package in $(PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
 	if [ -n "$$missing" ]; then \
+		echo "installing$$(printf ' %s' $$missing) with apt-get, which needs root"; \
 		apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q $$missing; \
 	fi
 
@@ -61,7 +62,7 @@ flow:
 	$(PYTHON) flow/run.py $(BUILD)/flow
 
 # one converter transient at the typical corner
-converter: rtl
+converter: rtl layout
 	signoff sim $(CONFIG) converter --corner tt
 
 # dynamic against DC thresholds of the fine comparators at tt, and the latch delay at slow_cold

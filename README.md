@@ -119,14 +119,15 @@ Decision bits: D0 to D15 are the fine comparators, D16 QF, D17 IF, D18 G4R, D19 
 ## Use
 
 The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic 8.3, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, make, and Python 3 with numpy, scipy, pytest and matplotlib (`/usr/bin/python3`).
-`make setup` installs the Python packages from Debian's archive.
+`make setup` installs the Python packages from Debian's archive with apt-get, so it must run as root.
 `signoff run` is the project's sign-off, and only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that all that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make setup` | installs the Debian packages that the measurements, tests and plots import |
+| `make setup` | installs the Debian packages that the measurements, tests and plots import, with apt-get as root |
 | `make layout` | draws the core into `build/layout/core.gds` |
-| `make converter` | builds the correction stage for co-simulation and runs the converter bench at tt, printing its figures |
+| `make converter` | draws the core, builds the correction stage for co-simulation and runs the converter bench at tt, printing its figures |
+| `make unit` | the measurement tests (`pytest -q tests`) |
 | `make test` | the measurement tests, the layout, then `signoff run` whole on `signoff/core.toml` and `signoff/pigeon_gray.toml`; fails unless each verdict is SIGNOFF PASS or SIGNOFF OPEN |
 | `make logic` | the self-checking RTL bench and the reset test in Icarus |
 | `make model` | the real-number model's known-answer testbench in Icarus |
