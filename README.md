@@ -112,7 +112,7 @@ The DC thresholds are taken on the front end, because the latches take no part i
 | CLK | in | DVDD swing, rising edge samples |
 | D0 to D20 | out | comparator decisions, valid 0.66 ns after the edge at worst, held until the next decision |
 | AVDD, DVDD, VSS | supply | 1.71 to 1.89 V, 1.14 to 1.26 V |
-| CODE[5:0], FLAG | out of the correction stage | straight binary, two clock edges after the sample |
+| CODE[5:0], FLAG | out of the correction stage | straight binary, latency 3 clock periods from the sampling edge (updated on the second rising edge, captured on the third) |
 
 Decision bits: D0 to D15 are the fine comparators, D16 QF, D17 IF, D18 G4R, D19 G5R and D20 the in-range flag.
 
