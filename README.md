@@ -58,32 +58,6 @@ The mismatch rows on the extracted core are unmet because signoff's extraction j
 They stand in the pending list with a reason that starts with 'tool:', and the own rows on the core's schematic hold the same limits over the same seeds.
 The design notes give the error budget behind the resizing, why the fold stays slower than the plan's budget, and how the Q and I delay resistors were set to level the comparators' delays.
 
-| Run | What was run | Design |
-|---|---|---|
-| S1 | `signoff run signoff/pigeon_gray.toml` on a clean clone; stopped once the transients and the tt and slow_cold threshold samples had finished, with 3 of 16 fast_hot samples run | first cut, commit "Turn off HBT self-heating" |
-| B1 | `signoff sim ... startup --corner tt` | first cut, first commit; the bias cell has not changed since but for selft |
-| B2, B3 | `signoff sim ... thresholds --samples 0`, at tt and at fast_hot | first cut, commit "Turn off HBT self-heating" |
-| B7, B8 | `signoff sim ... startup` at slow_cold and at fast_hot | first cut, commit "Turn off HBT self-heating" |
-| X1 | `signoff sim benches/crossed.toml thresholds startup headroom --corner slow_hot,fast_cold_low,slow_passives_fast,fast_passives_slow --samples 0`, the command of `make crossed` (outside CI, results in the design notes) | commit "Fold delay row at 750 ps until the extracted figures are in" |
-| C1 | `.ci/run` on a clean clone beside the shared lock, so `make test` with `signoff run` on `signoff/core.toml` and `signoff/pigeon_gray.toml`; verdicts SIGNOFF PASS (core) and SIGNOFF FAIL (pigeon_gray, only because the sndr row was not yet in the pending list) | commit "Fold delay row at 750 ps until the extracted figures are in" |
-| C2 | the same on a clean clone of the commit "Results of run C1 on the extracted core"; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray), exit 0, every figure equal to C1's | that commit |
-| T1 | the converter deck that `signoff sim signoff/pigeon_gray.toml converter --corner slow_cold` wrote on commit "One sweep join for the kickback DC thresholds" (extracted core, 2.8 um delay resistors), copied with every preamplifier output and decision saved, with the model lines and rails of tt and fast_hot in further copies, and with the Q and I delay resistors changed in the extracted netlist (and, in one variant, a resistor from each odd ring tap to its preamplifiers); ngspice 45 on each copy, outside CI | that commit, with the changes named in the design notes |
-| P1 | hand-written ngspice decks outside CI on the headroom bench's corner headers: an operating point of the schematic front end printing the PU sources' VDS and saturation voltage at tt -40 C, slow_cold -40 and 85 C and fast_hot -40 and 85 C, and an AC current into QP at tt 85 C with the core's schematic and with its extracted netlist | commit "One sweep join for the kickback DC thresholds", with a trial folder_g5 of 24 PU a side in the working tree, which sends more current into VCM than the design and so reads the PU margins somewhat low |
-| H1 | `signoff sim signoff/pigeon_gray.toml headroom --corner fast_hot` with each of three folder_g5 variants | that commit, with the g5 variants |
-| X2 | `make crossed` (outside CI) | commit "Level the ring taps with 7.1 um Q and I delay resistors" |
-| K2 | `make kickback`, then `signoff sim build/kickback.toml kickback --corner slow_cold` and `--corner fast_hot` with their own `--out` (outside CI) | the same commit |
-| C3 | `.ci/run` with an empty HOME on a clean clone of that commit beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 20 of 29 spec items passed, every failing item in the pending list), exit 0 | the same commit; later commits change only documents, the layout picture and the pending list's reasons |
-| M1 | `signoff sim signoff/pigeon_gray.toml correction --corner tt`, and at fast_hot, with the model's first form (one pole and one delay a comparator), and that model on the agreement record in Icarus (outside CI) | the working tree of the model's first form, on commit "Name the run behind the PU margin and QP capacitance figures" |
-| D1 | the converter deck of run C3 at tt, copied with every preamplifier output and decision saved, ngspice 45, and the model's equations in Python on that record (outside CI) | the same commit |
-| A1 | `signoff sim signoff/pigeon_gray.toml agreement --corner tt`, and `correction` at tt and slow_cold, with the model's third form (outside CI) | the working tree of the model as committed |
-| F1 | `signoff sim signoff/pigeon_gray.toml flow --corner tt` and `logic --corner tt` | the working tree of the flow as committed |
-| C4 | `.ci/run` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 28 of 30 spec items passed, the two failing ones in the pending list, and 3 of 3 planted faults caught), exit 0 | commit "Real-number model with its correction and agreement benches"; the commit after it changes the startup measurement for a reference that never starts (which no passing run meets) and documents only |
-| C5 | the same on a clean clone of commit "Startup measurement reads a reference that never starts as a zero ratio"; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 28 of 30 spec items, 3 of 3 faults caught), exit 0, every spec figure equal to C4's | that commit; later commits change only documents and the pending list's reasons |
-
-The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
-Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.
-Run T1 printed the same SNDR at each corner as run C3 for the chosen 7.1 um resistors (34.05, 34.53 and 34.11 dB).
-
 ## Blocks
 
 Each block is one hand-written SPICE subcircuit in `cells/`. The core is drawn by `layout/core.tcl`.
@@ -142,3 +116,4 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 - `doc/datasheet.rst`: operation, pins, figures, the real-number model, the correction stage's implementation and curves.
 - `doc/design_review.rst`: the plan's reviews, their failing cases and the tests that cover them.
 - `doc/design_notes.rst`: design failures met on the way, with cause and fix.
+- `doc/runs.rst`: what each run named in the Run column and in the documents was, and on which design, with the time of the CI runs.
