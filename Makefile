@@ -5,7 +5,7 @@ BUILD := build
 
 PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib
 
-.PHONY: all setup rtl logic converter kickback unit test crossed clean
+.PHONY: all setup rtl logic converter kickback unit test crossed frequency split clean
 
 all: rtl
 
@@ -100,6 +100,17 @@ layout:
 CROSSED := slow_hot,fast_cold_low,slow_passives_fast,fast_passives_slow
 crossed: layout
 	signoff sim benches/crossed.toml thresholds startup headroom --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed
+
+# converter bench at tt against input frequency at 400 and 600 MS/s, into build/frequency.csv
+# The six transients take about 10 minutes each, side by side, so the target is not part of test.
+frequency: rtl layout
+	$(PYTHON) -m measure.frequency $(BUILD)/frequency
+
+# converter bench with AVDD at 1.89 V and DVDD at 1.14 V, on the fast_hot process at 85 C (not in CI)
+split: rtl layout
+	signoff sim $(CONFIG) converter --corner fast_hot --at dvdd=1.14 --out $(BUILD)/split
+	@test "$$(grep -h '^\.param dvdd=' $(BUILD)/split/spec/converter/*/run.sp | sort -u)" = ".param dvdd=1.14" || \
+		{ echo "split: the run's deck does not hold dvdd = 1.14 alone"; exit 1; }
 
 clean:
 	rm -rf $(BUILD) spec

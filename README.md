@@ -108,6 +108,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | `make flow` | the correction stage through the stock OpenROAD flow into `build/flow`, timed at the slow and fast corners |
 | `make kickback` | dynamic against DC thresholds of six fine comparators at tt (about 30 minutes, not in CI) |
 | `make crossed` | the thresholds, startup and headroom benches at four crossed corners (not in CI) |
+| `make frequency` | the converter bench at tt at 400 MS/s with fin = 13, 21, 37 and 61/128 fs and at 600 MS/s with fin = 13 and 61/128 fs, six transients side by side, into `build/frequency.csv` (about 10 minutes a transient, not in CI) |
+| `make split` | the converter bench at AVDD = 1.89 V and DVDD = 1.14 V on the fast_hot process at 85 C, printing its figures (not in CI) |
 
 `.ci/run` calls `make setup` and then `make test`.
 
