@@ -57,10 +57,8 @@ print fold_level_error_mv vcm_error_mv
 alter @vrefv[acmag] = 0
 ac dec 40 1k 1g
 let gain_db = db(v(xcm.s))
-meas ac fold_dc_db FIND gain_db AT=1k
-meas ac fold_top_db MAX gain_db
 meas ac fold_bandwidth WHEN gain_db=-3 FALL=1
-let fold_peaking_db = fold_top_db - fold_dc_db
+let fold_peaking_db = vecmax(gain_db) - gain_db[0]
 let fold_bandwidth_mhz = fold_bandwidth / 1e6
 set fold_peaking = "$&fold_peaking_db"
 set fold_bandwidth = "$&fold_bandwidth_mhz"
@@ -70,10 +68,8 @@ alter @vrefv[acmag] = 1
 alter @vreff[acmag] = 0
 ac dec 40 1k 1g
 let gain_db = db(v(vcm))
-meas ac vcm_dc_db FIND gain_db AT=1k
-meas ac vcm_top_db MAX gain_db
 meas ac vcm_bandwidth WHEN gain_db=-3 FALL=1
-let vcm_peaking_db = vcm_top_db - vcm_dc_db
+let vcm_peaking_db = vecmax(gain_db) - gain_db[0]
 let vcm_bandwidth_mhz = vcm_bandwidth / 1e6
 
 echo "fold_peaking_db = $fold_peaking"

@@ -243,16 +243,15 @@ XTA_p5 ea_p5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps
 XTB_p5 eb_p5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
 * offset current, one quad's worth, into OUTN
-* The offset current runs through an HBT on TAP9 rather than straight into the
-* output. Its tail then sits at the mean drain voltage of the alternating quad
-* tails, so the NU output conductance cancels at every crossing.
-* two halves, since the model holds Nx up to 10
-XQC1 OUTN TAP9 ec1 VSS npn13G2 Nx=8 selft=0
-XQC2 OUTN TAP9 ec2 VSS npn13G2 Nx=8 selft=0
-XTC1 ec1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTC2 ec2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+* The two halves follow VINP and VINN, like the end dummies' pairs that carry the same
+* current into OUTP, so the tails' drain-voltage dependence cancels between the sides.
+* 6.9 NU a half, because the tails of the dummies and the quads sit a little lower.
+XQC1 OUTN VINP ec1 VSS npn13G2 Nx=8 selft=0
+XQC2 OUTN VINN ec2 VSS npn13G2 Nx=8 selft=0
+XTC1 ec1 NBIAS VSS VSS sg13_lv_nmos w=69.02u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTC2 ec2 NBIAS VSS VSS sg13_lv_nmos w=69.02u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
-* sources 58 PU a side, about 8% over the mean collector current
+* sources 58 PU a side, on the gate that the common-mode loop sets
 * PU stays 0.5 um long. At 1 um the sources' share of the midscale error halved, but
 * they left saturation at slow_cold 85 C and the base-collector bias reached 0.54 V.
 XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=580u l=0.5u ng=58 m=1 as=111.7p ad=110.2p ps=612.34u pd=602.04u
@@ -534,7 +533,15 @@ XQK2 OUTP TAP6 ek2 VSS npn13G2 Nx=8 selft=0
 XTK1 ek1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 XTK2 ek2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
-* sources 66 PU a side, about 9% over the mean collector current
+* dummy slope compensation
+* Both pairs of each end dummy follow the input with their emitters, so their tails add a
+* term proportional to the input on each side. XQS1 and XQS2 add the opposite term.
+XQS1 OUTN VINP es1 VSS npn13G2 Nx=8 selft=0
+XQS2 OUTP VINN es2 VSS npn13G2 Nx=8 selft=0
+XTS1 es1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTS2 es2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+
+* sources 66 PU a side, on the gate that the common-mode loop sets
 XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=660u l=0.5u ng=66 m=1 as=126.9p ad=125.4p ps=695.38u pd=685.08u
 XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=660u l=0.5u ng=66 m=1 as=126.9p ad=125.4p ps=695.38u pd=685.08u
 
