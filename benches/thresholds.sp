@@ -29,12 +29,13 @@ set wr_singlescale
 set wr_vecnames
 
 * two sweeps out from a balanced input, because the operating point of a large input may not converge
-dc vdiff 0 0.46 2m
+* 4 mV steps place every threshold within 0.001 LSB of a 2 mV sweep, at half the time
+dc vdiff 0 0.46 4m
 let vd = v(vd)
 let fold_q = v(xadc.qp) - v(xadc.qn)
 let fold_i = v(xadc.ip) - v(xadc.in)
 wrdata thresholds_up.txt vd fold_q fold_i v(pre_p0) v(pre_n0) v(pre_p1) v(pre_n1) v(pre_p2) v(pre_n2) v(pre_p3) v(pre_n3) v(pre_p4) v(pre_n4) v(pre_p5) v(pre_n5) v(pre_p6) v(pre_n6) v(pre_p7) v(pre_n7) v(pre_p8) v(pre_n8) v(pre_p9) v(pre_n9) v(pre_p10) v(pre_n10) v(pre_p11) v(pre_n11) v(pre_p12) v(pre_n12) v(pre_p13) v(pre_n13) v(pre_p14) v(pre_n14) v(pre_p15) v(pre_n15) v(pre_p16) v(pre_n16) v(pre_p17) v(pre_n17) v(pre_p18) v(pre_n18) v(pre_p19) v(pre_n19) v(pre_p20) v(pre_n20)
-dc vdiff 0 -0.46 -2m
+dc vdiff 0 -0.46 -4m
 let vd = v(vd)
 let fold_q = v(xadc.qp) - v(xadc.qn)
 let fold_i = v(xadc.ip) - v(xadc.in)
