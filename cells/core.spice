@@ -541,9 +541,11 @@ XQS2 OUTP VINN es2 VSS npn13G2 Nx=8 selft=0
 XTS1 es1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 XTS2 es2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
 
-* sources 66 PU a side, on the gate that the common-mode loop sets
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=660u l=0.5u ng=66 m=1 as=126.9p ad=125.4p ps=695.38u pd=685.08u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=660u l=0.5u ng=66 m=1 as=126.9p ad=125.4p ps=695.38u pd=685.08u
+* sources 74 PU a side, on the gate that the common-mode loop sets
+* Eight more than the I folder's quads need, for the XQS pair, which keeps the I and Q
+* outputs at the same level under the one loop.
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=740u l=0.5u ng=74 m=1 as=142.2p ad=140.6p ps=779.7u pd=768.1u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=740u l=0.5u ng=74 m=1 as=142.2p ad=140.6p ps=779.7u pd=768.1u
 
 * loads to VCM, 1.2 kohm
 XRP OUTP VCM VSS rppd w=2u l=9.03u b=0
