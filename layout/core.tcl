@@ -498,7 +498,15 @@ proc draw_folder {folder origin sense} {
     foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
         if {$right - $left < $::strap_width + 0.4} { error "straps at $left and $right um are too close" }
     }
+    # The band can lie right of a narrower row, so the last output strap of each net
+    # goes down to the band as well.
     set band_bus [dict get $::band_bus $folder]
+    foreach s $straps {
+        lassign $s x kind net
+        if {$kind eq "output" && (![info exists last_output($net)] || $x > $last_output($net))} {
+            set last_output($net) $x
+        }
+    }
     foreach s $straps {
         lassign $s x kind net
         switch $kind {
@@ -521,7 +529,7 @@ proc draw_folder {folder origin sense} {
                     set v2 [expr {$source_track($net) + $sw / 2.0}]
                     lappend landings [list $source_track($net) $sw]
                 }
-                if {$x > $::band_x0} {
+                if {$x > $::band_x0 || $x == $last_output($net)} {
                     set vb [dict get $band_bus $net]
                     set v1 [expr {$vb - 0.3}]
                     lappend landings [list $vb 0.6]
