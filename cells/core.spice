@@ -248,8 +248,8 @@ XTB_p5 eb_p5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps
 * 6.9 NU a half, because the tails of the dummies and the quads sit a little lower.
 XQC1 OUTN VINP ec1 VSS npn13G2 Nx=8 selft=0
 XQC2 OUTN VINN ec2 VSS npn13G2 Nx=8 selft=0
-XTC1 ec1 NBIAS VSS VSS sg13_lv_nmos w=69.02u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTC2 ec2 NBIAS VSS VSS sg13_lv_nmos w=69.02u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTC1 ec1 NBIAS VSS VSS sg13_lv_nmos w=69.02u l=2u ng=7 m=1 as=14.59p ad=14.59p ps=81.84u pd=81.84u
+XTC2 ec2 NBIAS VSS VSS sg13_lv_nmos w=69.02u l=2u ng=7 m=1 as=14.59p ad=14.59p ps=81.84u pd=81.84u
 
 * sources 58 PU a side, on the gate that the common-mode loop sets
 * PU stays 0.5 um long. At 1 um the sources' share of the midscale error halved, but

@@ -3,6 +3,7 @@
 # device sizes as in cells/core.spice; w is the total width over all fingers
 array set size {
     tail     {w 70 l 2 ng 7}
+    tail_offset {w 69.02 l 2 ng 7}
     source_q {w 580 l 0.5 ng 58}
     source_i {w 660 l 0.5 ng 66}
     load     {w 2 l 9.03}
@@ -17,8 +18,9 @@ set ring_length {6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25 6.22 4.21 4.16 6.09 6.0
 set count(quad)   8   ;# instances a device, every quad
 set count(offset) 8   ;# XQC1 and XQC2 instances (Nx) each, even
 set count(comp)   8   ;# XQK1 and XQK2 instances (Nx) each, even
-if {$count(offset) % 2 || $count(comp) % 2} {
-    error "the offset and compensation HBTs are drawn in two rows each"
+set count(slope)  8   ;# XQS1 and XQS2 instances (Nx) each, even
+foreach kind {offset comp slope} {
+    if {$count($kind) % 2} { error "the $kind HBTs are drawn in two rows, so their count must be even" }
 }
 
 # quads in threshold order: name, QA1 and QB1 collector, bases of QA1 QA2 QB1 QB2
@@ -59,7 +61,8 @@ set via_cover 0.8
 
 proc mos_cell {type spec {outer 1}} {
     array set p $spec
-    set finger [expr {double($p(w)) / $p(ng)}]
+    set finger [expr {round(200.0 * $p(w) / $p(ng)) / 200.0}]
+    if {abs($finger * $p(ng) - $p(w)) > 1e-6} { error "w = $p(w) um is no whole number of 5 nm fingers" }
     set cover [expr {round($::via_cover * 100)}]
     magic::gencell_makecell sg13g2::$type w $finger l $p(l) nf $p(ng) m 1 \
         guard 0 topc 1 botc 0 conn_gates 1 viasrc $cover viadrn [expr {$outer ? $cover : 0}]
@@ -85,10 +88,19 @@ proc mos_columns {cell ng} {
     list $x0 $pitch [expr {$ng + 1}]
 }
 
-set tail_cell [mos_cell sg13_lv_nmos $size(tail)]
-lassign [mos_columns $tail_cell [dict get $size(tail) ng]] tail_x0 tail_step tail_columns
-set tail_cy [lindex [label_at $tail_cell D0] 1]
-set tail_gy [lindex [label_at $tail_cell G] 1]
+# The rows and tracks follow the full tail. The offset tails have shorter fingers and
+# are placed with their gates on the same line, so their tracks stay on the fingers.
+foreach kind {tail tail_offset} {
+    set tail_cell($kind) [mos_cell sg13_lv_nmos $size($kind)]
+    set tail_gate($kind) [lindex [label_at $tail_cell($kind) G] 1]
+    lassign [mos_columns $tail_cell($kind) [dict get $size($kind) ng]] tail_x0 tail_step tail_columns
+    if {[info exists tail_pitch] && $tail_pitch ne [list $tail_x0 $tail_step $tail_columns]} {
+        error "the tail cells differ in their columns"
+    }
+    set tail_pitch [list $tail_x0 $tail_step $tail_columns]
+}
+set tail_cy [lindex [label_at $tail_cell(tail) D0] 1]
+set tail_gy $tail_gate(tail)
 set tail_half [expr {[dict get $size(tail) w] / [dict get $size(tail) ng] / 2.0}]
 
 # XSP and XSN share one row of fingers, their drains alternating, so each
@@ -216,16 +228,21 @@ proc folder_groups {folder} {
         set n [expr {$::count(offset) / 2}]
         set middle {}
         foreach k {1 2} {
-            set offset [list n $n a {OUTN TAP9} b {OUTN TAP9} e e_c$k]
+            set base [lindex {VINP VINN} [expr {$k - 1}]]
+            set offset [list n $n a [list OUTN $base] b [list OUTN $base] e e_c$k tail tail_offset]
             lappend middle [list name c$k pairs [list $offset]]
         }
         return [concat [lrange $quad 0 [expr {$half - 1}]] $middle [lrange $quad $half end]]
     }
-    # tail slope compensation either side of the quad at 0 mV
+    # tail slope compensation either side of the quad at 0 mV, the end dummies' slope beyond it
     set n [expr {$::count(comp) / 2}]
     set k1 [list name k1 pairs [list [list n $n a {OUTN VINP} b {OUTN VINP} e e_k1]]]
     set k2 [list name k2 pairs [list [list n $n a {OUTP TAP6} b {OUTP TAP6} e e_k2]]]
-    return [concat [lrange $quad 0 [expr {$half - 1}]] [list $k1 [lindex $quad $half] $k2] [lrange $quad [expr {$half + 1}] end]]
+    set n [expr {$::count(slope) / 2}]
+    set s1 [list name s1 pairs [list [list n $n a {OUTN VINP} b {OUTN VINP} e e_s1]]]
+    set s2 [list name s2 pairs [list [list n $n a {OUTP VINN} b {OUTP VINN} e e_s2]]]
+    set middle [list $s1 $k1 [lindex $quad $half] $k2 $s2]
+    return [concat [lrange $quad 0 [expr {$half - 1}]] $middle [lrange $quad [expr {$half + 1}] end]]
 }
 
 proc group_columns {group} {
@@ -271,7 +288,7 @@ proc hbt {x v outward base_net collector_net} {
 
 proc draw_folder {folder origin sense} {
     global hbt_pitch track_pitch base_w collector_w emitter_w
-    global tail_cell tail_x0 tail_step tail_columns tail_cy tail_gy tail_half
+    global tail_cell tail_gate tail_x0 tail_step tail_columns tail_cy tail_gy tail_half
     global source_cy source_gy source_half
     set ::origin $origin
     set ::sense $sense
@@ -349,7 +366,8 @@ proc draw_folder {folder origin sense} {
                 lappend straps [list $xs tap $slot]
                 if {$slot ni $taps} { lappend taps $slot }
             }
-            lappend tail_units [list $gi $e [expr {$pi + 1}]]
+            set kind [expr {[dict exists $pair tail] ? [dict get $pair tail] : "tail"}]
+            lappend tail_units [list $gi $e [expr {$pi + 1}] $kind]
             incr c $n
             incr pi
         }
@@ -380,20 +398,21 @@ proc draw_folder {folder origin sense} {
     set track_span [dict create]
     set track_row [dict create]
     foreach u $tail_units {
-        lassign $u gi e r
+        lassign $u gi e r kind
         lassign $group_x($gi) gx0 gx1
         if {2 * $tail_reach > $gx1 - $gx0} {
             error "a tail needs [expr {2 * $tail_reach}] um, group $gi is [expr {$gx1 - $gx0}] um wide"
         }
         set x [snap [expr {($gx0 + $gx1) / 2.0}]]
+        set sign [expr {$r == 1 ? 1 : -1}]
         set v [expr {$r == 1 ? $t1 : $t2}]
-        fplace $tail_cell $x $v [expr {$r == 1}]
+        fplace $tail_cell($kind) $x [expr {$v + $sign * ($tail_gy - $tail_gate($kind))}] [expr {$r == 1}]
         for {set k 0} {$k < $tail_columns} {incr k} {
             set cx [expr {$x + $tail_x0 + $k * $tail_step}]
             set tv $tail_track($r,[expr {$k % 2 ? "VSS" : "E"}])
             fvia via2 [expr {$cx - 0.11}] [expr {$tv - $tw / 2.0 + 0.05}] [expr {$cx + 0.11}] [expr {$tv + $tw / 2.0 - 0.05}]
         }
-        set gy [expr {$r == 1 ? $v + $tail_gy : $v - $tail_gy}]
+        set gy [expr {$v + $sign * $tail_gy}]
         fvia via2 [expr {$x + $tail_x0 + 0.25}] [expr {$gy - 0.11}] [expr {$x - $tail_x0 - 0.25}] [expr {$gy + 0.11}]
         dict lappend track_span $e [expr {$x - $tail_reach}] [expr {$x + $tail_reach}]
         dict set track_row $e $r
