@@ -71,8 +71,9 @@ Latches on a metastable point in DC sweeps
 
 Rppd bulk warnings
    The rppd loads of the preamplifiers sit at DVDD with their bulk on VSS, and every run warns that V(i1,c) exceeds the model's vmax.
-   The kit's rppd card sets no vmax, so the limit is the default of the r3_cmc model, and the warning is left as it is.
-   The kit's documentation on the rppd's voltage rating was not read here, so this stays to be checked when the core is drawn.
+   The kit's rppd card sets no vmax, so the limit is the default of the r3_cmc model, 9.9e9 V.
+   A single rppd at 0.5 to 2 V against its bulk gives no warning, and in the loop bench every warning comes between the start of an analysis and its first point (run L6), so they come from the first Newton iterations of each operating point, before gmin stepping, and no converged solution is near any limit.
+   The warnings are left as they are; no resistor is overstressed.
 
 In-range comparator narrowed the end codes
    With 16 tt samples the largest DNL was 0.89 LSB, on code 1 (sample 16), and code 1 had a DNL sigma of 0.24 LSB against 0.09 for the other codes.
@@ -383,6 +384,11 @@ Aperture fit on a plateau
 Converter transient time
    The converter transient at tt ran past 26 CPU minutes with reltol = 1e-4 and a 20 ps step limit.
    It runs with reltol = 1e-3 and a 50 ps limit, which took 64% and 50% of the time on a 25 ns test; the thresholds bench keeps 1e-4, because it reads small differences.
+   KLU with ``set xtrtol=20`` gave the same 138 codes at slow_cold but changed 2 of 138 at fast_hot (34.11 against 34.20 dB) on the extracted core (run K3), so the converter benches keep ``xtrtol=7`` without KLU.
+
+Thresholds sweep step
+   The thresholds benches swept the input in 2 mV steps, 462 points a sample, and their 128 samples were the largest share of CI's CPU time.
+   In 4 mV steps three fast_hot samples gave every DNL and midscale figure within 0.0003 LSB of the 2 mV sweep (run K4), because the comparator inputs are smooth over a few millivolts and their crossings are interpolated, so the benches now sweep in 4 mV steps.
 
 A bias copy that never starts broke the startup bench
    The planted fault that removes the bias cell's start-up device left the copy under the 100 us ramp off at slow_cold, and the startup measurement exited with an error, which signoff takes for a broken run and not for a failing row.
@@ -427,3 +433,62 @@ Tail drains open at the longer NU
    With NU at 10u/2u the drain of a tail unit lies 1.19 um from its centre, but its emitter track still ended 1.0 um past the outermost unit.
    Where no emitter strap carried the track further, the drain via of the first unit stopped 0.08 um short of the track, which left 19 units open in LVS and gave 19 M3.b errors.
    The tracks now run 0.3 um past the outermost drain vias, whatever the gate length.
+
+Sources disconnected in the compact source row
+   With XSP and XSN interleaved in one multi-finger row about 103 um wide, no quad output strap landed on the row, whose nearest straps sat 60 um away.
+   The source row now has its own OUTP and OUTN straps at both ends.
+
+Strap spacing check
+   A check that stops the script when two M4 straps come closer than 1.2 um failed on straps placed exactly 1.2 um apart, which measured 1.19999 um in floating point.
+   The limit is now the strap width plus 0.4 um.
+
+Operating range
+---------------
+
+The rails move independently, so the fold levels were checked at both split pairings (AVDD 1.89 V with DVDD 1.14 V, AVDD 1.71 V with DVDD 1.26 V) as well as at the corners, at -40 and 85 C, and with the tt, ss and ff process at every pairing (runs L1 to L7 in doc/runs.rst, all on the core's schematic).
+
+Preamplifier saturation at DVDD 1.14 V
+   A preamplifier that takes its whole tail drops about 0.33 V at 85 C, and its HBT bases sit on the fold node, which rode 0.12 to 0.25 V above VCM on the folders' excess PMOS current.
+   At AVDD 1.89 V, DVDD 1.14 V and 85 C the base-collector forward bias reached 0.72 V (run L1), far outside the HBT model's VCE range.
+   The node can go no lower than the inputs allow, because a folder HBT with VINP at the top of the range must stay within 0.4 V of its collector, so the window for the node was empty.
+   Each preamplifier output now has a PMOS bleed from AVDD that carries half the tail, so its loads carry only the signal and the full-steer drop halves at the same gain.
+   The bleed costs 0.6 V times the tail current, about 3.2 mW for the 21 preamplifiers, and takes DVDD's mean current to nearly zero.
+
+Fold level set by the excess current
+   The Q and I outputs sat at VCM plus their load times the excess of the PMOS sources over the collector current, and that excess moved by a tenth of the current between ss at AVDD 1.71 V and ff at AVDD 1.89 V, because the 0.5 um sources follow their drain voltage.
+   A common-mode loop (``cells/fold_cm.spice``) now senses the mean of QP, QN, IP and IN through four 20 kohm resistors and sets the gate of the Q and I sources so that the loads carry no mean current.
+   Its first form compared the mean with TAP4 and drove a 1.5 PU diode through an undegenerated PMOS, and the diode's range was too small: the loop sat at its rail at 85 C and left the level 0.15 V high (run L2).
+   With a degenerated PMOS of twice the range, the mean held within 2 mV of its reference at every case.
+
+VCM drifted with temperature
+   VCM came from a PTAT gate voltage and an hv PMOS follower, and moved from 1.17 V at ff -40 C to 1.28 V at 85 C.
+   With the fold loop in place the coarse folders still followed VCM, and folder_g5's input device reached 0.426 V of forward bias at ff -40 C while the oor preamplifier reached 0.49 V at 85 C (run L2).
+   A second loop in the bias cell now adds a trim current to the PTAT gate resistor so that VCM equals REF, and the converter ties REF to TAP4 (1.25 V, from the bench's references).
+   VCM then held 1.247 to 1.254 V at every case (run L3).
+
+Coarse preamplifiers at 85 C
+   With VCM level, the oor and g4 preamplifiers still read 0.438 V and 0.435 V at 85 C with DVDD at 1.14 V, because their folders swing about 140 mV on 500 ohm (runs L3 and L4).
+   Both loads are now 250 ohm. The correction takes g4 from the fine path near its thresholds, and the flag only has to be right a few codes away from its own, so the smaller swing costs no accuracy.
+   Every preamplifier then stayed at or below 0.358 V (run L5).
+
+Loop peaking
+   The first loops peaked by 19 dB (fold) and 15 dB (VCM) near 11 MHz in an AC run of the front end (run L6).
+   Both error amplifiers now carry four MIM units (about 10 pF) on their outputs, the fold loop's input pair is degenerated by 20 kohm and its PQ diode runs at twice the current it needs, which keeps the pole of the 10 pF PQ line high.
+   The fold loop also compares its mean with VCM rather than with TAP4, so the two loops no longer fight over the same node: VCM's own moves reach both inputs of the fold loop's amplifier.
+   The loop bench (``benches/loops.sp``) now reads 0.11 to 0.68 dB of peaking on the fold loop and none on VCM at six process, temperature and rail cases (run L6), with bandwidths of 4 to 6.5 MHz and 0.8 to 1.8 MHz.
+
+End dummies on VREFP and TAP11
+   Each end dummy quad had one HBT with its base on VREFP (I) or TAP11 (Q) that carried its whole tail into an output, and with the node at 1.25 V that junction would sit 0.4 V forward.
+   Both pairs of each dummy are now copies of its inner pair (VINP against VREFN or TAP1, and VREFN or TAP1 against VINN), which switch exactly like the pairs they replace over any input.
+   Their tails no longer sit at a fixed emitter, though, and the NU tails follow their drain voltage.
+   Without mismatch the largest DNL at tt went from 0.097 LSB to 0.195 LSB and the gain error from 0.22 to 1.41 LSB (run L7).
+   In the I folder the two dummies now add a term in VINP to IP and one in VINN to IN, so a pair XQS1 and XQS2 with the inputs on their bases adds the opposite terms.
+   In the Q folder both dummies put their input-following current into QP, so the two halves of the offset current into QN now follow VINP and VINN in the same way instead of sitting on TAP9.
+   The offset halves then needed 6.9 NU rather than 7 (largest DNL at tt 0.143 LSB at 7 NU, 0.108 at 6.9, 0.120 at 6.8 and 0.178 at 7.1), because the input-following tails sit lower than the fixed ones did.
+   The XQS pair added 7 NU to each I output, so under the one loop the Q outputs rose and the I outputs fell by about 40 mV, and the folder forward bias crept up to 0.398 V.
+   Eight more PU on each I output balance them again: the largest DNL without mismatch is 0.098 LSB at tt, and every folder and preamplifier HBT stays at or below 0.369 V and 0.356 V at every case (run L8).
+
+Wide fingers break the mirrors
+   The core's tails and sources were redrawn as a few wide fingers to cut the MOS devices of the extracted core from 458 to 46 (run W1), which would have shortened every converter transient.
+   The kit's MOS model changes the current per micron with finger width: at the same gate voltage a 10 um PMOS finger carried 25 uA and a 145 um one 1.3 uA, and a 70 um NMOS finger carried 58% more than seven 10 um ones.
+   The fold fell to under 1 mV, so the units stay 10 um fingers and the extracted core keeps its 458 MOS, one per finger, since the extraction writes no ng.

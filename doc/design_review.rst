@@ -205,3 +205,91 @@ Findings R1 to R17 and what became of them (R16 and R17 came while planning the 
      - minor
      - The sweep runs from 0 to 3.5 periods and prints bound_periods (2.397 at 17/1024 fs) beside first_fall_periods, the first delay at which the corrected SNDR falls by 0.5 dB. The known-answer testbench checks that ideal transfers hold at 2.3 periods and fail at 3.5.
      - ``correction`` bench at every corner; tests/test_model.py
+
+Review of the landed design
+---------------------------
+
+With every row built, the landed design was read as a designer would, beside runs of its own: the converter on a fresh clone, the headroom bench at fast_hot, the thresholds benches with and without selft=0 restored in the extracted core, the fast bench with every decision saved, converter runs at 600 MS/s and at 61/128 fs, the model on inputs it never saw, and the schematic stand-in over 16 seeds that CI does not use.
+The updated plan then went with the specification and the cells to one more reviewer who had no part in it.
+Findings T1 to T9 come from the reading and the runs, T10 to T14 from that reviewer.
+No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - T1
+     - Preamplifier saturation: 0.44 V of base-collector forward bias at fast_hot 85 C, and 0.72 V at AVDD 1.89 V, DVDD 1.14 V, 85 C; no row judged it and no transient ran split rails.
+     - serious
+     - Half the preamplifier tail bleeds in from AVDD, a loop holds the fold level and another holds VCM at TAP4 (design notes, "Operating range"). Every preamplifier HBT now stays at or below 0.356 V at every process, rail pairing and temperature (run L8).
+     - own rows ``preamp_saturation``, ``preamp_saturation_split_high`` and ``_split_low``; ``make split``
+   * - T2
+     - The fold is too slow for what an oscilloscope sees: 11.5 dB at 400 MS/s and 61/128 fs, 3.0 dB at 600 MS/s, where Q never crosses zero.
+     - serious
+     - Not fixed yet. The faster fold is the next step within the joint budget of T11, and the track-and-hold mode follows it.
+     - ``make frequency`` (datasheet curve); ``fast`` bench (stretch row)
+   * - T3
+     - Midscale spread: sample sigma 0.48 LSB at fast_hot over 16 seeds CI does not use, so about 4% of parts would miss the row.
+     - serious
+     - The stand-in now runs 48 seeds at fast_hot with a sigma row. The resizing that brings the sigma to 0.27 LSB shares its instance counts with the fold speed (T11) and is not done yet.
+     - own rows ``midscale_sigma_fast_hot``, ``midscale_schematic_core_fast_hot``, ``dnl_schematic_core_fast_hot``
+   * - T4
+     - XQC in folder_q was one npn13G2 with Nx=16, where the model holds Nx 1 to 10.
+     - minor
+     - Two Nx=8 halves, each with its own tail and emitter.
+     - core LVS
+   * - T5
+     - The merged extraction also understates each Q and I output's collector-substrate capacitance by about 40 fF and drops selft=0.
+     - minor
+     - Stated in the 'tool:' reasons and, as an estimate of the fold delay, in the datasheet. Restoring selft=0 moved every DC transition by at most 0.003 LSB.
+     - pending list; datasheet
+   * - T6
+     - rppd vmax warnings in every run.
+     - minor
+     - They come from the first Newton iterations of each DC analysis against r3_cmc's default vmax of 9.9e9 V; no resistor is overstressed. The pending row is closed.
+     - none needed
+   * - T7
+     - SNDR margin inside the scatter of one 128-point record: 1.05 dB at tt.
+     - serious
+     - Budget 35 dB at every corner; not reached yet, because it rests on the faster fold.
+     - ``converter`` bench (README)
+   * - T8
+     - A new user meets ``make converter`` failing without ``make layout``, ``make unit`` missing from the README, ``make setup`` needing root unannounced, and a latency of two edges where the bench prints three.
+     - minor
+     - Each mended; the runs moved to doc/runs.rst.
+     - README commands
+   * - T9
+     - The model's per-threshold extra delays come from one ramp slope and gave no gain on inputs it never saw.
+     - minor
+     - Not changed yet: the agreement row holds with them, and the faster fold will change every delay again.
+     - ``agreement`` bench
+   * - T10
+     - The fold-node window was empty at DVDD 1.14 V and 85 C: end-dummy bases at VREFP and TAP11, a full-steer drop of 0.38 V, and a node 0.12 to 0.21 V above VCM.
+     - serious
+     - The circuit changes of T1, and the end dummies copy their inner pairs, with the tail slope this adds cancelled by the XQS pair and the offset halves (design notes, "End dummies on VREFP and TAP11"). The tail headroom stays at 0.163 V or more at -40 C.
+     - own rows at the split pairings; ``tail_headroom``; ``fold_loop_stability`` and ``vcm_loop_stability``
+   * - T11
+     - Fold speed and midscale share the instance count: 450 ps needs an offset lever other than instance count.
+     - serious
+     - One joint budget, midscale first; not done yet.
+     - own rows ``fold_delay`` and ``midscale_sigma_fast_hot``
+   * - T12
+     - 3-sigma rows over 16 seeds are decided by the seeds.
+     - serious
+     - 48 seeds at fast_hot and a sigma row at 0.27 LSB; the every-sample rows stay.
+     - ``thresholds_schematic`` at fast_hot (run M1)
+   * - T13
+     - The planned rows of the comparator banks could not judge them: with capacitance-only extraction the clock skew reads zero, and the merged preamplifier instances overstate the offsets.
+     - serious
+     - For the banks' own configurations, when they are drawn: "rc" extraction for the latches' skew, and a nominal gain or time constant for the preamplifiers.
+     - preamps and latches configurations (not built yet)
+   * - T14
+     - CI time: twelve 12-minute transients in two waves, the fault rerun after them, and more to come with the drawn banks.
+     - minor
+     - The thresholds benches sweep in 4 mV steps (run K4), the headroom bench runs one front end and takes the split pairings from its rows, and a few wide fingers, which would have cut the extracted core's MOS tenfold, broke the kit's mirrors (run W1). The CI time stands in the README.
+     - whole CI run in the README

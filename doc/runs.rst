@@ -67,6 +67,36 @@ The README and the documents name the run behind each figure, and the table belo
    * - C5
      - the same on a clean clone of commit "Startup measurement reads a reference that never starts as a zero ratio"; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 28 of 30 spec items, 3 of 3 faults caught), exit 0, every spec figure equal to C4's
      - that commit; later commits change only documents and the pending list's reasons
+   * - L1
+     - the headroom measurement (``measure.headroom``) on hand-written corner headers and the cells' schematics, one front end, at tt, ss and ff with AVDD and DVDD at 1.8/1.2, 1.71/1.14, 1.89/1.26, 1.89/1.14 and 1.71/1.26 V, -40 and 85 C (outside CI)
+     - commit "Mend a comment that a rename had garbled", the design of runs C4 and C5
+   * - L2
+     - the same sweeps, with the bench as then committed, whose second front end ran at DVDD = 2.4 V less the case's DVDD, and DC operating points of the front end, with the bleed and the fold loop in its first forms and with the degenerated PMOS (outside CI)
+     - working tree of commit "Fold-node levels: preamplifier bleed from AVDD, common-mode loop on Q and I, VCM regulated to TAP4"
+   * - L3, L4, L5
+     - the same with the VCM loop added (L3), then the oor load at 250 ohm (L4), then the g4 load at 250 ohm (L5)
+     - the same commit
+   * - L6
+     - AC runs of the loops: the front end with its references moved together, then ``benches/loops.sp`` on the cells' schematics at tt for each compensation trial and at six process, temperature and rail cases for the one kept (outside CI)
+     - commits "Fold-node levels ..." and "Common-mode loops compensated ..."
+   * - L7
+     - ``signoff sim signoff/pigeon_gray.toml thresholds --schematic --samples 0`` at tt for each end-dummy variant, and at slow_cold and fast_hot for the one kept
+     - commits "End dummies without bases on VREFP or TAP11 ..." and "End dummies' slope cancelled ...", with the variants named in the design notes
+   * - L8
+     - the L1 sweeps on the final cells
+     - commit "I folder sources 74 PU a side for the XQS pair"
+   * - K3
+     - the converter deck that ``signoff sim signoff/pigeon_gray.toml converter`` wrote at slow_cold and fast_hot, run as written and with ``.options klu`` and ``set xtrtol=20``, codes compared (outside CI)
+     - the design of run C5
+   * - K4
+     - ``signoff sim signoff/pigeon_gray.toml thresholds_schematic --corner fast_hot --samples 3 --seed 3`` with the sweep in 2 mV and in 4 mV steps
+     - commit "End dummies' slope cancelled ..." with the offset halves at 7 NU
+   * - W1
+     - ``signoff run signoff/core.toml`` on a trial layout with every tail as one 70 um finger and every source side as four to eight wide fingers (outside the project's history)
+     - commit "Fold-node levels ..." with the trial layout
+   * - M1
+     - ``signoff sim signoff/pigeon_gray.toml thresholds_schematic --corner fast_hot --samples 48``, the seeds of CI
+     - commit "I folder sources 74 PU a side for the XQS pair"
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.
