@@ -2,7 +2,6 @@
 .subckt bias AVDD VSS NBIAS PBIAS VCM REF
 
 * delta-VBE core, 1 against 8
-* separate instances draw their own area mismatch, and the eight average it down
 xq_unit base base VSS VSS npn13G2 Nx=1 selft=0
 xq_big1 pgate base emitter VSS npn13G2 Nx=1 selft=0
 xq_big2 pgate base emitter VSS npn13G2 Nx=1 selft=0
@@ -12,12 +11,9 @@ xq_big5 pgate base emitter VSS npn13G2 Nx=1 selft=0
 xq_big6 pgate base emitter VSS npn13G2 Nx=1 selft=0
 xq_big7 pgate base emitter VSS npn13G2 Nx=1 selft=0
 xq_big8 pgate base emitter VSS npn13G2 Nx=1 selft=0
-* VT*ln(8)/R, sized for 25 uA in NU at 27 C
 xr_ptat emitter VSS VSS rppd w=2u l=17u b=0
-* l=2u for low supply dependence of the mirror
 xp_core pgate pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp_unit base pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* holds the mirror gate-source voltage when AVDD moves
 xc_core pgate AVDD cap_cmim w=10u l=10u
 * estimated wiring
 Cw_pgate pgate VSS 20f
@@ -25,21 +21,18 @@ Cw_base base VSS 15f
 Cw_emitter emitter VSS 10f
 
 * start-up
-* long channel for about 0.5 uA of standing current
 xp_pullup kick VSS AVDD AVDD sg13_hv_pmos w=0.45u l=20u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-* hv because kick sits at AVDD until the core runs, minimum size since it only tips the core over
+* hv, because kick sits at AVDD until the core runs
 xn_kick pgate kick base VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn_shield kick AVDD sense VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* NU copy, sinks far more than the pull-up once NBIAS is up
+* NU copy, which sinks far more than the pull-up once NBIAS is up
 xn_sense sense NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * NBIAS
 * two core copies into two NU diodes
-* NU is 10u/2u. Four times the area of 5u/1u halves the tail mismatch,
-* which moved midscale by 0.15 LSB sigma.
 xp_nout1 ndrop pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp_nout2 ndrop pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* about 0.5 V drop keeps the copies below 1.3 V from source to drain
+* keeps the copies below 1.3 V from source to drain
 xr_ndrop ndrop NBIAS VSS rppd w=1u l=38u b=0
 xn_diode1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xn_diode2 NBIAS NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -77,7 +70,7 @@ xp_trim refgate vamp vtrim AVDD sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p p
 xr_trim AVDD vtrim VSS rppd w=1u l=37u b=0
 
 * VCM follower
-* eight PU units hold the follower near 300 ohm with no load current
+* standing current of the follower
 xp_vcm1 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp_vcm2 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp_vcm3 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -86,9 +79,8 @@ xp_vcm5 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20
 xp_vcm6 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp_vcm7 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp_vcm8 VCM PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* hv since VCM sits across it, wide for about 80 ohm at 1.5 mA
 xp_follow VSS refgate VCM VCM sg13_hv_pmos w=800u l=0.45u ng=80 as=155p ad=155p ps=850u pd=850u
-* about 10 pF, takes over from the follower above a few MHz
+* decoupling, which takes over from the follower above a few MHz
 xc_vcm1 VCM VSS cap_cmim w=40u l=40u
 xc_vcm2 VCM VSS cap_cmim w=40u l=40u
 xc_vcm3 VCM VSS cap_cmim w=40u l=40u

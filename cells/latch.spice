@@ -2,24 +2,21 @@
 .subckt latch INP INN CLK OUTP OUTN DVDD VSS
 
 * clocked tail
-* 4u discharges DP and DN in about 50 ps
 XM0 TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * input pair
-* 6u x 0.18u for matching, about 3.8 mV sigma VT per device
 XM1 DP INP TAIL VSS sg13_lv_nmos w=6u l=0.18u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM2 DN INN TAIL VSS sg13_lv_nmos w=6u l=0.18u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * cross-coupled inverters
-* The NMOS pair sets the regeneration rate near mid-rail at slow_cold. At 4u x 0.2u it
-* decides 90 ps sooner than at 2u x 0.13u, and its VT mismatch is about half.
+* The NMOS pair sets the regeneration rate near mid-rail at slow_cold, where the nodes
+* stalled at 2u x 0.13u and the decision took 743 ps.
 XM3 LN LP DP VSS sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM4 LP LN DN VSS sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM5 LN LP DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM6 LP LN DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset to DVDD while CLK is low
-* 1u restores all four nodes well within the low phase
 XM7 LN CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM8 LP CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM9 DP CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -28,20 +25,18 @@ XM10 DN CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * buffers
 * Two inverters isolate LN and LP from the NAND latch. Loaded directly by the NAND
 * inputs, whose capacitance depends on the held state, the threshold moved 2.4 mV
-* against the previous decision.
-* First inverter 0.8u/1u trips below the 0.6 V plateau LN and LP share before they split.
+* against the previous decision. The first inverter trips below the 0.6 V plateau that
+* LN and LP share before they split.
 XM11 BN LN DVDD DVDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XM12 BN LN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM13 BP LP DVDD DVDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XM14 BP LP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* second inverter 1.5u drives the NAND inputs
 XM15 SETN BN DVDD DVDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM16 SETN BN VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM17 RESETN BP DVDD DVDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM18 RESETN BP VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * set-reset latch, OUTP = NAND(SETN, OUTN)
-* PMOS 1.5u and series NMOS 2u drive about 10 fF of wiring each
 XM19 OUTP SETN DVDD DVDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM20 OUTP OUTN DVDD DVDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM21 OUTP OUTN SP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -54,7 +49,6 @@ XM25 OUTN OUTP SN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XM26 SN RESETN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * estimated wiring
-* CLK is the local stub from the clock spine, and OUTP and OUTN run to the correction logic
 CwCLK CLK VSS 6f
 CwP OUTP VSS 10f
 CwN OUTN VSS 10f

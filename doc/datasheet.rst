@@ -19,7 +19,10 @@ The cells of a folder alternate their collectors between its two outputs, so the
 * folder_q crosses at +-100 and +-300 mV, folder_i at 0, +-200 and +-400 mV. Both have a period of 32 LSB and sit 90 degrees apart.
 
 Folders with an even number of cells get one constant current, equal to a cell tail, into the output that the cells leave low, so that they cross zero at all.
-The standing current of each output comes from a PMOS source on AVDD, and the rppd loads return to VCM (about 1.30 V), so the collectors sit near 1.35 V whatever the corner and the loads carry only the fold.
+The standing current of each output comes from a PMOS source on AVDD, and the rppd loads return to VCM, which a loop in the bias cell holds at TAP4 (1.25 V).
+A second loop (``fold_cm``) senses the mean of QP, QN, IP and IN through four 20 kohm resistors and sets the gate of the Q and I sources, so their loads carry no mean current and the fold nodes sit at 1.25 V at every corner and rail pairing.
+That level sits inside a narrow window: a folder HBT whose base is at the top of the input range must stay within 0.4 V of its collector, and so must a preamplifier HBT whose base is on the fold node while its collector is pulled below DVDD.
+For the same reason the end dummies compare VINP with VREFN (or TAP1) in both pairs rather than holding a base at VREFP or TAP11, and the tail slope that this adds is cancelled by the XQS pair in the I folder and by the two halves of the Q folder's offset current, which follow VINP and VINN.
 
 A closed rppd ring from Q through -I, -Q and I makes eight phases 22.5 degrees apart.
 Sixteen fine comparators decide them: the even ones decide a phase, and the odd ones average two neighbouring phases in a preamplifier with two input pairs, so the fine crossings lie 1 LSB apart.
@@ -29,8 +32,9 @@ A circular resistive ring joins the 16 fine preamplifier outputs and averages th
 
 All 21 comparators decide on the rising CLK edge.
 Each is an npn13G2 preamplifier (gain about 6) into a StrongARM latch, two inverters and a NAND SR latch that holds the decision until the next edge.
+Each preamplifier output takes half the tail from a PMOS bleed on AVDD, so the loads to DVDD carry only the signal and the output that takes the whole tail drops half as far below DVDD at the same gain.
 
-The correction stage registers the 21 decisions on the next edge and the corrected code on the edge after, so CODE[5:0] shows two edges after the sample.
+The correction stage registers the 21 decisions on the next edge and the corrected code on the edge after, so CODE[5:0] changes on the second rising edge after the sample and is read before the third, a latency of 3 clock periods as the converter bench measures it.
 It reads the fine thermometer into g3 to g0, aligns the coarse bits to the Q and I decisions, and applies Algorithm 2 of Kobayashi et al., "Error Correction Algorithm for Folding/Interpolation ADC" (section III), to (qf, if, qi, ii).
 The correction holds while the input moves less than 8 LSB between the coarse and fine instants.
 
@@ -118,7 +122,7 @@ Timing
      - RTL
    * - Aperture delay
      - -773 ps at tt, -813 ps at slow_cold, -727 ps at fast_hot
-     - run C3 of the README, extracted core
+     - run C3, extracted core
 
 The aperture delay is negative, because the comparators see the input as it was one folder and ring delay before the edge.
 The converter bench fits it from the record and compares every code with the input at the edge plus that delay.
@@ -126,192 +130,54 @@ The converter bench fits it from the record and compares every code with the inp
 Results
 -------
 
-Every row of the specification, the project's own rows and the figures printed beside them, with their view and the run that made them.
-The README's results table holds the same rows.
-The mismatch rows on the extracted core are unmet because signoff's extraction joins the eight separate npn13G2 instances of each matched device into one device with one area draw, which overstates the HBT offsets by about 2.8 times, and the rows on the core's schematic stand in for them.
+The figures of every row of the specification and of the project's own rows, with their view and the run that made them, are in the README's results table, which is the one place for them.
 
-.. list-table:: Results by view: extracted (transistors with the extracted core), schematic, model and RTL or routed logic
+Operating range
+~~~~~~~~~~~~~~~
+
+The rails move independently, so the fold levels were swept over the input range (+-450 mV) at both temperatures with the tt, ss and ff process at five rail pairings (run L8, front end with the core's schematic, outside CI).
+CI holds the same limits at the locked corners and at both split pairings on the extracted core (rows preamp_saturation, folder_saturation and their split versions).
+
+.. list-table:: Largest base-collector forward bias over the input range, V (run L8)
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - Value
-     - View
-     - Corner
-     - Run
-   * - SNDR, 400 MS/s, fin = 13/128 fs
-     - at least 33 dB
-     - 34.05 / 34.53 / 34.11 dB
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Largest code error
-     - at most 1 LSB
-     - 1 / 1 / 1 LSB
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Aperture delay (fitted, printed)
-     -
-     - -773 / -813 / -727 ps
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Fold delay, slowest crossing (own row)
-     - at most 670 ps, the figure reached; the plan's budget is 370 ps
-     - 625 / 655 / 600 ps, over the plan's budget
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Fold delay spread with input slope
-     - the plan's budget is 35 ps
-     - 111 / 117 / 116 ps
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Power, AVDD, DVDD and references
-     - at most 32 mW
-     - 25.4 mW
-     - extracted
-     - tt
-     - C4
-   * - SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD
-     - at most 1.5 dB
-     - 0.18 / 0 / -0.28 dB
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - SNDR at 600 MS/s, fin = 61/128 fs (stretch)
-     - at least 31 dB
-     - 3.0 dB, unmet
-     - extracted
-     - tt
-     - C4
-   * - Largest DNL, 16 seeds
-     - at most 0.5 LSB
-     - 0.571 / 0.493 / 0.768 LSB, unmet (see below)
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Midscale transition, 16 seeds
-     - within 1 LSB
-     - -1.11 to 0.39 / -0.75 to 0.35 / -1.56 to 0.45 LSB, unmet (see below)
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Missing codes, 16 seeds
-     - none
-     - none
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Largest DNL, 16 seeds, core's schematic (own row)
-     - at most 0.5 LSB
-     - 0.309 / 0.285 / 0.401 LSB
-     - schematic
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Midscale transition, 16 seeds, core's schematic (own row)
-     - within 1 LSB
-     - -0.39 to 0.39 / -0.28 to 0.27 / -0.59 to 0.55 LSB
-     - schematic
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Missing codes, 16 seeds, core's schematic (own row)
-     - none
-     - none
-     - schematic
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Largest DNL, no mismatch (own row)
-     - at most 0.5 LSB
-     - 0.098 / 0.130 / 0.097 LSB
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Comparator noise, an estimate from .noise
-     -
-     - 0.020 LSB rms
-     - extracted
-     - tt
-     - C4
-   * - Largest VCE, -40 and 85 C
-     - at most 1.5 V
-     - 1.15 / 1.09 / 1.23 V
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Largest folder base-collector forward bias (own row)
-     - at most 0.4 V
-     - 0.357 / 0.394 / 0.380 V
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Start-up after a 1 us and a 100 us ramp
-     - at most 10 us
-     - 0.05 / 0.32 / 0 us
-     - schematic (bias only)
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Logic bench: failures, codes walked, unknown outputs after reset
-     - 0, 16, 0
-     - 0, 16, 0
-     - RTL
-     -
-     - C4
-   * - Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV)
-     - clean, matched
-     - clean, matched, 97.0 / 103.7 / 82.5 mV
-     - extracted
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points
-     - at most 0.5 dB
-     - 0 / 0 / 0 dB
-     - model
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Loss of the uncorrected SNDR at 2.3 periods
-     - at least 10 dB
-     - 21.97 / 21.79 / 21.83 dB
-     - model
-     - tt / slow_cold / fast_hot
-     - C4
-   * - First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods)
-     -
-     - 2.5 / 2.5 / 2.5 periods
-     - model
-     - tt / slow_cold / fast_hot
-     - C4
-   * - SNDR at 13/128 fs, model against transistors
-     - at most 1.5 dB apart
-     - 33.83 dB against 34.05 dB, 0.22 dB apart
-     - model, extracted
-     - tt
-     - C4
-   * - Model known-answer checks (own row)
-     - none failed
-     - none failed
-     - model
-     - tt / slow_cold / fast_hot
-     - C4
-   * - Correction stage in the stock flow: route and antenna violations
-     - none
-     - none
-     - routed
-     -
-     - C4
-   * - Correction stage: worst of setup and hold slack, 400 MHz, 5% derate
-     - at least 0 ns
-     - 0.327 ns (slow), 0.094 ns (fast)
-     - routed
-     - slow and fast Liberty
-     - C4
+   * - Process, AVDD / DVDD
+     - Folders, -40 C
+     - Folders, 85 C
+     - Preamplifiers, -40 C
+     - Preamplifiers, 85 C
+   * - tt, 1.8 / 1.2 V
+     - 0.367
+     - 0.362
+     - 0.236
+     - 0.297
+   * - ss, 1.71 / 1.14 V
+     - 0.364
+     - 0.362
+     - 0.297
+     - 0.355
+   * - ff, 1.89 / 1.26 V
+     - 0.369
+     - 0.363
+     - 0.175
+     - 0.238
+   * - ff, 1.89 / 1.14 V
+     - 0.369
+     - 0.363
+     - 0.293
+     - 0.356
+   * - ss, 1.71 / 1.26 V
+     - 0.364
+     - 0.362
+     - 0.179
+     - 0.237
+
+Every NU tail keeps at least 0.163 V of VDS over its saturation voltage in the same sweeps, at -40 C, where the HBTs' VBE is largest, and no HBT sees more than 1.23 V from collector to emitter.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, and each was caught in run C4 of the README.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, and each was caught in run C4.
 
 .. list-table::
    :header-rows: 1
@@ -386,24 +252,24 @@ The ones below describe the blocks of the first cut (four instances on the Q and
 Curves
 ------
 
-The curves are made by ``doc/plots.py`` from the run folders of run C4 of the README (``python3 doc/plots.py build/signoff/pigeon_gray`` in the CI clone).
+The curves are made by ``doc/plots.py`` from the run folders of run C4 (``python3 doc/plots.py build/signoff/pigeon_gray`` in the CI clone).
 The correction and frequency curves sit with the model's sections below.
 
 .. figure:: spectrum.png
 
-   Output spectrum at 400 MS/s, fin = 13/128 fs, 128 samples, tt, extracted core (run C4 of the README).
+   Output spectrum at 400 MS/s, fin = 13/128 fs, 128 samples, tt, extracted core (run C4).
 
 .. figure:: dnl.png
 
-   DNL from the comparator thresholds over mismatch seeds 1 to 16 at tt, slow_cold and fast_hot, front end with the core's schematic (bench thresholds_schematic, run C4 of the README).
+   DNL from the comparator thresholds over mismatch seeds 1 to 16 at tt, slow_cold and fast_hot, front end with the core's schematic (bench thresholds_schematic, run C4).
 
 .. figure:: inl.png
 
-   INL from the same thresholds against the end-point line (run C4 of the README).
+   INL from the same thresholds against the end-point line (run C4).
 
 .. figure:: fold.png
 
-   Q and I folds with the interpolator ring attached, tt, extracted core, no mismatch (run C4 of the README).
+   Q and I folds with the interpolator ring attached, tt, extracted core, no mismatch (run C4).
 
 Dynamic thresholds
 ------------------
@@ -426,7 +292,7 @@ To see that the bench finds a kick that does not cancel, the coarse pass of D8 r
 D8 moved by -0.22 LSB (to within the coarse step), and with 5 fF it left the +-0.75 LSB window, while the DC threshold cannot move.
 The drawn latch must therefore match the capacitance from each input to its own drain node on the two sides to within about 0.4 fF.
 
-.. list-table:: Fine comparator thresholds at tt without mismatch, in LSB from midscale (run K2 of the README, extracted core)
+.. list-table:: Fine comparator thresholds at tt without mismatch, in LSB from midscale (run K2, extracted core)
    :header-rows: 1
 
    * - Comparator
@@ -472,11 +338,11 @@ The drawn latch must therefore match the capacitance from each input to its own 
      - +7.039
      - -0.030
 
-The table was made by ``make kickback`` (``signoff sim build/kickback.toml kickback --corner tt``) on the extracted core of this release's design (run K2 of the README), and took 28 minutes of wall time with two other corners running.
+The table was made by ``make kickback`` (``signoff sim build/kickback.toml kickback --corner tt``) on the extracted core of this release's design (run K2), and took 28 minutes of wall time with two other corners running.
 The same code ran at the other two corners with ``signoff sim build/kickback.toml kickback --corner slow_cold --out build/signoff/kickback.slow_cold``, and likewise for fast_hot.
 The table below gives the larger shift of the two directions at each corner.
 
-.. list-table:: Shift of the dynamic from the DC threshold, in LSB (run K2 of the README, extracted core)
+.. list-table:: Shift of the dynamic from the DC threshold, in LSB (run K2, extracted core)
    :header-rows: 1
 
    * - Comparator
@@ -551,7 +417,7 @@ The correction bench runs the model at each corner over a coarse-to-fine delay f
 Zero delay is where QF and IF see the input at the same instant as the fine comparators.
 The blocks themselves put the fine path 184 to 197 ps (0.07 to 0.08 periods) behind QF and IF (the mean delay of the fine comparators on the slow ramp less that of QF and IF), so the design sits near the start of the sweep.
 
-.. list-table:: Correction bench, real-number model (run C4 of the README)
+.. list-table:: Correction bench, real-number model (run C4)
    :header-rows: 1
 
    * - Figure
@@ -626,11 +492,11 @@ The uncorrected code takes g5, g4 and g3 straight from G5R, G4R and QF and loses
 
 .. figure:: correction.png
 
-   Corrected (solid) and uncorrected (dotted) SNDR against the coarse-to-fine delay from the model at each corner (run C4 of the README).
+   Corrected (solid) and uncorrected (dotted) SNDR against the coarse-to-fine delay from the model at each corner (run C4).
 
 The agreement bench runs the transistor converter (extracted core, correction co-simulated) and the model on the same 13/128 fs record at tt.
 
-.. list-table:: Agreement at tt, 400 MS/s, fin = 13/128 fs, 128 samples (run C4 of the README)
+.. list-table:: Agreement at tt, 400 MS/s, fin = 13/128 fs, 128 samples (run C4)
    :header-rows: 1
 
    * - View
@@ -648,7 +514,7 @@ It falls 3 dB below its value at 105/1024 fs (34.6 dB) near 0.14 fs (56 MHz at 4
 
 .. figure:: frequency.png
 
-   SNDR against input frequency from the model at tt, with the transistor converter at 13/128 fs (run C4 of the README).
+   SNDR against input frequency from the model at tt, with the transistor converter at 13/128 fs (run C4).
 
 Correction stage implementation
 -------------------------------
@@ -659,7 +525,7 @@ The decisions arrive 0.167 ns after the edge at the earliest and 0.8 ns at the l
 The outputs leave the acquisition memory 0.5 ns for its setup time and hold 0.2 ns past the edge.
 rst_n is asynchronous: its path is bounded to one period and its removal check is dropped, because a release that the registers see on different edges only spoils the first codes.
 
-.. list-table:: Routed correction stage (run C4 of the README)
+.. list-table:: Routed correction stage (run C4)
    :header-rows: 1
 
    * - Figure
@@ -738,7 +604,7 @@ Its Q and I buses and the phase tracks end at the right edge.
    * - AVDD, VSS, PBIAS, NBIAS, VCM, VINP, VINN
      - vertical trunks at the left edge, labelled at their lower ends
      - M4
-   * - TAP1 to TAP11, VREFP, VREFN
+   * - TAP1 to TAP10, VREFN
      - left ends of the tap buses, Q taps at the bottom and I taps at the top
      - M3
    * - QP, QN, IP, IN, QPD, QND, IPD, IND, PH1P to PH7N
@@ -753,14 +619,13 @@ The quads of a folder sit in one row in threshold order, with the dummy quads (+
 
     -500 (dummy), -300, -100, offset half, offset half, +100, +300, +500 (dummy)
 
-The centre of the Q row holds the offset HBT XQC (Nx = 16), split into two halves of four columns, each with half of its 14 NU tail.
-The Q matching load has left the schematic, so the two halves now abut.
-The centre of the I row holds the quad at 0 mV, with the tail compensation HBTs XQK1 to its left and XQK2 to its right (Nx = 8 each, four columns).
-These two are not interleaved, because their emitters differ.
-The offset and compensation HBTs are sized so that each group is as wide as its tail.
+The centre of the Q row holds the two halves of the offset current, XQC1 on VINP and XQC2 on VINN (Nx = 8 each, four columns), each with its own 7-finger tail.
+The centre of the I row holds the quad at 0 mV, with the tail compensation HBTs XQK1 to its left and XQK2 to its right, and the dummy slope pair XQS1 and XQS2 outside them (Nx = 8 each, four columns), so the I row reads m6 m4 m2 s1 k1 z0 k2 s2 p2 p4 p6.
+These groups are not interleaved, because their emitters differ.
 
-The tails of a group are two rows of NU units just outside it (on the side away from the ring), in a checkerboard of its two tails (7 NU of 10u/2u each at present).
-The PU sources of a folder form one row in the middle of the folder, with OUTP and OUTN units (20u/0.5u in two fingers) alternating.
+The tails of a group are multi-finger NMOS of 10 um fingers (7 fingers of 10u/2u for a 7 NU tail) just outside it, on the side away from the ring.
+The PU sources of a folder form one multi-finger PMOS row in the middle of the folder, 10 um fingers of 0.5 um, with OUTP and OUTN drains alternating (58 fingers a side for Q, 74 for I).
+Fingers stay 10 um wide because the kit's MOS model changes the current per micron with finger width (design notes, "Wide fingers break the mirrors").
 
 The ring resistors are one array of the sixteen segments in ring order, with a dummy at each end.
 Adjacent segments share a node at alternate ends, so every ring node is a short jumper.
@@ -783,9 +648,9 @@ Results
    * - LVS, Magic extraction against ``cells/core.spice``
      - matched
    * - Area
-     - 123,644 um^2 (689 um x 179 um)
+     - 129,781 um^2 (733 um x 177 um)
    * - Wiring capacitance, all nets
-     - 4.52 pF
+     - 4.30 pF
    * - Planted fault (tests/faults/core_wrong_net.patch)
      - caught by LVS
 
@@ -799,19 +664,19 @@ The row on the core alone is the smaller of the peak Q and I folds, from a DC sw
      - I peak
      - Limit
    * - tt
-     - 99.4 mV
-     - 97.0 mV
+     - 99.5 mV
+     - 94.1 mV
      - at least 60 mV
    * - slow_cold
      - 106.4 mV
-     - 103.7 mV
+     - 99.6 mV
      - at least 60 mV
    * - fast_hot
-     - 84.6 mV
-     - 82.5 mV
+     - 84.4 mV
+     - 80.5 mV
      - at least 60 mV
 
-These are from run C1 of the README.
+These are from run C6. The bench biases the core's sources from PBIAS without the fold loop, so its fold nodes sit where the open-loop excess puts them.
 
 The folder outputs carry the wiring that sets the fold delay:
 
@@ -821,14 +686,19 @@ The folder outputs carry the wiring that sets the fold delay:
    * - Net
      - Wiring capacitance
    * - QP, QN
-     - 249 fF, 256 fF
+     - 247 fF, 255 fF
    * - IP, IN
-     - 277 fF, 277 fF
+     - 299 fF, 300 fF
    * - VINP, VINN
-     - 386 fF, 389 fF
+     - 402 fF, 402 fF
 
-These are the sums of the capacitors on each net in ``build/signoff/core/netlists/core.spice`` after ``signoff run signoff/core.toml``, whose figure core.wiring_fF gives 4.52 pF for all nets (run C1).
+These are the sums of the capacitors on each net in ``build/signoff/core/netlists/core.spice`` after ``signoff run signoff/core.toml``, whose figure core.wiring_fF gives 4.30 pF for all nets (run C6).
+The I outputs carry more than the Q outputs because the I row holds the XQS pair and 74 source fingers a side against 58.
 In a draw with 1 um PU sources, about 50 fF of each output's share was to AVDD, 30 to 40 fF to PBIAS (most of it between the drain of each PU unit and its own source columns and gates) and 57 to 65 fF to VSS. That split was not recomputed for the 0.5 um sources drawn now.
 
-Note that signoff's extracted netlist joins the parallel HBT instances of a device into one npn13g2 with nx = 8 (nx = 16 for XQC), and its HBTs carry no selft=0.
+Note that signoff's extracted netlist joins the parallel HBT instances of a device into one npn13g2 with nx = 8, and its HBTs carry no selft=0.
 A mismatch run on the extracted core therefore draws one area error a device, not one an instance, and the self-heating network is active.
+The merged device also has less collector capacitance than the eight it replaces: 19.4 fF against 22.5 fF in an AC run with the collector at 1.25 V (run K5).
+QP carries 12 merged devices, QN 14, and IP and IN 16 each, so the extracted core lacks 36 to 48 fF on each output, 3 to 4% of the 1.1 to 1.2 pF on those nodes.
+As an estimate, not a simulation, the extracted fold delay therefore reads about 20 to 25 ps short of the drawn layout's.
+Restoring selft=0 in the extracted netlist moved every DC transition by at most 0.003 LSB in the review of the landed design.

@@ -194,18 +194,18 @@ SNDR on the extracted core at slow_cold
 
    The third attempt began with the cause.
    The collector tracks are not the main load.
-   An AC current into QP of the front end at tt 85 C (ring attached, input balanced, run P1 of the README) saw 1.09 pF at 100 MHz with the extracted core and 0.93 pF with the core's schematic.
+   An AC current into QP of the front end at tt 85 C (ring attached, input balanced, run P1) saw 1.09 pF at 100 MHz with the extracted core and 0.93 pF with the core's schematic.
    The extraction adds 249 fF of wiring to QP (63 fF to AVDD, 56 fF to VSS, 44 fF to QN); the rest is device capacitance: 104 HBT collectors, 58 PU drains and, through the ring, the preamplifier inputs.
    Halving the rows would shorten the collector tracks by about 300 um, some 15 to 20 fF an output, or 2% of the node.
 
-   A sine fit to the 128 codes of the slow_cold record (run T1 of the README) left 0.49 LSB rms, against 0.29 LSB for quantisation alone.
+   A sine fit to the 128 codes of the slow_cold record (run T1) left 0.49 LSB rms, against 0.29 LSB for quantisation alone.
    The residual repeated every 8 codes with opposite signs on rising and falling slopes, up to 0.45 LSB: a delay that changes from tap to tap.
    The same deck with every preamplifier output saved gave the delay from each input threshold crossing to the preamplifier's zero crossing, at the steepest slopes.
    At slow_cold it was 775 ps for the Q and I comparators (D0, D8), 811 to 820 ps one ring tap in (D2, D6) and 868 ps at the middle taps (D4, D12); at tt 733, 766 and 818 ps.
    The ring's RC adds up to 95 ps toward its middle, and the 750 ohm delay resistors made up only part of it.
    At 1e8 V/s, 95 ps is 0.76 LSB from the earliest to the latest comparator.
 
-   .. list-table:: SNDR on the extracted core against the Q and I delay resistor (run T1 of the README), dB
+   .. list-table:: SNDR on the extracted core against the Q and I delay resistor (run T1), dB
       :header-rows: 1
 
       * - Q and I delay resistors
@@ -247,7 +247,7 @@ SNDR on the extracted core at slow_cold
 
 PU width against the fold delay
    At a fixed current and length, a narrower PU keeps its current matching, because its threshold spread grows as fast as its overdrive, and it halves the drain capacitance with the width.
-   Its saturation voltage grows with the overdrive, though, and the I folder's PU sources sit 0.157 V (fast_hot 85 C) to 0.246 V (fast_hot -40 C) above their saturation voltage at the balanced output (run P1 of the README, schematic front end at tt -40 C, slow_cold -40 and 85 C and fast_hot -40 and 85 C), and about 60 mV less at the fold's peak.
+   Its saturation voltage grows with the overdrive, though, and the I folder's PU sources sit 0.157 V (fast_hot 85 C) to 0.246 V (fast_hot -40 C) above their saturation voltage at the balanced output (run P1, schematic front end at tt -40 C, slow_cold -40 and 85 C and fast_hot -40 and 85 C), and about 60 mV less at the fold's peak.
    Half the width would take about 0.1 V of that, so the sources would leave saturation at the fold's peak at fast_hot and slow_cold 85 C, as the 1 um PU did.
    It was not tried on the converter.
 
@@ -258,7 +258,7 @@ Folder saturation at the outer corners
    That device is the worst only at slow_cold 85 C (0.395 V).
    A device-by-device reading of the headroom sweeps showed that at fast_hot -40 C and at every crossed corner with a miss, the worst is folder_g5's input device on VINP at full overrange (VINP = 1.575 V at +450 mV).
    There both g5 pairs steer into one output, which fell 77 mV below its balanced level through the 200 ohm load, so the collector sat 0.409 V below its base.
-   Three PU lengths on the core were tried earlier (1 um: 0.537 V, 0.75 um: 0.447 V, 0.5 um: 0.395 V at slow_cold 85 C), and three g5 changes now, each with ``signoff sim ... headroom --corner fast_hot`` (run H1 of the README):
+   Three PU lengths on the core were tried earlier (1 um: 0.537 V, 0.75 um: 0.447 V, 0.5 um: 0.395 V at slow_cold 85 C), and three g5 changes now, each with ``signoff sim ... headroom --corner fast_hot`` (run H1):
 
    * 26 PU a side into 160 ohm: 0.351 V. The extra 0.38 mA into VCM lifted it by about 25 mV, so every folder output and every preamplifier base rose with it, and the preamplifiers' base-collector bias reached 0.758 V at 85 C against 0.731 V. Not kept.
    * 19 PU into 110 ohm: 0.385 V, preamplifier bias back to 0.723 V.
@@ -271,7 +271,7 @@ Crossed corners
    Each block's shortest bench (thresholds without mismatch for the ladder, folders, core and preamplifiers, startup for the bias cell, headroom for every HBT and tail) was run once outside CI at four corners that the locked three do not cover (``benches/crossed.toml``, ``make crossed``): ss at 1.71 V and 1.14 V hot (slow_hot), ff at the same low rails and -40 C (fast_cold_low), ss transistors with bcs passives and wcs HBTs (slow_passives_fast), and ff transistors with wcs passives and bcs HBTs at the high rails (fast_passives_slow).
    The headroom bench runs each at -40 C and 85 C.
 
-   .. list-table:: Crossed corners on the extracted core (run X2 of the README, after the g5 load and delay resistor changes)
+   .. list-table:: Crossed corners on the extracted core (run X2, after the g5 load and delay resistor changes)
       :header-rows: 1
 
       * - Figure
@@ -335,7 +335,7 @@ Model
 
 Model agreement
    The model's first form gave each comparator its DC transfer, one pole and one delay, fitted to its preamplifier output's delays on ramps of 25 and 100 mV/ns.
-   At tt it read 35.65 dB at 13/128 fs against 34.05 dB on the transistors (run C3), 1.6 dB apart against a limit of 1.5 dB (first attempt, run M1 of the README).
+   At tt it read 35.65 dB at 13/128 fs against 34.05 dB on the transistors (run C3), 1.6 dB apart against a limit of 1.5 dB (first attempt, run M1).
    A converter transient at tt with every preamplifier output and decision saved (run D1) showed where the difference came from.
    The latches decide on the sign of their preamplifier output 30 ps after CLK reaches half of DVDD (7 disagreements in 2,730 decisions at that instant, 36 at the edge), and CLK itself reaches half of DVDD 35 ps after the clock source's edge starts, while the model sampled at the start of the source's edge.
    The model predicted each preamplifier output's zero crossings within 11 ps on average, but with a spread of 8 to 26 ps from crossing to crossing, and the spread was not noise.
@@ -445,7 +445,7 @@ Strap spacing check
 Operating range
 ---------------
 
-The rails move independently, so the fold levels were checked at both split pairings (AVDD 1.89 V with DVDD 1.14 V, AVDD 1.71 V with DVDD 1.26 V) as well as at the corners, at -40 and 85 C, and with the tt, ss and ff process at every pairing (runs L1 to L7 in doc/runs.rst, all on the core's schematic).
+The rails move independently, so the fold levels were checked at both split pairings (AVDD 1.89 V with DVDD 1.14 V, AVDD 1.71 V with DVDD 1.26 V) as well as at the corners, at -40 and 85 C, and with the tt, ss and ff process at every pairing (runs L1 to L7 in the list of runs, all on the core's schematic).
 
 Preamplifier saturation at DVDD 1.14 V
    A preamplifier that takes its whole tail drops about 0.33 V at 85 C, and its HBT bases sit on the fold node, which rode 0.12 to 0.25 V above VCM on the folders' excess PMOS current.

@@ -261,7 +261,7 @@ No limit was eased.
    * - T8
      - A new user meets ``make converter`` failing without ``make layout``, ``make unit`` missing from the README, ``make setup`` needing root unannounced, and a latency of two edges where the bench prints three.
      - minor
-     - Each mended; the runs moved to doc/runs.rst.
+     - Each mended; the runs moved to a list of their own.
      - README commands
    * - T9
      - The model's per-threshold extra delays come from one ramp slope and gave no gain on inputs it never saw.

@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import adc, converter, encoder, thresholds  # noqa: E402
+from measure import adc, encoder, signals, static  # noqa: E402
 from measure.correction import CYCLES, LIMIT, SAMPLES  # noqa: E402
 from measure.data import MeasureError, joined_sweeps, read_table  # noqa: E402
 
@@ -76,20 +76,20 @@ def run_folder(build, bench, corner):
 def converter_record(build):
     """The converter bench's figures at tt and the codes behind its SNDR."""
     table = run_folder(build, "converter", "tt") / "converter.txt"
-    figures = converter.measure(table)
-    columns = read_table(table, ["time", "v(clk)", *converter.CODE_BITS])
+    figures = adc.measure(table)
+    columns = read_table(table, ["time", "v(clk)", *adc.CODE_BITS])
     t = np.array(columns["time"])
     clock = np.array(columns["v(clk)"])
     level = 0.5 * (clock.max() + clock.min())
     edges = adc.rising_edges(t, clock, level)
     period = float(np.median(np.diff(edges)))
     reads = edges[1:] - 0.1 * period
-    codes = adc.sample_bits(t, [np.array(columns[name]) for name in converter.CODE_BITS], reads, level)
-    codes = codes[-converter.RECORD:]
+    codes = adc.sample_bits(t, [np.array(columns[name]) for name in adc.CODE_BITS], reads, level)
+    codes = codes[-adc.RECORD:]
 
     # The codes drawn must be the ones behind the bench's SNDR, or the curves would mislead.
     if abs(adc.sndr_db(codes) - figures["sndr_db"]) > 0.01:
-        raise MeasureError(f"the last {converter.RECORD} codes of {table} do not give the bench's SNDR")
+        raise MeasureError(f"the last {adc.RECORD} codes of {table} do not give the bench's SNDR")
     return figures, codes
 
 
@@ -133,14 +133,14 @@ def mismatch_linearity(build):
             folder = run_folder(build, "thresholds_schematic", f"{corner}_sample_{sample}")
             columns = joined_sweeps(folder / "thresholds", "thresholds", ["vd", *nodes])
             vd = np.array(columns["vd"])
-            signals = thresholds.comparator_inputs(columns)
+            signals = signals.comparator_inputs(columns)
 
             # coverage, monotonic input and every code
             try:
-                thresholds.linearity(vd, signals)
+                static.linearity(vd, signals)
             except MeasureError as error:
                 raise MeasureError(f"{folder}: {error}") from None
-            dnl, _widths, lowest = thresholds.code_widths(vd, signals)
+            dnl, _widths, lowest = static.code_widths(vd, signals)
 
             # INL of each transition against the line through the first and the last
             step = (lowest[-1] - lowest[0]) / 62
@@ -219,23 +219,42 @@ def correction(build):
             f"The points mark {LIMIT} periods.")
 
 
-def frequency(build, table):
+def sweep_points(path):
+    """(fs in MS/s, fin/fs, SNDR) of each point of the make frequency table."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no table at {path}; run make frequency")
+    with open(path, newline="") as table:
+        rows = list(csv.DictReader(table))
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two points")
+    try:
+        return [(float(row["fs_msps"]), int(row["cycles"]) / adc.RECORD, float(row["sndr_db"])) for row in rows]
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def frequency(build, table, sweep):
     ratio, sndr = read_csv(table, ["fin_over_fs", "sndr_db"])
     if ratio[0] <= 0 or ratio[-1] >= 0.5:
         raise MeasureError(f"{table}: fin_over_fs must lie between 0 and Nyquist")
-    figures, codes = converter_record(build)
+    points = sweep_points(sweep)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(ratio, sndr, marker=".", linewidth=0.8, label="model, tt")
-    axes.plot(signal_bin(codes) / len(codes), figures["sndr_db"], marker="s", color="tab:red", linestyle="none",
-              label=f"transistors, extracted core, tt: {figures['sndr_db']:.2f} dB")
+    axes.plot(ratio, sndr, linewidth=0.8, color="tab:gray", label="model, 400 MS/s")
+    for rate, marker, colour in ((400, "s", "tab:blue"), (600, "^", "tab:red")):
+        chosen = sorted((fin, value) for fs, fin, value in points if fs == rate)
+        if chosen:
+            axes.plot(*zip(*chosen), marker=marker, color=colour, linewidth=0.8,
+                      label=f"transistors, extracted core, {rate} MS/s")
+    axes.axhline(33, color="black", linewidth=0.6, linestyle=":")
     axes.set_xlabel("fin / fs")
     axes.set_ylabel("SNDR (dB)")
     axes.set_xlim(0, 0.5)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="lower left")
     save(figure, "frequency.png")
-    return (f"SNDR of the real-number model at tt against input frequency, "
-            f"with the converter on transistors at {signal_bin(codes)}/{len(codes)} fs.")
+    return (f"SNDR at tt against input frequency: the converter on transistors at {len(points)} points "
+            f"of make frequency, and the real-number model at 400 MS/s.")
 
 
 def main(argv):
@@ -244,6 +263,8 @@ def main(argv):
                         help="output folder of signoff run (default build/signoff/pigeon_gray)")
     parser.add_argument("frequency", nargs="?", type=Path,
                         help="model SNDR against fin/fs (default: the agreement bench's frequency.csv at tt)")
+    parser.add_argument("--sweep", type=Path, default=ROOT / "build/frequency.csv",
+                        help="transistor SNDR against fin from make frequency (default build/frequency.csv)")
     args = parser.parse_args(argv)
     if args.frequency is None:
         args.frequency = args.build / "spec/agreement/tt/frequency.csv"
@@ -253,7 +274,7 @@ def main(argv):
         "dnl.png and inl.png": lambda: dnl_and_inl(args.build),
         "fold.png": lambda: fold(args.build),
         "correction.png": lambda: correction(args.build),
-        "frequency.png": lambda: frequency(args.build, args.frequency),
+        "frequency.png": lambda: frequency(args.build, args.frequency, args.sweep),
     }
     failed = 0
     for name, draw in plots.items():

@@ -49,6 +49,9 @@ The README and the documents name the run behind each figure, and the table belo
    * - C3
      - ``.ci/run`` with an empty HOME on a clean clone of that commit beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 20 of 29 spec items passed, every failing item in the pending list), exit 0
      - the same commit; later commits change only documents, the layout picture and the pending list's reasons
+   * - K5
+     - an AC run at 100 MHz of one npn13G2 with Nx=8 against eight with Nx=1, base at 0 V and collector at 1.25 V, tt (outside CI)
+     - the kit's models
    * - M1
      - ``signoff sim signoff/pigeon_gray.toml correction --corner tt``, and at fast_hot, with the model's first form (one pole and one delay a comparator), and that model on the agreement record in Icarus (outside CI)
      - the working tree of the model's first form, on commit "Name the run behind the PU margin and QP capacitance figures"
@@ -94,6 +97,9 @@ The README and the documents name the run behind each figure, and the table belo
    * - W1
      - ``signoff run signoff/core.toml`` on a trial layout with every tail as one 70 um finger and every source side as four to eight wide fingers (outside the project's history)
      - commit "Fold-node levels ..." with the trial layout
+   * - K5
+     - an AC run at 100 MHz of one npn13G2 with Nx=8 against eight with Nx=1, base at 0 V and collector at 1.25 V, tt (outside CI)
+     - the kit's models
    * - M1
      - ``signoff sim signoff/pigeon_gray.toml thresholds_schematic --corner fast_hot --samples 48``, the seeds of CI
      - commit "I folder sources 74 PU a side for the XQS pair"

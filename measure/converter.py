@@ -4,8 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-# doc/plots.py still reads CODE_BITS and RECORD from this module
-from .adc import CODE_BITS, RECORD, measure  # noqa: F401
+from .adc import measure
 from .data import MeasureError
 
 

@@ -29,7 +29,7 @@ PERIOD = 2.5e-9
 FIRST_EDGE = 2 * PERIOD + 15e-12
 
 # The input is read at the rising CLK edge plus the aperture delay fitted at tt (run S1 in
-# doc/runs.rst), where the decision sees it through the folders and the ring.
+# the list of runs), where the decision sees it through the folders and the ring.
 APERTURE = -590e-12
 # decisions are read just before the next edge
 READ_DELAY = 2.0e-9

@@ -7,10 +7,6 @@ from pathlib import Path
 from . import static
 from .data import MeasureError
 
-# doc/plots.py still reads these from this module
-from .signals import comparator_inputs  # noqa: F401
-from .static import code_widths, linearity  # noqa: F401
-
 
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))

@@ -65,15 +65,18 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The core is drawn b
 | Block | Contents | Current at tt |
 |---|---|---|
 | `ladder` | 12 rppd segments of 50 ohm between VREFP = 1.65 V and VREFN = 1.05 V | 1.0 mA from the references |
-| `folder_g5`, `folder_g4`, `folder_oor` | cross-coupled quads at 0, +-200 and +-400 mV, single-instance devices, constant current on the even ones | 0.75 to 0.8 mA each |
-| `core` (drawn) | `folder_q` and `folder_i` (6 and 7 quads with a dummy at each end, eight separate instances a device, constant current on Q), the `interpolator` ring from Q to -I to -Q to I, and the four Q and I delay resistors | 2.45 and 2.8 mA |
-| `preamp` | two npn13G2 pairs on rppd loads to DVDD, tails weighted for the comparators next to Q and I | 0.27 mA each, 21 in all |
+| `folder_g5`, `folder_g4`, `folder_oor` | cross-coupled quads at 0, +-200 and +-400 mV, single-instance devices, constant current on the even ones; g5 load 90 ohm, g4 and oor 250 ohm | 0.75 to 0.8 mA each |
+| `core` (drawn) | `folder_q` and `folder_i` (6 and 7 quads with a dummy at each end that copies its inner pair, eight separate instances a device, constant current on Q in two halves that follow VINP and VINN, slope compensation pairs on I), the `interpolator` ring from Q to -I to -Q to I, and the four Q and I delay resistors | 2.45 and 3.15 mA |
+| `fold_cm` | common-mode loop: senses the mean of QP, QN, IP and IN and sets PQ, the gate of the Q and I sources, so that their loads carry no mean current | 0.13 mA |
+| `preamp` | two npn13G2 pairs on rppd loads to DVDD, tails weighted for the comparators next to Q and I, half the tail bled in from AVDD | 0.25 mA each, 21 in all |
 | `latch` | sg13_lv StrongARM, buffers and NAND SR latch | about 0.07 mW each at 400 MHz |
-| `bias` | delta-VBE PTAT cell with start-up, NBIAS and PBIAS mirrors, VCM follower | 0.38 mA |
-| `frontend` | ladder, bias, folders, core, the 21 preamplifiers and the averaging ring over the 16 fine preamplifier outputs | |
+| `bias` | delta-VBE PTAT cell with start-up, NBIAS and PBIAS mirrors, VCM follower regulated to REF (TAP4, 1.25 V) | 0.42 mA |
+| `frontend` | ladder, bias, folders, core and its common-mode loop, the 21 preamplifiers and the averaging ring over the 16 fine preamplifier outputs | |
 | `converter` | the analog top: front end and the 21 latches | |
 
-Every folder output has a PMOS source from AVDD that carries a little more than its mean collector current, and an rppd load to VCM (about 1.30 V), so the loads carry only the fold signal.
+Every folder output has a PMOS source from AVDD and an rppd load to VCM, which a loop in the bias cell holds at TAP4 (1.25 V).
+The coarse folders' sources carry a little more than their mean collector current, and a second loop sets the Q and I sources so that their loads carry no mean current, so the fold nodes sit at 1.25 V at every corner and rail pairing.
+That level keeps every folder and preamplifier HBT within 0.4 V of forward base-collector bias with the rails apart (AVDD 1.89 V with DVDD 1.14 V, and 1.71 V with 1.26 V), because each preamplifier takes half its tail from AVDD and so drops only half as far below DVDD.
 Tails are whole multiples of the unit NU (sg13_lv_nmos 10u/2u, 25 uA at 27 C, PTAT), sources of the unit PU (sg13_lv_pmos 10u/0.5u).
 The DC thresholds are taken on the front end, because the latches take no part in them.
 
