@@ -257,9 +257,11 @@ XTC2 ec2 NBIAS VSS VSS sg13_lv_nmos w=69.02u l=2u ng=7 m=1 as=14.59p ad=14.59p p
 XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=580u l=0.5u ng=58 m=1 as=111.7p ad=110.2p ps=612.34u pd=602.04u
 XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=580u l=0.5u ng=58 m=1 as=111.7p ad=110.2p ps=612.34u pd=602.04u
 
-* loads to VCM, 1.2 kohm
-XRP OUTP VCM VSS rppd w=2u l=9.03u b=0
-XRN OUTN VCM VSS rppd w=2u l=9.03u b=0
+* loads to VCM, 1.1 kohm
+* 1.2 kohm left the fold 675 ps behind the input at slow_cold once the I outputs carried
+* the XQS pair and eight more source fingers; the swing keeps 20 mV over its row.
+XRP OUTP VCM VSS rppd w=2u l=8.28u b=0
+XRN OUTN VCM VSS rppd w=2u l=8.28u b=0
 
 .ends folder_q
 
@@ -547,9 +549,9 @@ XTS2 es2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.
 XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=740u l=0.5u ng=74 m=1 as=142.2p ad=140.6p ps=779.7u pd=768.1u
 XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=740u l=0.5u ng=74 m=1 as=142.2p ad=140.6p ps=779.7u pd=768.1u
 
-* loads to VCM, 1.2 kohm
-XRP OUTP VCM VSS rppd w=2u l=9.03u b=0
-XRN OUTN VCM VSS rppd w=2u l=9.03u b=0
+* loads to VCM, 1.1 kohm
+XRP OUTP VCM VSS rppd w=2u l=8.28u b=0
+XRN OUTN VCM VSS rppd w=2u l=8.28u b=0
 
 .ends folder_i
 

@@ -6,7 +6,7 @@ array set size {
     tail_offset {w 69.02 l 2 ng 7}
     source_q {w 580 l 0.5 ng 58}
     source_i {w 740 l 0.5 ng 74}
-    load     {w 2 l 9.03}
+    load     {w 2 l 8.28}
     delay    {w 1 l 7.1}
     ring     {w 2}
 }
