@@ -20,6 +20,7 @@ MODEL_SOURCES = ["rtl/correction.sv", "model/converter_model.sv"]
 FAST_SLOPE = 50e6
 RAMP_START = 3.2e-9
 GRID = 5e-12
+SPREAD_RESOLUTION = 1e-12
 LONGEST_POLE = 2e-9
 IN_RANGE = 0.405
 STEADY = 1e-9
@@ -112,6 +113,10 @@ def fit(grid, vd, along, levels, measured):
     target = delays[~fast].mean() - delays[fast].mean()
 
     def lags(tau):
+        # Without a pole the transfer crosses with the input, and a search for the crossing
+        # that follows could land on the next one when rounding puts it a hair early.
+        if tau == 0:
+            return np.zeros(len(times))
         model_times, model_delays, _ = delays_of(grid, vd, pole(along, tau), levels)
         if len(model_times) != len(times) or np.max(np.abs(model_times - times)) > GRID:
             raise MeasureError("the model's crossings do not pair with the measured ones")
@@ -125,8 +130,9 @@ def fit(grid, vd, along, levels, measured):
             return np.inf
         return lag[~fast].mean() - lag[fast].mean() - target
 
-    # no slope dependence to explain, so no pole
-    if target <= 0:
+    # No slope dependence to explain, so no pole. Below a picosecond the spread is the
+    # crossings' interpolation, which no pole can fit, and the search would run to its end.
+    if target <= SPREAD_RESOLUTION:
         tau = 0.0
     else:
         low, high = 0.0, LONGEST_POLE

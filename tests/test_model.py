@@ -45,6 +45,17 @@ def test_fit_finds_pole_and_delay(tau, delay):
     assert np.max(np.abs(residuals)) < 5e-12
 
 
+def test_fit_without_slope_dependence_has_no_pole():
+    grid, vd = ramps()
+    levels = np.array([-0.2, 0.0, 0.2]) + 8 * LSB
+    shifted = np.interp(grid - 130e-12, grid, vd)
+    measured = model_blocks.delays_of(grid, vd, fine_transfer(shifted), levels)
+    found_tau, found_delay, residuals = model_blocks.fit(grid, vd, fine_transfer(vd), levels, measured)
+    assert found_tau == 0
+    assert found_delay == pytest.approx(130e-12, abs=5e-12)
+    assert np.max(np.abs(residuals)) < 5e-12
+
+
 def test_crossing_extras_split_threshold_and_direction():
     grid, vd = ramps()
     levels = np.array([-0.1, 0.1])
