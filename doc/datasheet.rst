@@ -174,6 +174,51 @@ CI holds the same limits at the locked corners and at both split pairings on the
 
 Every NU tail keeps at least 0.163 V of VDS over its saturation voltage in the same sweeps, at -40 C, where the HBTs' VBE is largest, and no HBT sees more than 1.23 V from collector to emitter.
 
+The whole converter at the harder split pairing, AVDD 1.89 V and DVDD 1.14 V at 85 C on the fast_hot process, reads 34.72 dB at 13/128 fs with a largest code error of 1 LSB, a fold delay of 567 ps and 39.3 mW (``make split``, run F2, extracted core).
+
+Input frequency
+~~~~~~~~~~~~~~~
+
+The fold multiplies the input frequency about four times at full scale, and the Q and I nodes hold their state for about 0.6 ns, so the fine path loses its zero crossings as the input gets faster.
+
+.. list-table:: SNDR against input frequency, tt, extracted core, 128 samples (``make frequency``, run F2)
+   :header-rows: 1
+
+   * - Rate
+     - fin
+     - SNDR
+     - Largest code error
+   * - 400 MS/s
+     - 13/128 fs (40.6 MHz)
+     - 34.38 dB
+     - 1 LSB
+   * - 400 MS/s
+     - 21/128 fs (65.6 MHz)
+     - 30.14 dB
+     - 2 LSB
+   * - 400 MS/s
+     - 37/128 fs (115.6 MHz)
+     - 21.76 dB
+     - 4 LSB
+   * - 400 MS/s
+     - 61/128 fs (190.6 MHz)
+     - 10.67 dB
+     - 27 LSB
+   * - 600 MS/s
+     - 13/128 fs (60.9 MHz)
+     - 30.66 dB
+     - 1 LSB
+   * - 600 MS/s
+     - 61/128 fs (285.9 MHz)
+     - 3.35 dB
+     - 50 LSB
+
+The converter holds 33 dB only up to about 50 MHz at 400 MS/s, far below Nyquist, and the faster fold and the track-and-hold mode are the work that follows.
+
+.. figure:: frequency.png
+
+   SNDR at tt against input frequency: the converter on transistors with the extracted core at 400 and 600 MS/s (``make frequency``, run F2), and the real-number model at 400 MS/s (agreement bench, run C6).
+
 Planted faults
 ~~~~~~~~~~~~~~
 
@@ -512,9 +557,7 @@ The same bench sweeps the model from 13/128 fs to just below Nyquist, 1024 sampl
 In the model the loss comes from the comparators' poles and delays, which differ from comparator to comparator and with the input's slope, so their timing errors cost more of an LSB as the slope grows.
 It falls 3 dB below its value at 105/1024 fs (34.6 dB) near 0.14 fs (56 MHz at 400 MS/s), which an oscilloscope user can take as the resolution bandwidth, and reads 8.7 dB just below Nyquist.
 
-.. figure:: frequency.png
-
-   SNDR against input frequency from the model at tt, with the transistor converter at 13/128 fs (run C4).
+The curve is drawn with the transistor sweep under Results.
 
 Correction stage implementation
 -------------------------------
@@ -648,7 +691,7 @@ Results
    * - LVS, Magic extraction against ``cells/core.spice``
      - matched
    * - Area
-     - 129,781 um^2 (733 um x 177 um)
+     - 129,232 um^2
    * - Wiring capacitance, all nets
      - 4.30 pF
    * - Planted fault (tests/faults/core_wrong_net.patch)
@@ -664,16 +707,16 @@ The row on the core alone is the smaller of the peak Q and I folds, from a DC sw
      - I peak
      - Limit
    * - tt
-     - 99.5 mV
-     - 94.1 mV
+     - 96.2 mV
+     - 91.2 mV
      - at least 60 mV
    * - slow_cold
-     - 106.4 mV
-     - 99.6 mV
+     - 102.9 mV
+     - 96.5 mV
      - at least 60 mV
    * - fast_hot
-     - 84.4 mV
-     - 80.5 mV
+     - 81.6 mV
+     - 78.1 mV
      - at least 60 mV
 
 These are from run C6. The bench biases the core's sources from PBIAS without the fold loop, so its fold nodes sit where the open-loop excess puts them.

@@ -345,6 +345,11 @@ Model agreement
    The third form kept one pole and one delay per comparator, and added the latches' sampling instant from a latch block run (69 ps after the source's edge starts at tt) and an extra delay for each threshold and direction from the fast ramp.
    It reads 33.83 dB against 34.05 dB, 0.22 dB apart (run A1).
 
+Model fit on a comparator that does not lag with slope
+   With the g4 and oor loads at 250 ohm, those comparators lagged the input by the same 135 ps on both ramps.
+   The fit then looked for a pole that explains no spread at all: with none, the DC transfer crossed with the input and rounding put some crossings a hair early, and with a tiny spread the search ran to the end of its window, so the agreement bench stopped on "no crossing within 1.5 ns" (a run of the agreement bench at tt outside CI).
+   A comparator whose delays differ by 1 ps or less between the slopes now gets no pole, and its delay is its mean lag.
+
 Delay sweep at zero delay
    The correction bench's delay under test is the whole coarse-to-fine delay, so its zero is where QF and IF see the input at the same instant as the fine comparators.
    The blocks themselves have about 0.08 periods of it (190 ps at tt, the fine comparators' mean delay on the slow ramp less that of QF and IF), so the coarse comparators are shifted by the delay under test less that.

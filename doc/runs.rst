@@ -102,7 +102,13 @@ The README and the documents name the run behind each figure, and the table belo
      - the kit's models
    * - M1
      - ``signoff sim signoff/pigeon_gray.toml thresholds_schematic --corner fast_hot --samples 48``, the seeds of CI
-     - commit "I folder sources 74 PU a side for the XQS pair"
+     - commit "Q and I loads 1.1 kohm"
+   * - M2
+     - ``signoff sim signoff/pigeon_gray.toml thresholds_schematic --corner tt,slow_cold --samples 16``, the seeds of CI
+     - the same commit
+   * - F2
+     - ``make frequency`` and ``make split``, run side by side (outside CI)
+     - the same commit
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.

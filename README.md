@@ -24,39 +24,50 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | Value | View | Corner | Run |
 |---|---|---|---|---|---|
-| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB | 34.05 / 34.53 / 34.11 dB | extracted | tt / slow_cold / fast_hot | C4 |
-| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C4 |
-| Aperture delay (fitted, printed) | | -773 / -813 / -727 ps | extracted | tt / slow_cold / fast_hot | C4 |
-| Fold delay, slowest crossing (own row) | at most 670 ps, the figure reached; the plan's budget is 370 ps | 625 / 655 / 600 ps, over the plan's budget | extracted | tt / slow_cold / fast_hot | C4 |
-| Fold delay spread with input slope | the plan's budget is 35 ps | 111 / 117 / 116 ps | extracted | tt / slow_cold / fast_hot | C4 |
-| Power, AVDD, DVDD and references | at most 32 mW | 25.4 mW | extracted | tt | C4 |
-| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0.18 / 0 / -0.28 dB | extracted | tt / slow_cold / fast_hot | C4 |
-| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 3.0 dB, unmet | extracted | tt | C4 |
-| Largest DNL, 16 seeds | at most 0.5 LSB | 0.571 / 0.493 / 0.768 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C4 |
-| Midscale transition, 16 seeds | within 1 LSB | -1.11 to 0.39 / -0.75 to 0.35 / -1.56 to 0.45 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C4 |
-| Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C4 |
-| Largest DNL, 16 seeds, core's schematic (own row) | at most 0.5 LSB | 0.309 / 0.285 / 0.401 LSB | schematic | tt / slow_cold / fast_hot | C4 |
-| Midscale transition, 16 seeds, core's schematic (own row) | within 1 LSB | -0.39 to 0.39 / -0.28 to 0.27 / -0.59 to 0.55 LSB | schematic | tt / slow_cold / fast_hot | C4 |
-| Missing codes, 16 seeds, core's schematic (own row) | none | none | schematic | tt / slow_cold / fast_hot | C4 |
-| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.098 / 0.130 / 0.097 LSB | extracted | tt / slow_cold / fast_hot | C4 |
-| Comparator noise, an estimate from .noise | | 0.020 LSB rms | extracted | tt | C4 |
-| Largest VCE, -40 and 85 C | at most 1.5 V | 1.15 / 1.09 / 1.23 V | extracted | tt / slow_cold / fast_hot | C4 |
-| Largest folder base-collector forward bias (own row) | at most 0.4 V | 0.357 / 0.394 / 0.380 V | extracted | tt / slow_cold / fast_hot | C4 |
-| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C4 |
-| Logic bench: failures, codes walked, unknown outputs after reset | 0, 16, 0 | 0, 16, 0 | RTL | | C4 |
-| Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV) | clean, matched | clean, matched, 97.0 / 103.7 / 82.5 mV | extracted | tt / slow_cold / fast_hot | C4 |
-| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | 0 / 0 / 0 dB | model | tt / slow_cold / fast_hot | C4 |
-| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | 21.97 / 21.79 / 21.83 dB | model | tt / slow_cold / fast_hot | C4 |
-| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | 2.5 / 2.5 / 2.5 periods | model | tt / slow_cold / fast_hot | C4 |
-| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | 33.83 dB against 34.05 dB, 0.22 dB apart | model, extracted | tt | C4 |
-| Model known-answer checks (own row) | none failed | none failed | model | tt / slow_cold / fast_hot | C4 |
-| Correction stage in the stock flow: route and antenna violations | none | none | routed | | C4 |
-| Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | 0.327 ns (slow), 0.094 ns (fast) | routed | slow and fast Liberty | C4 |
+| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB; the plan's budget is 35 dB | 34.38 / 34.02 / 34.72 dB | extracted | tt / slow_cold / fast_hot | C6 |
+| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C6 |
+| Aperture delay (fitted, printed) | | -789 / -824.5 / -728.5 ps | extracted | tt / slow_cold / fast_hot | C6 |
+| Fold delay, slowest crossing (own row) | at most 670 ps; the plan's budget is 450 to 540 ps | 613 / 659 / 566 ps | extracted | tt / slow_cold / fast_hot | C6 |
+| Fold delay spread with input slope (printed) | | 116 / 148 / 90 ps | extracted | tt / slow_cold / fast_hot | C6 |
+| Power, AVDD, DVDD and references | at most 32 mW; the plan's budget is 31 mW | 28.66 mW | extracted | tt | C6 |
+| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | SUPPLY | extracted | tt / slow_cold / fast_hot | C6 |
+| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | STRETCH dB, unmet | extracted | tt | C6 |
+| Largest DNL, 16 seeds | at most 0.5 LSB | EXTDNL LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C6 |
+| Midscale transition, 16 seeds | within 1 LSB | EXTMID LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C6 |
+| Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C6 |
+| Largest DNL, core's schematic (own rows) | at most 0.5 LSB | 0.330 (16 seeds, tt and slow_cold) / 0.515 LSB (48 seeds, fast_hot), unmet at fast_hot by sample 37 | schematic | tt and slow_cold / fast_hot | C6 |
+| Midscale transition, core's schematic (own rows) | within 1 LSB | -0.464 to 0.395 (16 seeds, tt and slow_cold) / -0.708 to 0.817 LSB (48 seeds, fast_hot) | schematic | tt and slow_cold / fast_hot | C6 |
+| Midscale sample sigma, 48 seeds, core's schematic (own row) | at most 0.27 LSB | 0.360 LSB, unmet | schematic | fast_hot | C6 |
+| Missing codes, core's schematic (own rows) | none | none | schematic | every corner | C6 |
+| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.098 / 0.133 / 0.087 LSB | extracted | tt / slow_cold / fast_hot | C6 |
+| Comparator noise, an estimate from .noise | | 0.021 LSB rms | extracted | tt | C6 |
+| Largest VCE, -40 and 85 C | at most 1.5 V | 1.11 / 0.99 / 1.23 V | extracted | tt / slow_cold / fast_hot | C6 |
+| Largest folder base-collector forward bias, -40 and 85 C (own row) | at most 0.4 V | 0.365 / 0.363 / 0.368 V | extracted | tt / slow_cold / fast_hot | C6 |
+| Largest preamplifier base-collector forward bias, -40 and 85 C (own row) | at most 0.4 V | 0.297 / 0.356 / 0.238 V | extracted | tt / slow_cold / fast_hot | C6 |
+| The same with AVDD 1.89 V and DVDD 1.14 V (own rows) | at most 0.4 V | folders 0.368 V, preamplifiers 0.356 V | extracted | fast_hot | C6 |
+| The same with AVDD 1.71 V and DVDD 1.26 V (own rows) | at most 0.4 V | folders 0.363 V, preamplifiers 0.238 V | extracted | slow_cold | C6 |
+| Smallest tail margin over VDSAT, -40 and 85 C (own row) | at least 0.1 V | 0.164 / 0.164 / 0.163 V | extracted | tt / slow_cold / fast_hot | C6 |
+| Peaking of the fold-level loop, -40 and 85 C (own row) | at most 1 dB | 0.29 / 0 / 0.85 dB | extracted | tt / slow_cold / fast_hot | C6 |
+| Peaking of the VCM loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0 dB | schematic (bias cell) | tt / slow_cold / fast_hot | C6 |
+| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C6 |
+| Logic bench: failures, codes walked, unknown outputs after reset | 0, 16, 0 | LOGIC | RTL | | C6 |
+| Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV) | clean, matched | clean, matched, 91.2 / 96.5 / 78.1 mV | extracted | tt / slow_cold / fast_hot | C6 |
+| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | CORR dB | model | tt / slow_cold / fast_hot | C6 |
+| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | UNCORR dB | model | tt / slow_cold / fast_hot | C6 |
+| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | FALL periods | model | tt / slow_cold / fast_hot | C6 |
+| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | AGREE | model, extracted | tt | C6 |
+| Model known-answer checks (own row) | none failed | KNOWN | model | tt / slow_cold / fast_hot | C6 |
+| Correction stage in the stock flow: route and antenna violations | none | ROUTE | routed | | C6 |
+| Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | SLACK | routed | slow and fast Liberty | C6 |
 
-Every mismatch sample ran: 48 of 48 in each of the thresholds benches, with no transient operating point.
+Outside CI, the converter bench at AVDD 1.89 V, DVDD 1.14 V, 85 C on the fast_hot process (``make split``, run F2) gave 34.72 dB with a largest code error of 1 LSB, and the SNDR against input frequency (``make frequency``, run F2) is in the datasheet.
+Every mismatch sample ran, with no transient operating point.
 The mismatch rows on the extracted core are unmet because signoff's extraction joins the eight separate npn13G2 instances of each matched device into one device with one area draw, which overstates the HBT offsets by about 2.8 times.
-They stand in the pending list with a reason that starts with 'tool:', and the own rows on the core's schematic hold the same limits over the same seeds.
-The design notes give the error budget behind the resizing, why the fold stays slower than the plan's budget, and how the Q and I delay resistors were set to level the comparators' delays.
+They stand in the pending list with a reason that starts with 'tool:', and the own rows on the core's schematic hold the same limits over the same seeds, with 48 seeds at fast_hot.
+Those rows show the spread that the next resizing has to cut: one fast_hot sample of 48 misses the DNL limit, and the midscale sigma is 0.36 LSB against the 0.27 LSB that keeps three sigma inside 1 LSB.
+The design notes give the error budget behind the sizes, the fold levels over the operating range, and why the fold stays slower than the plan's budget.
+
+CI_TIME
 
 ## Blocks
 
