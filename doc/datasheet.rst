@@ -222,7 +222,7 @@ The converter holds 33 dB only up to about 50 MHz at 400 MS/s, far below Nyquist
 Planted faults
 ~~~~~~~~~~~~~~
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, and each was caught in run C4.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, and each was caught in run C6.
 
 .. list-table::
    :header-rows: 1
@@ -232,10 +232,10 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
      - Caught by
    * - ``g4_offset_current_missing.patch``
      - folder_g4 without its offset current, so its fold never crosses zero; the correction bench's block run passes its transfer into the model
-     - row correction: 1.55 to 1.58 dB at the three corners, with the model's zero-delay SNDR at 0.75 to 0.80 dB
+     - row correction: 1.54 to 1.62 dB at the three corners
    * - ``bias_no_kick.patch``
      - the bias cell's start-up device left out
-     - row startup: 69.83 us at slow_cold
+     - row startup: 69.86 us at slow_cold
    * - ``core_wrong_net.patch`` (configuration core)
      - a quad base joined to the wrong tap in the layout script
      - LVS
@@ -297,24 +297,24 @@ The ones below describe the blocks of the first cut (four instances on the Q and
 Curves
 ------
 
-The curves are made by ``doc/plots.py`` from the run folders of run C4 (``python3 doc/plots.py build/signoff/pigeon_gray`` in the CI clone).
+The curves are made by ``doc/plots.py`` from the run folders of run C6 (``python3 doc/plots.py build/signoff/pigeon_gray`` in the CI clone, with ``--sweep`` naming the table of ``make frequency`` from run F2).
 The correction and frequency curves sit with the model's sections below.
 
 .. figure:: spectrum.png
 
-   Output spectrum at 400 MS/s, fin = 13/128 fs, 128 samples, tt, extracted core (run C4).
+   Output spectrum at 400 MS/s, fin = 13/128 fs, 128 samples, tt, extracted core (run C6).
 
 .. figure:: dnl.png
 
-   DNL from the comparator thresholds over mismatch seeds 1 to 16 at tt, slow_cold and fast_hot, front end with the core's schematic (bench thresholds_schematic, run C4).
+   DNL from the comparator thresholds over mismatch seeds 1 to 16 at tt, slow_cold and fast_hot, front end with the core's schematic (bench thresholds_schematic, run C6).
 
 .. figure:: inl.png
 
-   INL from the same thresholds against the end-point line (run C4).
+   INL from the same thresholds against the end-point line (run C6).
 
 .. figure:: fold.png
 
-   Q and I folds with the interpolator ring attached, tt, extracted core, no mismatch (run C4).
+   Q and I folds with the interpolator ring attached, tt, extracted core, no mismatch (run C6).
 
 Dynamic thresholds
 ------------------
@@ -462,7 +462,7 @@ The correction bench runs the model at each corner over a coarse-to-fine delay f
 Zero delay is where QF and IF see the input at the same instant as the fine comparators.
 The blocks themselves put the fine path 184 to 197 ps (0.07 to 0.08 periods) behind QF and IF (the mean delay of the fine comparators on the slow ramp less that of QF and IF), so the design sits near the start of the sweep.
 
-.. list-table:: Correction bench, real-number model (run C4)
+.. list-table:: Correction bench, real-number model (run C6)
    :header-rows: 1
 
    * - Figure
@@ -471,9 +471,9 @@ The blocks themselves put the fine path 184 to 197 ps (0.07 to 0.08 periods) beh
      - fast_hot
      - Limit
    * - Corrected SNDR at zero delay
-     - 37.74 dB
-     - 37.58 dB
-     - 37.64 dB
+     - 37.67 dB
+     - 37.35 dB
+     - 37.76 dB
      - 
    * - Largest change of the corrected SNDR up to 2.3 periods (row correction)
      - 0 dB
@@ -481,44 +481,44 @@ The blocks themselves put the fine path 184 to 197 ps (0.07 to 0.08 periods) beh
      - 0 dB
      - at most 0.5 dB
    * - Uncorrected SNDR at 2.3 periods
-     - 15.77 dB
-     - 15.79 dB
+     - 15.76 dB
+     - 15.73 dB
      - 15.81 dB
      - 
    * - Loss of the uncorrected SNDR at 2.3 periods (row uncorrected)
-     - 21.97 dB
-     - 21.79 dB
-     - 21.83 dB
+     - 21.91 dB
+     - 21.63 dB
+     - 21.95 dB
      - at least 10 dB
    * - First delay at which the corrected SNDR falls by 0.5 dB
      - 2.5 periods
-     - 2.5 periods
+     - 2.4 periods
      - 2.5 periods
      - bound 2.40 periods
    * - Coarse-to-fine delay of the blocks
-     - 190 ps
-     - 197 ps
-     - 184 ps
+     - 167 ps
+     - 180 ps
+     - 151 ps
      - 
    * - Comparator poles, fine
-     - 761 to 824 ps
-     - 799 to 916 ps
-     - 712 to 754 ps
+     - 745 to 840 ps
+     - 800 to 936 ps
+     - 686 to 757 ps
      - 
-   * - Comparator poles, coarse (shortest on G5R, G4R and in range, longest on QF and IF)
-     - 87 to 835 ps
-     - 76 to 940 ps
-     - 51 to 756 ps
+   * - Comparator poles, coarse (none on G5R, G4R and in range, longest on QF and IF)
+     - 0 to 851 ps
+     - 0 to 968 ps
+     - 0 to 756 ps
      - 
    * - Comparator delays
-     - -32 to 242 ps
-     - -9 to 270 ps
-     - -44 to 215 ps
+     - 46 to 253 ps
+     - 4 to 286 ps
+     - 37 to 214 ps
      - 
    * - Largest extra delay of a threshold and direction
-     - 40 ps
-     - 50 ps
-     - 35 ps
+     - 51 ps
+     - 64 ps
+     - 41 ps
      - 
    * - Latch sampling instant after the clock source's edge starts
      - 69 ps
@@ -531,31 +531,33 @@ The blocks themselves put the fine path 184 to 197 ps (0.07 to 0.08 periods) beh
      - 0
      - none (own row)
 
-The corrected SNDR does not move at all up to 2.4 periods, because every sample whose coarse and fine decisions straddle a quadrant is put right.
-It first falls by more than 0.5 dB at 2.5 periods, beside the bound fin x delay <= 1/(8 pi) of 2.40 periods from Kobayashi et al., "Error Correction Algorithm for Folding/Interpolation ADC" (section VI), whose simulations in section VII show the same.
+The corrected SNDR does not move at all up to 2.3 periods, because every sample whose coarse and fine decisions straddle a quadrant is put right.
+It first falls by more than 0.5 dB at 2.4 periods at slow_cold and at 2.5 periods at tt and fast_hot, beside the bound fin x delay <= 1/(8 pi) of 2.40 periods from Kobayashi et al., "Error Correction Algorithm for Folding/Interpolation ADC" (section VI), whose simulations in section VII show the same.
 The uncorrected code takes g5, g4 and g3 straight from G5R, G4R and QF and loses more than 21 dB at 2.3 periods.
+G5R, G4R and the in-range comparator lag the input by the same 96 to 136 ps on both ramps, since their folders load 90 and 250 ohm, so the model gives them a delay and no pole.
 
 .. figure:: correction.png
 
-   Corrected (solid) and uncorrected (dotted) SNDR against the coarse-to-fine delay from the model at each corner (run C4).
+   Corrected (solid) and uncorrected (dotted) SNDR against the coarse-to-fine delay from the model at each corner (run C6).
 
 The agreement bench runs the transistor converter (extracted core, correction co-simulated) and the model on the same 13/128 fs record at tt.
 
-.. list-table:: Agreement at tt, 400 MS/s, fin = 13/128 fs, 128 samples (run C4)
+.. list-table:: Agreement at tt, 400 MS/s, fin = 13/128 fs, 128 samples (run C6)
    :header-rows: 1
 
    * - View
      - SNDR
    * - Transistors, extracted core, correction co-simulated
-     - 34.05 dB
+     - 34.38 dB
    * - Real-number model
-     - 33.83 dB
+     - 34.45 dB
    * - Difference (row model_agreement, at most 1.5 dB)
-     - 0.22 dB
+     - 0.07 dB
 
 The same bench sweeps the model from 13/128 fs to just below Nyquist, 1024 samples for each frequency.
 In the model the loss comes from the comparators' poles and delays, which differ from comparator to comparator and with the input's slope, so their timing errors cost more of an LSB as the slope grows.
-It falls 3 dB below its value at 105/1024 fs (34.6 dB) near 0.14 fs (56 MHz at 400 MS/s), which an oscilloscope user can take as the resolution bandwidth, and reads 8.7 dB just below Nyquist.
+It falls 3 dB below its value at 105/1024 fs (34.4 dB) near 0.14 fs (57 MHz at 400 MS/s), which an oscilloscope user can take as the resolution bandwidth, and reads 8.8 dB just below Nyquist (run C6).
+The transistors at 21, 37 and 61/128 fs read 30.1, 21.8 and 10.7 dB (run F2), against the model's 30.2, 22.7 and 9.3 dB at the nearest points of its sweep.
 
 The curve is drawn with the transistor sweep under Results.
 
@@ -568,7 +570,7 @@ The decisions arrive 0.167 ns after the edge at the earliest and 0.8 ns at the l
 The outputs leave the acquisition memory 0.5 ns for its setup time and hold 0.2 ns past the edge.
 rst_n is asynchronous: its path is bounded to one period and its removal check is dropped, because a release that the registers see on different edges only spoils the first codes.
 
-.. list-table:: Routed correction stage (run C4)
+.. list-table:: Routed correction stage (run C6)
    :header-rows: 1
 
    * - Figure

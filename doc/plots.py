@@ -133,14 +133,14 @@ def mismatch_linearity(build):
             folder = run_folder(build, "thresholds_schematic", f"{corner}_sample_{sample}")
             columns = joined_sweeps(folder / "thresholds", "thresholds", ["vd", *nodes])
             vd = np.array(columns["vd"])
-            signals = signals.comparator_inputs(columns)
+            inputs = signals.comparator_inputs(columns)
 
             # coverage, monotonic input and every code
             try:
-                static.linearity(vd, signals)
+                static.linearity(vd, inputs)
             except MeasureError as error:
                 raise MeasureError(f"{folder}: {error}") from None
-            dnl, _widths, lowest = static.code_widths(vd, signals)
+            dnl, _widths, lowest = static.code_widths(vd, inputs)
 
             # INL of each transition against the line through the first and the last
             step = (lowest[-1] - lowest[0]) / 62

@@ -109,6 +109,9 @@ The README and the documents name the run behind each figure, and the table belo
    * - F2
      - ``make frequency`` and ``make split``, run side by side (outside CI)
      - the same commit
+   * - C6
+     - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 38 of 42 spec items passed, the four failing ones in the pending list, and 3 of 3 planted faults caught), exit 0, 3267 s and 330 CPU-minutes
+     - commit "Pending list for the new rows, README results and datasheet sections"; the commits after it change documents, the pending list's reasons and the plot script only
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.

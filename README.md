@@ -30,10 +30,10 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 | Fold delay, slowest crossing (own row) | at most 670 ps; the plan's budget is 450 to 540 ps | 613 / 659 / 566 ps | extracted | tt / slow_cold / fast_hot | C6 |
 | Fold delay spread with input slope (printed) | | 116 / 148 / 90 ps | extracted | tt / slow_cold / fast_hot | C6 |
 | Power, AVDD, DVDD and references | at most 32 mW; the plan's budget is 31 mW | 28.66 mW | extracted | tt | C6 |
-| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | SUPPLY | extracted | tt / slow_cold / fast_hot | C6 |
-| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | STRETCH dB, unmet | extracted | tt | C6 |
-| Largest DNL, 16 seeds | at most 0.5 LSB | EXTDNL LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C6 |
-| Midscale transition, 16 seeds | within 1 LSB | EXTMID LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C6 |
+| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0.18 / 0 / 0.06 dB | extracted | tt / slow_cold / fast_hot | C6 |
+| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 3.35 dB, unmet | extracted | tt | C6 |
+| Largest DNL, 16 seeds | at most 0.5 LSB | 0.513 / 0.433 / 0.711 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C6 |
+| Midscale transition, 16 seeds | within 1 LSB | -1.05 to 0.94 / -0.67 to 0.68 / -1.60 to 1.30 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C6 |
 | Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C6 |
 | Largest DNL, core's schematic (own rows) | at most 0.5 LSB | 0.330 (16 seeds, tt and slow_cold) / 0.515 LSB (48 seeds, fast_hot), unmet at fast_hot by sample 37 | schematic | tt and slow_cold / fast_hot | C6 |
 | Midscale transition, core's schematic (own rows) | within 1 LSB | -0.464 to 0.395 (16 seeds, tt and slow_cold) / -0.708 to 0.817 LSB (48 seeds, fast_hot) | schematic | tt and slow_cold / fast_hot | C6 |
@@ -48,17 +48,17 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 | The same with AVDD 1.71 V and DVDD 1.26 V (own rows) | at most 0.4 V | folders 0.363 V, preamplifiers 0.238 V | extracted | slow_cold | C6 |
 | Smallest tail margin over VDSAT, -40 and 85 C (own row) | at least 0.1 V | 0.164 / 0.164 / 0.163 V | extracted | tt / slow_cold / fast_hot | C6 |
 | Peaking of the fold-level loop, -40 and 85 C (own row) | at most 1 dB | 0.29 / 0 / 0.85 dB | extracted | tt / slow_cold / fast_hot | C6 |
-| Peaking of the VCM loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0 dB | schematic (bias cell) | tt / slow_cold / fast_hot | C6 |
+| Peaking of the VCM loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0 dB | extracted | tt / slow_cold / fast_hot | C6 |
 | Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C6 |
-| Logic bench: failures, codes walked, unknown outputs after reset | 0, 16, 0 | LOGIC | RTL | | C6 |
+| Logic bench: failures, codes walked, unknown outputs after reset | 0, 16, 0 | 0, 16, 0 | RTL | | C6 |
 | Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV) | clean, matched | clean, matched, 91.2 / 96.5 / 78.1 mV | extracted | tt / slow_cold / fast_hot | C6 |
-| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | CORR dB | model | tt / slow_cold / fast_hot | C6 |
-| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | UNCORR dB | model | tt / slow_cold / fast_hot | C6 |
-| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | FALL periods | model | tt / slow_cold / fast_hot | C6 |
-| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | AGREE | model, extracted | tt | C6 |
-| Model known-answer checks (own row) | none failed | KNOWN | model | tt / slow_cold / fast_hot | C6 |
-| Correction stage in the stock flow: route and antenna violations | none | ROUTE | routed | | C6 |
-| Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | SLACK | routed | slow and fast Liberty | C6 |
+| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | 0 / 0 / 0 dB | model | tt / slow_cold / fast_hot | C6 |
+| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | 21.91 / 21.63 / 21.95 dB | model | tt / slow_cold / fast_hot | C6 |
+| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | 2.5 / 2.4 / 2.5 periods | model | tt / slow_cold / fast_hot | C6 |
+| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | 34.45 dB against 34.38 dB, 0.07 dB apart | model, extracted | tt | C6 |
+| Model known-answer checks (own row) | none failed | none failed | model | tt / slow_cold / fast_hot | C6 |
+| Correction stage in the stock flow: route and antenna violations | none | none | routed | | C6 |
+| Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | 0.327 ns (slow), 0.094 ns (fast) | routed | slow and fast Liberty | C6 |
 
 Outside CI, the converter bench at AVDD 1.89 V, DVDD 1.14 V, 85 C on the fast_hot process (``make split``, run F2) gave 34.72 dB with a largest code error of 1 LSB, and the SNDR against input frequency (``make frequency``, run F2) is in the datasheet.
 Every mismatch sample ran, with no transient operating point.
@@ -67,7 +67,22 @@ They stand in the pending list with a reason that starts with 'tool:', and the o
 Those rows show the spread that the next resizing has to cut: one fast_hot sample of 48 misses the DNL limit, and the midscale sigma is 0.36 LSB against the 0.27 LSB that keeps three sigma inside 1 LSB.
 The design notes give the error budget behind the sizes, the fold levels over the operating range, and why the fold stays slower than the plan's budget.
 
-CI_TIME
+Run C6, the whole of `.ci/run` on a clean clone with an empty HOME, took 3267 s (54 minutes) of wall time and 330 CPU-minutes on this 8-core machine (`/usr/bin/time` around `.ci/run`), against the aim of 50 minutes and 160 CPU-minutes, which it misses.
+Its spec check took 2589 s and the planted faults 593 s.
+
+| Bench | Runs | Sum of the runs' wall times (run C6) |
+|---|---|---|
+| converter | 3 | 70 minutes |
+| supply (two transients a run) | 3 | 66 minutes |
+| thresholds_schematic | 80 | 51 minutes |
+| thresholds | 51 | 44 minutes |
+| correction | 3 | 25 minutes |
+| fast | 1 | 22 minutes |
+| agreement | 1 | 18 minutes |
+| headroom | 10 | 10 minutes |
+| flow, logic, loops, startup | 11 | 7 minutes |
+
+The eleven converter transients make up about two thirds of the CPU time, and each took 20 to 24 minutes with the others beside it, about twice what one took before the operating-range changes; why is not known yet.
 
 ## Blocks
 
