@@ -234,7 +234,7 @@ def sweep_points(path):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def frequency(build, table, sweep):
+def frequency(table, sweep):
     ratio, sndr = read_csv(table, ["fin_over_fs", "sndr_db"])
     if ratio[0] <= 0 or ratio[-1] >= 0.5:
         raise MeasureError(f"{table}: fin_over_fs must lie between 0 and Nyquist")
@@ -274,7 +274,7 @@ def main(argv):
         "dnl.png and inl.png": lambda: dnl_and_inl(args.build),
         "fold.png": lambda: fold(args.build),
         "correction.png": lambda: correction(args.build),
-        "frequency.png": lambda: frequency(args.build, args.frequency, args.sweep),
+        "frequency.png": lambda: frequency(args.frequency, args.sweep),
     }
     failed = 0
     for name, draw in plots.items():

@@ -8,10 +8,11 @@ import sys
 import time
 from pathlib import Path
 
+from .adc import RECORD
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/pigeon_gray.toml"
 POINTS = [(400e6, 13), (400e6, 21), (400e6, 37), (400e6, 61), (600e6, 13), (600e6, 61)]
-SAMPLES = 128
 PARALLEL = 6
 FIGURES = ("sndr_db", "code_error_lsb")
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
@@ -99,7 +100,7 @@ def main(argv):
             print(f"measure.frequency: {error}", file=sys.stderr)
             failed.append(label(rate, cycles))
             continue
-        fin = cycles / SAMPLES * rate
+        fin = cycles / RECORD * rate
         rows.append([f"{rate / 1e6:g}", cycles, f"{fin / 1e6:.4f}", f"{found['sndr_db']:g}",
                      f"{found['code_error_lsb']:g}", str(run.relative_to(ROOT) if run.is_relative_to(ROOT) else run)])
     if failed:
@@ -112,7 +113,7 @@ def main(argv):
         writer.writerow(["fs_msps", "cycles", "fin_mhz", "sndr_db", "code_error_lsb", "run_folder"])
         writer.writerows(rows)
     for row in rows:
-        print(f"{row[0]} MS/s, fin = {row[1]}/{SAMPLES} fs = {row[2]} MHz: sndr_db = {row[3]}, code_error_lsb = {row[4]}")
+        print(f"{row[0]} MS/s, fin = {row[1]}/{RECORD} fs = {row[2]} MHz: sndr_db = {row[3]}, code_error_lsb = {row[4]}")
     print(f"written to {table}")
     return 0
 
