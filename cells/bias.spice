@@ -48,8 +48,8 @@ xp_diode1 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p p
 xp_diode2 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * VCM gate reference
-* A PTAT copy into the resistor puts VCM near 1.1 V, and the regulation below adds what
-* brings it to REF. The PTAT gate alone drifted VCM by +0.6 mV/K, which the folders'
+* A PTAT copy into the resistor alone puts VCM below REF, and the regulation below adds
+* what brings it to REF. The PTAT gate alone drifted VCM by +0.6 mV/K, which the folders'
 * base-collector junctions cannot take at both ends of the temperature range.
 xp_ref refgate pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xr_refgate refgate VSS VSS rppd w=1u l=53u b=0
@@ -60,7 +60,7 @@ xn_amp2 vamp REF vtail VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u
 xn_amptail vtail NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xp_ampdiode vdiode vdiode AVDD AVDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xp_ampmirror vamp vdiode AVDD AVDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* about 10 pF, so the loop crosses unity near 4 MHz, below the pole of the follower gate
+* about 10 pF, which keeps the loop's bandwidth near 1 MHz, below the pole of the follower gate
 xc_amp1 vamp AVDD cap_cmim w=40u l=40u
 xc_amp2 vamp AVDD cap_cmim w=40u l=40u
 xc_amp3 vamp AVDD cap_cmim w=40u l=40u

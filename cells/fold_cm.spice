@@ -10,7 +10,7 @@ XRSIN IN S VSS rppd w=1u l=74u b=0
 
 * error amplifier
 * The input pair is degenerated and the output carries four MIM units, which puts the
-* loop's unity gain near 4 MHz, below the pole of the heavily loaded PQ line.
+* loop's bandwidth at 4 to 6.5 MHz, below the pole of the heavily loaded PQ line.
 XM1 D REF SD VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XM2 O S SO VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XRD SD TAIL VSS rppd w=1u l=74u b=0
