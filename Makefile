@@ -109,8 +109,8 @@ frequency: rtl layout
 # converter bench with AVDD at 1.89 V and DVDD at 1.14 V, on the fast_hot process at 85 C (not in CI)
 split: rtl layout
 	signoff sim $(CONFIG) converter --corner fast_hot --at dvdd=1.14 --out $(BUILD)/split
-	@test "$$(grep -h '^\.param dvdd=' $(BUILD)/split/spec/converter/*/run.sp | sort -u)" = ".param dvdd=1.14" || \
-		{ echo "split: the run's deck does not hold dvdd = 1.14 alone"; exit 1; }
+	@test "$$(grep -h '^\.param dvdd=' $(BUILD)/split/spec/converter/*/header.spice | sort -u)" = ".param dvdd=1.14" || \
+		{ echo "split: the run's header does not hold dvdd = 1.14 alone"; exit 1; }
 
 clean:
 	rm -rf $(BUILD) spec

@@ -335,7 +335,7 @@ Model
 
 Model agreement
    The model's first form gave each comparator its DC transfer, one pole and one delay, fitted to its preamplifier output's delays on ramps of 25 and 100 mV/ns.
-   At tt it read 35.65 dB at 13/128 fs against 34.05 dB on the transistors (run C3), 1.6 dB apart against a limit of 1.5 dB (first attempt, run M1).
+   At tt it read 35.65 dB at 13/128 fs against 34.05 dB on the transistors (run C3), 1.6 dB apart against a limit of 1.5 dB (first attempt, run Y1).
    A converter transient at tt with every preamplifier output and decision saved (run D1) showed where the difference came from.
    The latches decide on the sign of their preamplifier output 30 ps after CLK reaches half of DVDD (7 disagreements in 2,730 decisions at that instant, 36 at the edge), and CLK itself reaches half of DVDD 35 ps after the clock source's edge starts, while the model sampled at the start of the source's edge.
    The model predicted each preamplifier output's zero crossings within 11 ps on average, but with a spread of 8 to 26 ps from crossing to crossing, and the spread was not noise.
@@ -394,6 +394,18 @@ Converter transient time
 Thresholds sweep step
    The thresholds benches swept the input in 2 mV steps, 462 points a sample, and their 128 samples were the largest share of CI's CPU time.
    In 4 mV steps three fast_hot samples gave every DNL and midscale figure within 0.0003 LSB of the 2 mV sweep (run K4), because the comparator inputs are smooth over a few millivolts and their crossings are interpolated, so the benches now sweep in 4 mV steps.
+
+One converter transient served three benches
+   The converter, supply and agreement benches each ran the same converter deck at tt, and the converter and supply benches at slow_cold and fast_hot, so 4 of the 11 converter transients in CI repeated another one, and the agreement bench repeated the correction bench's three block runs at tt.
+   A run that ``measure.spice`` starts as shared is now keyed by its deck and the contents of the files it includes, without comment lines, because signoff writes each bench's cell netlist with its own title.
+   The first bench to start a key simulates it and publishes the run folder once ngspice succeeds, and a bench that finds the key locked waits and copies the record, or simulates the deck itself if the first run failed.
+   The store sits in signoff's folder for the run and is emptied with it, so a record never stands in for another design or another signoff run, and a planted fault's netlist gives a key of its own.
+   The converter bench became a command bench for this, and it appends ``fs`` and ``cycles`` from the header when ``--at`` gives them, as signoff did for the deck.
+
+Converter transient cost
+   In run C6 each converter transient took 20 to 24 minutes, against 8 minutes 21 s that the review of the landed design measured for the tt deck of the design of run C5, which looked like a doubling.
+   Side by side on this machine, the tt deck of run C6 and the one written for the design of run C5, both cut to 30 clock periods, took 275 s and 219 s (run P3).
+   The new design takes 6% more timepoints (3005 against 2833) and 18% more time for each, and 78% of the time is device evaluation in both, so the design added about a quarter, and the rest of the difference is the machine.
 
 A bias copy that never starts broke the startup bench
    The planted fault that removes the bias cell's start-up device left the copy under the 100 us ramp off at slow_cold, and the startup measurement exited with an error, which signoff takes for a broken run and not for a failing row.
@@ -497,3 +509,11 @@ Wide fingers break the mirrors
    The core's tails and sources were redrawn as a few wide fingers to cut the MOS devices of the extracted core from 458 to 46 (run W1), which would have shortened every converter transient.
    The kit's MOS model changes the current per micron with finger width: at the same gate voltage a 10 um PMOS finger carried 25 uA and a 145 um one 1.3 uA, and a 70 um NMOS finger carried 58% more than seven 10 um ones.
    The fold fell to under 1 mV, so the units stay 10 um fingers and the extracted core keeps its 458 MOS, one per finger, since the extraction writes no ng.
+
+HBT model range at 85 C
+   The kit gives its npn13G2 model for VCE from 0.4 V and VBE from 0.65 V, and the saturation rows only bound the base-collector forward bias at 0.4 V, which at 85 C and a VBE near 0.68 V still allows a VCE of 0.28 V.
+   Read for VCE wherever VBE is 0.65 V or more, the headroom sweeps of run C6 put the Q and I folder HBTs at 0.322 to 0.336 V at 85 C at every corner, and the preamplifiers at 0.362 V with DVDD at 1.14 V and 85 C (run V1).
+   At -40 C every HBT keeps 0.40 V or more, because VBE is about 0.13 V higher.
+   The folder bases reach 1.575 V at full overrange while the fold node sits at VCM (1.25 V), so the node would have to rise by about 80 mV.
+   The same node carries the preamplifier bases, and at DVDD 1.14 V and 85 C their forward bias (0.356 V) would then pass 0.4 V, so the two windows do not overlap without a level shift between the folders and the preamplifiers.
+   The own row hbt_model_range now reads the smallest such VCE, and it stays in the pending list until that level shift is designed.

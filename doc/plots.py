@@ -75,7 +75,7 @@ def run_folder(build, bench, corner):
 @functools.cache
 def converter_record(build):
     """The converter bench's figures at tt and the codes behind its SNDR."""
-    table = run_folder(build, "converter", "tt") / "converter.txt"
+    table = run_folder(build, "converter", "tt") / "converter/converter.txt"
     figures = adc.measure(table)
     columns = read_table(table, ["time", "v(clk)", *adc.CODE_BITS])
     t = np.array(columns["time"])

@@ -52,7 +52,7 @@ The README and the documents name the run behind each figure, and the table belo
    * - K5
      - an AC run at 100 MHz of one npn13G2 with Nx=8 against eight with Nx=1, base at 0 V and collector at 1.25 V, tt (outside CI)
      - the kit's models
-   * - M1
+   * - Y1
      - ``signoff sim signoff/pigeon_gray.toml correction --corner tt``, and at fast_hot, with the model's first form (one pole and one delay a comparator), and that model on the agreement record in Icarus (outside CI)
      - the working tree of the model's first form, on commit "Name the run behind the PU margin and QP capacitance figures"
    * - D1
@@ -97,9 +97,6 @@ The README and the documents name the run behind each figure, and the table belo
    * - W1
      - ``signoff run signoff/core.toml`` on a trial layout with every tail as one 70 um finger and every source side as four to eight wide fingers (outside the project's history)
      - commit "Fold-node levels ..." with the trial layout
-   * - K5
-     - an AC run at 100 MHz of one npn13G2 with Nx=8 against eight with Nx=1, base at 0 V and collector at 1.25 V, tt (outside CI)
-     - the kit's models
    * - M1
      - ``signoff sim signoff/pigeon_gray.toml thresholds_schematic --corner fast_hot --samples 48``, the seeds of CI
      - commit "Q and I loads 1.1 kohm"
@@ -112,6 +109,12 @@ The README and the documents name the run behind each figure, and the table belo
    * - C6
      - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 38 of 42 spec items passed, the four failing ones in the pending list, and 3 of 3 planted faults caught), exit 0, 3267 s and 330 CPU-minutes
      - commit "Pending list for the new rows, README results and datasheet sections"; the commits after it change documents, the pending list's reasons and the plot script only
+   * - P3
+     - the tt converter deck of run C6 and the one that ``signoff sim ... converter --corner tt`` writes for the design of run C5, both cut to 30 clock periods, with ``rusage all``, side by side (outside CI)
+     - the designs of runs C5 and C6
+   * - V1
+     - the headroom sweeps of run C6 read again for the smallest VCE of each HBT wherever its VBE is 0.65 V or more (outside CI)
+     - the design of run C6
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.

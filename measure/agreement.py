@@ -6,7 +6,6 @@ import sys
 from . import adc, model_blocks, spice
 from .data import MeasureError
 
-TEMPLATE = spice.ROOT / "benches/converter.sp"
 SAMPLES = 128
 CYCLES = 13
 
@@ -18,7 +17,7 @@ SWEEP_CYCLES = [105, 137, 169, 201, 233, 265, 297, 329, 361, 393, 425, 457, 489,
 def main():
     try:
         folder, header, netlist = spice.environment()
-        transistors = spice.start(folder, "converter", spice.deck(TEMPLATE, header, netlist))
+        transistors = spice.start(folder, "converter", spice.converter_deck(header, netlist), shared=True)
         built, failures, parameters, parameter_file = model_blocks.prepare(folder, header, netlist)
         records = model_blocks.run_model(folder, built, parameter_file, "agreement", SAMPLES, CYCLES)
         model_sndr = adc.sndr_db(records[0.0]["corrected"])

@@ -1,18 +1,17 @@
-"""Figures of a converter transient: python3 -m measure.converter RUN_FOLDER [TABLE]."""
+"""The converter bench: one transient of the whole converter and the figures of its record."""
 
-import os
 import sys
-from pathlib import Path
 
-from .adc import measure
+from . import adc, spice
 from .data import MeasureError
 
 
-def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    table = folder / (argv[2] if len(argv) > 2 else "converter.txt")
+def main():
     try:
-        figures = measure(table)
+        folder, header, netlist = spice.environment()
+        process, run = spice.start(folder, "converter", spice.converter_deck(header, netlist), shared=True)
+        spice.finish(process, run)
+        figures = adc.measure(run / "converter.txt")
     except MeasureError as error:
         print(f"measure.converter: {error}", file=sys.stderr)
         return 1
@@ -22,4 +21,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(main())

@@ -36,7 +36,7 @@ def run_all(folder, points):
             while waiting and len(running) < PARALLEL:
                 rate, cycles = waiting.pop(0)
                 out = folder / label(rate, cycles)
-                # an earlier run's post.log must not stand in for a run that fails to start
+                # an earlier run's log must not stand in for a run that fails to start
                 shutil.rmtree(out, ignore_errors=True)
                 log = open(folder / f"{label(rate, cycles)}.log", "w")
                 process = subprocess.Popen(command(rate, cycles, out), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
@@ -54,15 +54,15 @@ def figures(out):
     """The run folder of one point and the figures that its converter measurement printed.
 
     signoff exits with an error whenever a point misses the 400 MS/s rows of the bench, so
-    a point is judged by the figures in its post.log instead.
+    a point is judged by the figures in its bench's command.log instead.
     """
-    runs = sorted((out / "spec/converter").glob("*/run.sp"))
+    runs = sorted((out / "spec/converter").glob("*/converter/run.sp"))
     if len(runs) != 1:
         raise ValueError(f"{out} holds {len(runs)} converter runs, 1 expected")
     run = runs[0].parent
-    log = run / "post.log"
+    log = run.parent / "command.log"
     if not log.is_file():
-        raise ValueError(f"{run} has no post.log, so its transient or measurement did not finish")
+        raise ValueError(f"{run.parent} has no command.log, so its transient or measurement did not finish")
     found = {}
     for line in log.read_text(errors="replace").splitlines():
         match = FIGURE_LINE.match(line)

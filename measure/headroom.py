@@ -1,4 +1,4 @@
-"""Headroom over the input range: largest VCE, base-collector bias and tail margins.
+"""Headroom over the input range: VCE, base-collector bias and tail margins.
 
 A first ngspice run lists the flattened devices; a second one sweeps the input
 and saves every HBT's terminal voltages and every tail's VDS and VDSAT.
@@ -16,6 +16,8 @@ TEMPLATE = spice.ROOT / "benches/headroom.sp"
 # two sweeps out from a balanced input, because the operating point of a large input may not converge
 SWEEPS = {"up": "dc vdiff 0 0.45 0.05", "down": "dc vdiff 0 -0.45 -0.05"}
 POINTS = 19
+# lower end of the VBE range in which the kit states its HBT model valid
+VBE_ON = 0.65
 LINE = re.compile(r"^\s*\d+\s*:\s*([qn]\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 
 
@@ -62,6 +64,11 @@ def figures(hbts, tails, voltages, tail_values):
 
     vce = {name: volts(c) - volts(e) for name, (c, b, e) in hbts.items()}
     vbc = {name: volts(b) - volts(c) for name, (c, b, e) in hbts.items()}
+    vbe = {name: volts(b) - volts(e) for name, (c, b, e) in hbts.items()}
+    conducting = {name: vce[name][vbe[name] >= VBE_ON] for name in hbts if (vbe[name] >= VBE_ON).any()}
+    if not conducting:
+        raise MeasureError(f"no HBT reaches VBE {VBE_ON} V anywhere in the sweep")
+    lowest = min(conducting, key=lambda name: conducting[name].min())
     preamp = [name for name in hbts if re.search(r"\.xp\d+\.", name)]
     others = [name for name in hbts if name not in preamp]
     margins = [np.array(tail_values[f"tail{i}_vds"]) - np.array(tail_values[f"tail{i}_vdss"]) for i in range(len(tails))]
@@ -71,12 +78,13 @@ def figures(hbts, tails, voltages, tail_values):
         "hbt_count": len(hbts),
         "tail_count": len(tails),
         "vce_max_v": float(vce[worst].max()),
+        "vce_min_on_v": float(conducting[lowest].min()),
         "vbc_folder_max_v": float(max(vbc[name].max() for name in others)),
         "tail_margin_min_v": float(min(m.min() for m in margins)),
     }
     if preamp:
         result["vbc_preamp_max_v"] = float(max(vbc[name].max() for name in preamp))
-    return result, (worst, tightest)
+    return result, (worst, lowest, tightest)
 
 
 def main():
@@ -96,11 +104,11 @@ def main():
         for table in (voltages, tail_values):
             if any(len(values) != POINTS for values in table.values()):
                 raise MeasureError(f"the sweep has not {POINTS} points")
-        result, (worst, tightest) = figures(hbts, tails, voltages, tail_values)
+        result, (worst, lowest, tightest) = figures(hbts, tails, voltages, tail_values)
     except (MeasureError, OSError, KeyError) as error:
         print(f"measure.headroom: {error}", file=sys.stderr)
         return 1
-    print(f"largest VCE at {worst}, smallest tail margin at {tightest}")
+    print(f"largest VCE at {worst}, smallest VCE of a conducting HBT at {lowest}, smallest tail margin at {tightest}")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

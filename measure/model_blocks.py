@@ -41,9 +41,9 @@ class Parameters:
 def start(folder, header, netlist):
     """Start the DC sweep, the two-slope transient and the latch run side by side."""
     return [
-        spice.start(folder, "blocks_dc", spice.deck(DC_TEMPLATE, header, netlist)),
-        spice.start(folder, "blocks_slopes", spice.deck(SLOPES_TEMPLATE, header, netlist)),
-        spice.start(folder, "blocks_latch", spice.deck(LATCH_TEMPLATE, header, netlist)),
+        spice.start(folder, "blocks_dc", spice.deck(DC_TEMPLATE, header, netlist), shared=True),
+        spice.start(folder, "blocks_slopes", spice.deck(SLOPES_TEMPLATE, header, netlist), shared=True),
+        spice.start(folder, "blocks_latch", spice.deck(LATCH_TEMPLATE, header, netlist), shared=True),
     ]
 
 

@@ -1,12 +1,18 @@
 """Running ngspice for the command benches, with the corner that signoff hands over."""
 
+import fcntl
+import hashlib
 import os
+import re
+import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from .data import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+CONVERTER = ROOT / "benches/converter.sp"
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -78,25 +84,144 @@ def deck(template, header, netlist, replacements=(), schematics=()):
     return f"{title}\n{includes}\n{body}"
 
 
-def start(folder, name, text):
-    """Start one ngspice run in its own subfolder; returns (process, subfolder)."""
+def converter_deck(header, netlist):
+    """The converter deck as the supply and agreement benches build it, with --at values of fs and cycles.
+
+    Without --at the text is exactly theirs, so one shared run serves all three benches.
+    """
+    text = deck(CONVERTER, header, netlist)
+    overrides = [line for line in header.read_text().splitlines()
+                 if re.match(r"\.param (fs|cycles)=", line, re.IGNORECASE)]
+    if not overrides:
+        return text
+    body, end, rest = text.rpartition("\n.end")
+    if not end or rest.strip():
+        raise MeasureError(f"{CONVERTER} does not end with .end")
+    return body + "\n" + "\n".join(overrides) + "\n.end\n"
+
+
+def start(folder, name, text, shared=False):
+    """Start one ngspice run in its own subfolder; returns (process, subfolder).
+
+    A shared run is made once for each distinct deck in one signoff run. The first bench
+    to start it simulates it, and any other bench with the same deck waits for that run
+    and copies its record, or simulates the deck itself if that run failed.
+    """
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     write_spiceinit(run)
     (run / "run.sp").write_text(text)
+    if not shared:
+        return simulate(run), run
+    return SharedRun(run, store(folder) / digest(text)), run
+
+
+def simulate(run):
     log = open(run / "run.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-    return process, run
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
 
 
 def finish(process, run):
     """Wait for one ngspice run; signoff's time limit on the bench governs how long."""
     code = process.wait()
     log = (run / "run.log").read_text(errors="replace")
-    errors = [line for line in log.splitlines() if line.lower().startswith("error") or "simulation(s) aborted" in line]
+    errors = failures(log)
     if code != 0 or errors:
         raise MeasureError(f"ngspice in {run} failed (exit {code}): {'; '.join(errors[:3])}")
     return log
+
+
+def failures(log):
+    return [line for line in log.splitlines() if line.lower().startswith("error") or "simulation(s) aborted" in line]
+
+
+# shared runs
+# The store sits beside the benches' folders of this signoff run, which signoff empties
+# at the start of every run, so a record never outlives the design that made it.
+def store(folder):
+    return Path(folder).resolve().parent.parent / "shared_runs"
+
+
+def digest(text):
+    """Key of a deck: its lines and the contents of the files that it includes or names.
+
+    Comment lines and the title do not count, because the cell netlists that signoff
+    writes for each bench differ only in their title comment.
+    """
+    key = hashlib.sha256()
+
+    def add(lines):
+        for line in lines:
+            fields = line.split()
+            if not fields or line.lstrip().startswith("*"):
+                continue
+            if len(fields) == 2 and fields[0].lower() == ".include" and Path(fields[1]).is_file():
+                add(Path(fields[1]).read_text(errors="replace").splitlines())
+                continue
+            key.update(line.encode() + b"\n")
+            for path in re.findall(r'"(/[^"]+)"', line):
+                if Path(path).is_file():
+                    key.update(Path(path).read_bytes())
+
+    add(text.splitlines()[1:])
+    return key.hexdigest()
+
+
+class SharedRun:
+    """A run that either simulates its deck or takes the record of an identical run.
+
+    The bench that simulates holds a lock on the deck's key until its run ends, and
+    publishes the run only if ngspice succeeded. A bench that finds the key locked waits
+    for it, then copies the published record or, if there is none, simulates the deck itself.
+    """
+
+    def __init__(self, run, entry):
+        self.run = run
+        self.entry = entry
+        self.code = None
+        entry.parent.mkdir(parents=True, exist_ok=True)
+        self.lock = open(entry.with_suffix(".lock"), "w")
+        try:
+            fcntl.flock(self.lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            self.watcher = None
+            return
+        self.watcher = threading.Thread(target=self.produce, daemon=True)
+        self.watcher.start()
+
+    def produce(self):
+        try:
+            if self.take():
+                self.code = 0
+                return
+            self.code = simulate(self.run).wait()
+            if self.code == 0 and not failures((self.run / "run.log").read_text(errors="replace")):
+                self.entry.mkdir(exist_ok=True)
+                (self.entry / "source").write_text(f"{self.run.resolve()}\n")
+        finally:
+            fcntl.flock(self.lock, fcntl.LOCK_UN)
+            self.lock.close()
+
+    def take(self):
+        """Copy a published record into this run's folder; False if there is none."""
+        source = self.entry / "source"
+        if not source.is_file():
+            return False
+        origin = Path(source.read_text().strip())
+        for path in origin.iterdir():
+            if path.is_file() and path.name not in ("run.sp", ".spiceinit", "run.log"):
+                shutil.copy2(path, self.run / path.name)
+        log = (origin / "run.log").read_text(errors="replace")
+        (self.run / "run.log").write_text(f"record of the identical deck run in {origin}\n{log}")
+        return True
+
+    def wait(self):
+        if self.watcher is None:
+            fcntl.flock(self.lock, fcntl.LOCK_EX)
+            self.produce()
+        else:
+            self.watcher.join()
+        return self.code
 
 
 def check_operating_points(log_text):

@@ -6,7 +6,6 @@ import sys
 from . import adc, spice
 from .data import MeasureError
 
-CLEAN = spice.ROOT / "benches/converter.sp"
 DISTURBED = spice.ROOT / "benches/supply.sp"
 DVDD_SOURCE = "VDVDD dvdd 0 {dvdd}"
 PERIOD = 2.5e-9
@@ -35,7 +34,7 @@ def main():
     try:
         folder, header, netlist = spice.environment()
         runs = [
-            spice.start(folder, "clean", spice.deck(CLEAN, header, netlist)),
+            spice.start(folder, "clean", spice.converter_deck(header, netlist), shared=True),
             spice.start(folder, "disturbed", spice.deck(DISTURBED, header, netlist, [(DVDD_SOURCE, dvdd_steps())])),
         ]
         figures = []

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import adc, converter
+from measure import adc
 from measure.data import MeasureError
 
 PERIOD = 2.5e-9
@@ -114,7 +114,8 @@ def test_garbled_number_fails(tmp_path):
     lines = path.read_text().splitlines()
     lines[500] = lines[500].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert converter.main(["x", str(tmp_path), "c.txt"]) == 1
+    with pytest.raises(MeasureError):
+        adc.measure(path)
 
 
 def test_short_record_fails(tmp_path):

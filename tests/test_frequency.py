@@ -3,12 +3,13 @@ import pytest
 from measure import frequency
 
 
-def run_folder(out, where="tt_cycles_61.0_fs_600000000.0", post="sndr_db = 2.99372\ncode_error_lsb = 52\n"):
-    run = out / "spec/converter" / where
+def run_folder(out, where="tt_cycles_61.0_fs_600000000.0", log="sndr_db = 2.99372\ncode_error_lsb = 52\n"):
+    case = out / "spec/converter" / where
+    run = case / "converter"
     run.mkdir(parents=True)
     (run / "run.sp").write_text("* deck\n")
-    if post is not None:
-        (run / "post.log").write_text(post)
+    if log is not None:
+        (case / "command.log").write_text(log)
     return run
 
 
@@ -25,16 +26,16 @@ def test_badly_written_point_fails():
         frequency.parse_points(["600e6"])
 
 
-def test_figures_come_from_the_post_log(tmp_path):
+def test_figures_come_from_the_command_log(tmp_path):
     run = run_folder(tmp_path)
     found_run, found = frequency.figures(tmp_path)
     assert found_run == run
     assert found == {"sndr_db": pytest.approx(2.99372), "code_error_lsb": 52}
 
 
-@pytest.mark.parametrize("post", [None, "measure.converter: no table at converter.txt\n", "sndr_db = 30.1\n"])
-def test_run_without_its_figures_fails(tmp_path, post):
-    run_folder(tmp_path, post=post)
+@pytest.mark.parametrize("log", [None, "measure.converter: no table at converter.txt\n", "sndr_db = 30.1\n"])
+def test_run_without_its_figures_fails(tmp_path, log):
+    run_folder(tmp_path, log=log)
     with pytest.raises(ValueError):
         frequency.figures(tmp_path)
 

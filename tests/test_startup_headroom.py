@@ -98,8 +98,10 @@ def sweep_tables(collector_top=1.3):
 def test_figures_pick_the_worst_of_each():
     hbts, tails = headroom.devices(LISTING)
     voltages, tail_values = sweep_tables()
-    result, (worst, tightest) = headroom.figures(hbts, tails, voltages, tail_values)
+    result, (worst, lowest, tightest) = headroom.figures(hbts, tails, voltages, tail_values)
     assert worst == "q.xadc.xfq.xq1.qnpn13g2"
+    assert lowest == "q.xadc.xfe.xp3.xqa1.qnpn13g2"
+    assert result["vce_min_on_v"] == pytest.approx(0.45)
     assert tightest == "n.xadc.xfq.xmt1.nsg13_lv_nmos"
     assert result["vce_max_v"] == pytest.approx(1.0)
     assert result["vbc_folder_max_v"] == pytest.approx(1.55 - 1.2)
@@ -113,6 +115,25 @@ def test_collector_order_matters():
     result, _ = headroom.figures(hbts, tails, *sweep_tables(collector_top=1.5))
     assert result["vce_max_v"] == pytest.approx(1.2)
     assert result["vbc_folder_max_v"] == pytest.approx(0.15)
+
+
+def test_smallest_vce_counts_only_conducting_points():
+    # the folder HBT turns off as its emitter rises, so its low VCE at the top does not count
+    hbts, tails = headroom.devices(LISTING)
+    voltages, tail_values = sweep_tables()
+    voltages["v(xadc.e1)"] = list(0.3 + 0.8 * np.linspace(0, 1, headroom.POINTS))
+    result, (_, lowest, _) = headroom.figures(hbts, tails, voltages, tail_values)
+    assert lowest == "q.xadc.xfe.xp3.xqa1.qnpn13g2"
+    assert result["vce_min_on_v"] == pytest.approx(0.45)
+
+
+def test_sweep_with_no_conducting_hbt_fails():
+    hbts, tails = headroom.devices(LISTING)
+    voltages, tail_values = sweep_tables()
+    voltages["v(xadc.e1)"] = list(np.full(headroom.POINTS, 1.2))
+    voltages["v(xadc.xfe.xp3.taila)"] = list(np.full(headroom.POINTS, 1.2))
+    with pytest.raises(MeasureError):
+        headroom.figures(hbts, tails, voltages, tail_values)
 
 
 def test_missing_node_fails():
