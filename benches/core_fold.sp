@@ -1,6 +1,7 @@
 * pigeon-gray core: peak Q and I fold from a DC sweep of the core alone
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/ladder.spice
+.include $ROOT/cells/fold_cm.spice
 
 VAVDD avdd 0 {vdd}
 VREFP refp 0 1.65
@@ -18,7 +19,10 @@ XBIAS avdd 0 nbias pbias vcm tap4 bias
 XLAD refp refn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 0 ladder
 XCORE vinp vinn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 refn
 + qp qn ip in qpd qnd ipd ind ph1p ph2p ph3p ph5p ph6p ph7p ph1n ph2n ph3n ph5n ph6n ph7n
-+ avdd 0 nbias pbias vcm core
++ avdd 0 nbias pq vcm core
+
+* the fold-level loop sets the gate of the Q and I sources, as in the front end
+XCM qp qn ip in vcm pq avdd 0 nbias fold_cm
 
 * comparator inputs
 CQPD qpd 0 20f

@@ -22,7 +22,7 @@ XDIN IN IND VSS rppd w=1u l=7.1u b=0
 * Every HBT is eight separate Nx=1 instances: the kit draws area mismatch per
 * instance, so copies made with m= or Nx would not average it. Four gave midscale
 * errors of 0.43 LSB sigma at fast_hot, most of it from the HBTs.
-* pair tails 7 NU (175 uA at 27 C)
+* pair tails 9 NU (225 uA at 27 C)
 
 * quad at -500 mV, dummy
 * Both pairs compare VINP with TAP1, which switches exactly like a pair of TAP11 and
@@ -59,8 +59,8 @@ XQB2_m5e OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB2_m5f OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB2_m5g OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
 XQB2_m5h OUTN TAP1 eb_m5 VSS npn13G2 Nx=1 selft=0
-XTA_m5 ea_m5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_m5 eb_m5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_m5 ea_m5 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_m5 eb_m5 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at -300 mV
 XQA1_m3a OUTN VINP ea_m3 VSS npn13G2 Nx=1 selft=0
@@ -95,8 +95,8 @@ XQB2_m3e OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB2_m3f OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB2_m3g OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
 XQB2_m3h OUTP VINN eb_m3 VSS npn13G2 Nx=1 selft=0
-XTA_m3 ea_m3 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_m3 eb_m3 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_m3 ea_m3 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_m3 eb_m3 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at -100 mV
 XQA1_m1a OUTP VINP ea_m1 VSS npn13G2 Nx=1 selft=0
@@ -131,8 +131,8 @@ XQB2_m1e OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB2_m1f OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB2_m1g OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
 XQB2_m1h OUTN VINN eb_m1 VSS npn13G2 Nx=1 selft=0
-XTA_m1 ea_m1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_m1 eb_m1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_m1 ea_m1 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_m1 eb_m1 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at +100 mV
 XQA1_p1a OUTN VINP ea_p1 VSS npn13G2 Nx=1 selft=0
@@ -167,8 +167,8 @@ XQB2_p1e OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB2_p1f OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB2_p1g OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
 XQB2_p1h OUTP VINN eb_p1 VSS npn13G2 Nx=1 selft=0
-XTA_p1 ea_p1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_p1 eb_p1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_p1 ea_p1 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_p1 eb_p1 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at +300 mV
 XQA1_p3a OUTP VINP ea_p3 VSS npn13G2 Nx=1 selft=0
@@ -203,8 +203,8 @@ XQB2_p3e OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB2_p3f OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB2_p3g OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
 XQB2_p3h OUTN VINN eb_p3 VSS npn13G2 Nx=1 selft=0
-XTA_p3 ea_p3 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_p3 eb_p3 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_p3 ea_p3 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_p3 eb_p3 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at +500 mV, dummy, both pairs TAP1 against VINN
 XQA1_p5a OUTN TAP1 ea_p5 VSS npn13G2 Nx=1 selft=0
@@ -239,29 +239,32 @@ XQB2_p5e OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB2_p5f OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB2_p5g OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
 XQB2_p5h OUTP VINN eb_p5 VSS npn13G2 Nx=1 selft=0
-XTA_p5 ea_p5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_p5 eb_p5 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_p5 ea_p5 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_p5 eb_p5 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * offset current, one quad's worth, into OUTN
 * The two halves follow VINP and VINN, like the end dummies' pairs that carry the same
 * current into OUTP, so the tails' drain-voltage dependence cancels between the sides.
-* 6.9 NU a half, because the tails of the dummies and the quads sit a little lower.
-XQC1 OUTN VINP ec1 VSS npn13G2 Nx=8 selft=0
-XQC2 OUTN VINN ec2 VSS npn13G2 Nx=8 selft=0
-XTC1 ec1 NBIAS VSS VSS sg13_lv_nmos w=69.02u l=2u ng=7 m=1 as=14.59p ad=14.59p ps=81.84u pd=81.84u
-XTC2 ec2 NBIAS VSS VSS sg13_lv_nmos w=69.02u l=2u ng=7 m=1 as=14.59p ad=14.59p ps=81.84u pd=81.84u
+* 8.87 NU a half, because the tails of the dummies and the quads sit a little lower.
+* Nx=10, so that each half's drawn group is as wide as its 9 NU tail.
+XQC1 OUTN VINP ec1 VSS npn13G2 Nx=10 selft=0
+XQC2 OUTN VINN ec2 VSS npn13G2 Nx=10 selft=0
+XTC1 ec1 NBIAS VSS VSS sg13_lv_nmos w=88.74u l=2u ng=9 m=1 as=18.34p ad=18.34p ps=102.32u pd=102.32u
+XTC2 ec2 NBIAS VSS VSS sg13_lv_nmos w=88.74u l=2u ng=9 m=1 as=18.34p ad=18.34p ps=102.32u pd=102.32u
 
 * sources 58 PU a side, on the gate that the common-mode loop sets
-* PU stays 0.5 um long. At 1 um the sources' share of the midscale error halved, but
-* they left saturation at slow_cold 85 C and the base-collector bias reached 0.54 V.
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=580u l=0.5u ng=58 m=1 as=111.7p ad=110.2p ps=612.34u pd=602.04u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=580u l=0.5u ng=58 m=1 as=111.7p ad=110.2p ps=612.34u pd=602.04u
+* Each finger carries about 31 uA at 27 C. More fingers at less current would add
+* drain capacitance to the fold node.
+* 1 um fingers halve the sources' share of the midscale error, and with the fold loop
+* holding the outputs at VCM they keep 0.14 V over saturation at slow_cold 85 C.
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=580u l=1u ng=58 m=1 as=111.7p ad=110.2p ps=612.34u pd=602.04u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=580u l=1u ng=58 m=1 as=111.7p ad=110.2p ps=612.34u pd=602.04u
 
-* loads to VCM, 1.1 kohm
-* 1.2 kohm left the fold 675 ps behind the input at slow_cold once the I outputs carried
-* the XQS pair and eight more source fingers; the swing keeps 20 mV over its row.
-XRP OUTP VCM VSS rppd w=2u l=8.28u b=0
-XRN OUTN VCM VSS rppd w=2u l=8.28u b=0
+* loads to VCM, 750 ohm
+* The fold's time constant follows the load, so the swing comes from large tails on a
+* small load rather than the other way round.
+XRP OUTP VCM VSS rppd w=2u l=5.53u b=0
+XRN OUTN VCM VSS rppd w=2u l=5.53u b=0
 
 .ends folder_q
 
@@ -270,7 +273,7 @@ XRN OUTN VCM VSS rppd w=2u l=8.28u b=0
 * Every HBT is eight separate Nx=1 instances: the kit draws area mismatch per
 * instance, so copies made with m= or Nx would not average it. Four gave midscale
 * errors of 0.43 LSB sigma at fast_hot, most of it from the HBTs.
-* pair tails 7 NU (175 uA at 27 C)
+* pair tails 9 NU (225 uA at 27 C)
 
 * quad at -600 mV, dummy, both pairs VINP against VREFN, so no base sits at VREFP
 XQA1_m6a OUTP VINP ea_m6 VSS npn13G2 Nx=1 selft=0
@@ -305,8 +308,8 @@ XQB2_m6e OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB2_m6f OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB2_m6g OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
 XQB2_m6h OUTN TAP0 eb_m6 VSS npn13G2 Nx=1 selft=0
-XTA_m6 ea_m6 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_m6 eb_m6 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_m6 ea_m6 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_m6 eb_m6 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at -400 mV
 XQA1_m4a OUTN VINP ea_m4 VSS npn13G2 Nx=1 selft=0
@@ -341,8 +344,8 @@ XQB2_m4e OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB2_m4f OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB2_m4g OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
 XQB2_m4h OUTP VINN eb_m4 VSS npn13G2 Nx=1 selft=0
-XTA_m4 ea_m4 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_m4 eb_m4 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_m4 ea_m4 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_m4 eb_m4 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at -200 mV
 XQA1_m2a OUTP VINP ea_m2 VSS npn13G2 Nx=1 selft=0
@@ -377,8 +380,8 @@ XQB2_m2e OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB2_m2f OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB2_m2g OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
 XQB2_m2h OUTN VINN eb_m2 VSS npn13G2 Nx=1 selft=0
-XTA_m2 ea_m2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_m2 eb_m2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_m2 ea_m2 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_m2 eb_m2 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at 0 mV
 XQA1_z0a OUTN VINP ea_z0 VSS npn13G2 Nx=1 selft=0
@@ -413,8 +416,8 @@ XQB2_z0e OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
 XQB2_z0f OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
 XQB2_z0g OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
 XQB2_z0h OUTP VINN eb_z0 VSS npn13G2 Nx=1 selft=0
-XTA_z0 ea_z0 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_z0 eb_z0 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_z0 ea_z0 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_z0 eb_z0 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at +200 mV
 XQA1_p2a OUTP VINP ea_p2 VSS npn13G2 Nx=1 selft=0
@@ -449,8 +452,8 @@ XQB2_p2e OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB2_p2f OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB2_p2g OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
 XQB2_p2h OUTN VINN eb_p2 VSS npn13G2 Nx=1 selft=0
-XTA_p2 ea_p2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_p2 eb_p2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_p2 ea_p2 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_p2 eb_p2 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at +400 mV
 XQA1_p4a OUTN VINP ea_p4 VSS npn13G2 Nx=1 selft=0
@@ -485,8 +488,8 @@ XQB2_p4e OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB2_p4f OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB2_p4g OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
 XQB2_p4h OUTP VINN eb_p4 VSS npn13G2 Nx=1 selft=0
-XTA_p4 ea_p4 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_p4 eb_p4 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_p4 ea_p4 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_p4 eb_p4 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * quad at +600 mV, dummy, both pairs VREFN against VINN
 XQA1_p6a OUTP TAP0 ea_p6 VSS npn13G2 Nx=1 selft=0
@@ -521,37 +524,37 @@ XQB2_p6e OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB2_p6f OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB2_p6g OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
 XQB2_p6h OUTN VINN eb_p6 VSS npn13G2 Nx=1 selft=0
-XTA_p6 ea_p6 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTB_p6 eb_p6 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XTA_p6 ea_p6 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTB_p6 eb_p6 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * tail slope compensation
 * The quad tails gain current with drain voltage, and with an odd number of
 * quads this leaves an error of -Vd/2 times one pair's tail conductance at
 * each crossing (4 mV at +-400 mV). XQK1 follows VINP while XQK2 sits at
-* mid-ladder, so their 7 NU tails add the opposite term and no offset.
-* Nx=8 each gives the drawn groups the width of their 7 NU tails
-XQK1 OUTN VINP ek1 VSS npn13G2 Nx=8 selft=0
-XQK2 OUTP TAP6 ek2 VSS npn13G2 Nx=8 selft=0
-XTK1 ek1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTK2 ek2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+* mid-ladder, so their 9 NU tails add the opposite term and no offset.
+* Nx=10 each gives the drawn groups the width of their 9 NU tails
+XQK1 OUTN VINP ek1 VSS npn13G2 Nx=10 selft=0
+XQK2 OUTP TAP6 ek2 VSS npn13G2 Nx=10 selft=0
+XTK1 ek1 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTK2 ek2 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * dummy slope compensation
 * Both pairs of each end dummy follow the input with their emitters, so their tails add a
 * term proportional to the input on each side. XQS1 and XQS2 add the opposite term.
-XQS1 OUTN VINP es1 VSS npn13G2 Nx=8 selft=0
-XQS2 OUTP VINN es2 VSS npn13G2 Nx=8 selft=0
-XTS1 es1 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
-XTS2 es2 NBIAS VSS VSS sg13_lv_nmos w=70u l=2u ng=7 m=1 as=14.8p ad=14.8p ps=82.96u pd=82.96u
+XQS1 OUTN VINP es1 VSS npn13G2 Nx=10 selft=0
+XQS2 OUTP VINN es2 VSS npn13G2 Nx=10 selft=0
+XTS1 es1 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
+XTS2 es2 NBIAS VSS VSS sg13_lv_nmos w=90u l=2u ng=9 m=1 as=18.6p ad=18.6p ps=103.72u pd=103.72u
 
 * sources 74 PU a side, on the gate that the common-mode loop sets
 * Eight more than the I folder's quads need, for the XQS pair, which keeps the I and Q
 * outputs at the same level under the one loop.
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=740u l=0.5u ng=74 m=1 as=142.2p ad=140.6p ps=779.7u pd=768.1u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=740u l=0.5u ng=74 m=1 as=142.2p ad=140.6p ps=779.7u pd=768.1u
+XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=740u l=1u ng=74 m=1 as=142.2p ad=140.6p ps=779.7u pd=768.1u
+XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=740u l=1u ng=74 m=1 as=142.2p ad=140.6p ps=779.7u pd=768.1u
 
-* loads to VCM, 1.1 kohm
-XRP OUTP VCM VSS rppd w=2u l=8.28u b=0
-XRN OUTN VCM VSS rppd w=2u l=8.28u b=0
+* loads to VCM, 750 ohm
+XRP OUTP VCM VSS rppd w=2u l=5.53u b=0
+XRN OUTN VCM VSS rppd w=2u l=5.53u b=0
 
 .ends folder_i
 

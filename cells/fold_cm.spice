@@ -24,13 +24,15 @@ XCC3 O AVDD cap_cmim w=40u l=40u
 XCC4 O AVDD cap_cmim w=40u l=40u
 
 * PQ diode
-* Four NU into 3 PU, less what the degenerated PMOS returns: the sources run at about
-* one PU each with the loop in the middle of its range. The diode carries twice the
-* current it needs, which keeps the pole of the 10 pF PQ line above 15 MHz.
-XMF PQ NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMD PQ PQ AVDD AVDD sg13_lv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=62.72u pd=30.76u
-XM5 PQ O SR AVDD sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.08u pd=41.52u
-XRS AVDD SR VSS rppd w=2u l=18u b=0
+* Twelve NU into a 9 PU diode as long as the sources, less what the degenerated PMOS
+* returns. The diode carries about three times the current it needs, because the 1 um
+* source gates put some 20 pF on PQ and a smaller diode let the loop peak by 1.8 dB.
+XMF PQ NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m=12 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMD PQ PQ AVDD AVDD sg13_lv_pmos w=90u l=1u ng=6 as=27.3p ad=25.8p ps=180.8u pd=171.6u
+XM5 PQ O SR AVDD sg13_lv_pmos w=120u l=0.5u ng=12 as=31.8p ad=22.8p ps=186.2u pd=124.6u
+XRS1 AVDD SR VSS rppd w=2u l=18u b=0
+XRS2 AVDD SR VSS rppd w=2u l=18u b=0
+XRS3 AVDD SR VSS rppd w=2u l=18u b=0
 
 * estimated wiring
 CwS S VSS 20f

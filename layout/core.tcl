@@ -2,11 +2,11 @@
 
 # device sizes as in cells/core.spice; w is the total width over all fingers
 array set size {
-    tail     {w 70 l 2 ng 7}
-    tail_offset {w 69.02 l 2 ng 7}
-    source_q {w 580 l 0.5 ng 58}
-    source_i {w 740 l 0.5 ng 74}
-    load     {w 2 l 8.28}
+    tail     {w 90 l 2 ng 9}
+    tail_offset {w 88.74 l 2 ng 9}
+    source_q {w 580 l 1 ng 58}
+    source_i {w 740 l 1 ng 74}
+    load     {w 2 l 5.53}
     delay    {w 1 l 7.1}
     ring     {w 2}
 }
@@ -16,9 +16,9 @@ set ring_length {6.22 4.21 4.16 6.09 6.05 4.17 4.21 6.25 6.22 4.21 4.16 6.09 6.0
 
 # instance counts
 set count(quad)   8   ;# instances a device, every quad
-set count(offset) 8   ;# XQC1 and XQC2 instances (Nx) each, even
-set count(comp)   8   ;# XQK1 and XQK2 instances (Nx) each, even
-set count(slope)  8   ;# XQS1 and XQS2 instances (Nx) each, even
+set count(offset) 10  ;# XQC1 and XQC2 instances (Nx) each, even
+set count(comp)   10  ;# XQK1 and XQK2 instances (Nx) each, even
+set count(slope)  10  ;# XQS1 and XQS2 instances (Nx) each, even
 foreach kind {offset comp slope} {
     if {$count($kind) % 2} { error "the $kind HBTs are drawn in two rows, so their count must be even" }
 }
