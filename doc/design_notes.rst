@@ -517,3 +517,29 @@ HBT model range at 85 C
    The folder bases reach 1.575 V at full overrange while the fold node sits at VCM (1.25 V), so the node would have to rise by about 80 mV.
    The same node carries the preamplifier bases, and at DVDD 1.14 V and 85 C their forward bias (0.356 V) would then pass 0.4 V, so the two windows do not overlap without a level shift between the folders and the preamplifiers.
    The own row hbt_model_range now reads the smallest such VCE, and it stays in the pending list until that level shift is designed.
+
+Faster fold
+   The fold's time constant is its load times the node capacitance, and most of the node (HBT collectors, source drains and wiring) does not depend on the load.
+   The Q and I tails went from 7 to 9 NU and the loads from 1.1 kohm to 750 ohm, which keeps the fold swing within 2% (98.6 against 96.8 mV at tt, run R1), and the sources keep their 58 and 74 fingers at about 31 uA each, so their drain capacitance stays.
+   The offset, slope and compensation HBTs went from Nx=8 to Nx=10, so that their drawn groups are as wide as a 9 NU tail.
+   On the schematic at tt the slowest fold crossing moved from 508 to 426 ps with the SNDR at 36.8 dB either way, and the converter drew 29.56 mW (run R1).
+   The coarse folders pay for the Q and I current: they run at about half their current on twice their loads, at the same swing (g5 on 8 NU tails and 180 ohm, g4 and oor on 3 NU and 420 ohm), because the correction takes the fine path near every coarse threshold.
+   With the sources carrying more than the bias cell's PBIAS gives them, the core alone on PBIAS folded by under 2 mV, so the core_fold bench now closes the fold loop as the front end does.
+   On the extracted core the slowest crossing is 557, 602 and 512 ps at tt, slow_cold and fast_hot, against 613, 659 and 566 ps, the SNDR 34.80, 34.02 and 36.63 dB, and the power 30.01 mW at tt (run R4), so the own row fold_delay is now bound at 610 ps.
+   More current in more source fingers would have added drain capacitance, and more current in the same fingers would leave no power for the track-and-hold, so the plan's 450 to 540 ps needs the compact core layout, which is not drawn yet.
+
+Midscale spread at fast_hot
+   Against the 0.360 LSB sigma of run M1, three sizings were tried on the core's schematic, each over the 48 fast_hot seeds.
+   With 10u/1u sources the sigma fell to 0.313 LSB (run M3), and now that the fold loop holds the outputs at VCM the sources stay 0.155 V above saturation at slow_cold 85 C.
+   The doubled gate capacitance on PQ made the fold loop peak by 1.8 dB, so its diode, feed, PMOS and resistor are three times larger, and the peaking went to 0 dB (run M7).
+   Tails of 10u/4u gave only 0.351 LSB (run M4), and the 4 um NU carried 8 to 31% more than the 2 um bias diodes set over the corners, so they were not kept.
+   Sixteen instances on the I quad at 0 mV gave 0.350 LSB alone and 0.319 LSB with the longer sources (runs M5 and M6), no better than the sources alone, and they put about 44 fF on IP and IN, so that quad keeps eight.
+   The 9 NU tails of the faster fold alone left the sigma at 0.362 LSB (run R2), and with the 1 um sources it is 0.301 LSB, with every sample's DNL at 0.475 LSB or less (run R3), so the midscale sigma row is still missed after three attempts.
+   Adding or removing devices changes every other device's draws, which is why the same sizes read 0.313 and 0.301 LSB in runs M3 and M7.
+
+Extraction keeps the quads' instances
+   signoff's extraction joins parallel emitters into devices of an nx that the core's schematic uses somewhere, and the schematic used Nx=8 for the offset and compensation HBTs, so the eight instances of every quad device came out as one npn13g2 with nx=8 and one area draw.
+   With those six HBTs at Nx=10 for the width of their 9 NU tails, no Nx=8 is left, so the extracted core now holds every quad instance as its own nx=1 device (416 of them) and only the six Nx=10 devices are joined, as the schematic has them.
+   A mismatch sample of the extracted core then draws one area error an instance, as the layout has, and the collector capacitance that the merged devices lacked is back except on those six devices (about 8 fF on QN, IP and IN, none on QP, from the 3.0 fF a device of run K5).
+   Over CI's 16 seeds the extracted core now reads a largest DNL of 0.306, 0.279 and 0.396 LSB and a midscale transition of -0.375 to 0.302, -0.247 to 0.167 and -0.554 to 0.525 LSB at tt, slow_cold and fast_hot (run R4), so the rows dnl and midscale are met and their 'tool:' rows left the pending list.
+   The extracted HBTs still carry no selft=0, so the extracted core runs with self-heating, which moved every DC transition by at most 0.003 LSB in the review of the landed design.

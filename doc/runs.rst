@@ -115,6 +115,21 @@ The README and the documents name the run behind each figure, and the table belo
    * - V1
      - the headroom sweeps of run C6 read again for the smallest VCE of each HBT wherever its VBE is 0.65 V or more (outside CI)
      - the design of run C6
+   * - R1
+     - ``signoff sim signoff/pigeon_gray.toml converter --corner tt --schematic`` and ``signoff sim signoff/pigeon_gray.toml thresholds_schematic --corner tt --samples 0``, on two designs (outside CI)
+     - commit "Benches with the same deck share one run", and the same with 9 NU Q and I tails on 750 ohm loads and the coarse folders at about half their current
+   * - R2
+     - ``signoff sim signoff/pigeon_gray.toml thresholds_schematic --corner fast_hot --samples 48``, the seeds of CI (outside CI)
+     - the second design of run R1
+   * - M3 to M7
+     - the same as R2, and the headroom and loop benches at slow_cold and fast_hot, each on the design of commit "Benches with the same deck share one run" with one change: Q and I sources 10u/1u (M3, and M7 with the fold loop's diode three times larger), Q and I tails of 10u/4u units (M4), sixteen instances on the I quad at 0 mV (M5), both of M3 and M5 (M6); M7 also with 16 samples at tt and slow_cold (outside CI)
+     - as named
+   * - R3
+     - the same as R2, with the headroom and loop benches (``--schematic``) at every corner and case of their rows, and the Q and I sources' margin over VDSAT read from the headroom decks (outside CI)
+     - the second design of run R1 with the changes of run M7
+   * - R4
+     - ``signoff sim signoff/pigeon_gray.toml converter --corner tt,slow_cold,fast_hot``, ``signoff sim signoff/pigeon_gray.toml thresholds --corner tt,slow_cold,fast_hot --samples 16`` and ``thresholds_schematic --corner tt,slow_cold --samples 16``, the seeds of CI, and ``signoff run signoff/core.toml`` (outside CI)
+     - the design of run R3, drawn
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.

@@ -91,9 +91,9 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The core is drawn b
 | Block | Contents | Current at tt |
 |---|---|---|
 | `ladder` | 12 rppd segments of 50 ohm between VREFP = 1.65 V and VREFN = 1.05 V | 1.0 mA from the references |
-| `folder_g5`, `folder_g4`, `folder_oor` | cross-coupled quads at 0, +-200 and +-400 mV, single-instance devices, constant current on the even ones; g5 load 90 ohm, g4 and oor 250 ohm | 0.75 to 0.8 mA each |
-| `core` (drawn) | `folder_q` and `folder_i` (6 and 7 quads with a dummy at each end that copies its inner pair, eight separate instances a device, constant current on Q in two halves that follow VINP and VINN, slope compensation pairs on I), the `interpolator` ring from Q to -I to -Q to I, and the four Q and I delay resistors | 2.45 and 3.15 mA |
-| `fold_cm` | common-mode loop: senses the mean of QP, QN, IP and IN and sets PQ, the gate of the Q and I sources, so that their loads carry no mean current | 0.13 mA |
+| `folder_g5`, `folder_g4`, `folder_oor` | cross-coupled quads at 0, +-200 and +-400 mV, single-instance devices, constant current on the even ones; g5 load 180 ohm, g4 and oor 420 ohm | 0.4 to 0.45 mA each |
+| `core` (drawn) | `folder_q` and `folder_i` (6 and 7 quads with a dummy at each end that copies its inner pair, eight separate instances a device, constant current on Q in two halves that follow VINP and VINN, slope compensation pairs on I), the `interpolator` ring from Q to -I to -Q to I, and the four Q and I delay resistors; 9 NU tails, 10u/1u sources, 750 ohm loads | 3.6 and 4.5 mA |
+| `fold_cm` | common-mode loop: senses the mean of QP, QN, IP and IN and sets PQ, the gate of the Q and I sources, so that their loads carry no mean current | 0.33 mA |
 | `preamp` | two npn13G2 pairs on rppd loads to DVDD, tails weighted for the comparators next to Q and I, half the tail bled in from AVDD | 0.25 mA each, 21 in all |
 | `latch` | sg13_lv StrongARM, buffers and NAND SR latch | about 0.07 mW each at 400 MHz |
 | `bias` | delta-VBE PTAT cell with start-up, NBIAS and PBIAS mirrors, VCM follower regulated to REF (TAP4, 1.25 V) | 0.42 mA |
