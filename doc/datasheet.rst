@@ -135,10 +135,9 @@ The figures of every row of the specification and of the project's own rows, wit
 Operating range
 ~~~~~~~~~~~~~~~
 
-The rails move independently, so the fold levels were swept over the input range (+-450 mV) at both temperatures with the tt, ss and ff process at five rail pairings (run L8, front end with the core's schematic, outside CI).
-CI holds the same limits at the locked corners and at both split pairings on the extracted core (rows preamp_saturation, folder_saturation and their split versions).
+The rails move independently, so the headroom bench sweeps the front end over the input range (+-450 mV) at both temperatures at the three locked corners and at the two split pairings, on the extracted core (rows preamp_saturation, folder_saturation and their split versions, run C7).
 
-.. list-table:: Largest base-collector forward bias over the input range, V (run L8)
+.. list-table:: Largest base-collector forward bias over the input range, V (run C7)
    :header-rows: 1
 
    * - Process, AVDD / DVDD
@@ -147,41 +146,45 @@ CI holds the same limits at the locked corners and at both split pairings on the
      - Preamplifiers, -40 C
      - Preamplifiers, 85 C
    * - tt, 1.8 / 1.2 V
-     - 0.367
-     - 0.362
-     - 0.236
-     - 0.297
+     - 0.374
+     - 0.364
+     - 0.233
+     - 0.300
    * - ss, 1.71 / 1.14 V
-     - 0.364
+     - 0.371
      - 0.362
-     - 0.297
-     - 0.355
+     - 0.294
+     - 0.360
    * - ff, 1.89 / 1.26 V
-     - 0.369
-     - 0.363
-     - 0.175
-     - 0.238
+     - 0.377
+     - 0.367
+     - 0.171
+     - 0.240
    * - ff, 1.89 / 1.14 V
-     - 0.369
-     - 0.363
-     - 0.293
-     - 0.356
+     - 0.377
+     - 0.367
+     - 0.289
+     - 0.358
    * - ss, 1.71 / 1.26 V
-     - 0.364
+     - 0.371
      - 0.362
-     - 0.179
-     - 0.237
+     - 0.176
+     - 0.242
 
-Every NU tail keeps at least 0.163 V of VDS over its saturation voltage in the same sweeps, at -40 C, where the HBTs' VBE is largest, and no HBT sees more than 1.23 V from collector to emitter.
+Every NU tail keeps at least 0.165 V of VDS over its saturation voltage in the same sweeps, at -40 C, where the HBTs' VBE is largest, and no HBT sees more than 1.23 V from collector to emitter.
+The Q and I sources keep at least 0.14 V over their saturation voltage at slow_cold 85 C (run R3, on the core's schematic).
 
-The whole converter at the harder split pairing, AVDD 1.89 V and DVDD 1.14 V at 85 C on the fast_hot process, reads 34.72 dB at 13/128 fs with a largest code error of 1 LSB, a fold delay of 567 ps and 39.3 mW (``make split``, run F2, extracted core).
+The kit gives its HBT model for VCE from 0.4 V, and at 85 C the Q and I folder HBTs run down to 0.322, 0.331 and 0.316 V at tt, slow_cold and fast_hot where they conduct (own row hbt_model_range, run C7), while at -40 C every HBT keeps 0.44 V or more.
+Raising the fold node would push the preamplifiers past their 0.4 V of forward bias at DVDD 1.14 V, so this stays open until a level shift between the folders and the preamplifiers is designed (design notes, "HBT model range at 85 C").
+
+The whole converter at the harder split pairing, AVDD 1.89 V and DVDD 1.14 V at 85 C on the fast_hot process, reads 36.63 dB at 13/128 fs with a largest code error of 1 LSB, a fold delay of 514 ps and 41.2 mW (``make split``, run F3, extracted core).
 
 Input frequency
 ~~~~~~~~~~~~~~~
 
-The fold multiplies the input frequency about four times at full scale, and the Q and I nodes hold their state for about 0.6 ns, so the fine path loses its zero crossings as the input gets faster.
+The fold multiplies the input frequency about four times at full scale, and the Q and I nodes hold their state for about half a nanosecond, so the fine path loses its zero crossings as the input gets faster.
 
-.. list-table:: SNDR against input frequency, tt, extracted core, 128 samples (``make frequency``, run F2)
+.. list-table:: SNDR against input frequency, tt, extracted core, 128 samples (``make frequency``, run F3)
    :header-rows: 1
 
    * - Rate
@@ -190,39 +193,39 @@ The fold multiplies the input frequency about four times at full scale, and the 
      - Largest code error
    * - 400 MS/s
      - 13/128 fs (40.6 MHz)
-     - 34.38 dB
+     - 34.80 dB
      - 1 LSB
    * - 400 MS/s
      - 21/128 fs (65.6 MHz)
-     - 30.14 dB
-     - 2 LSB
+     - 31.77 dB
+     - 1 LSB
    * - 400 MS/s
      - 37/128 fs (115.6 MHz)
-     - 21.76 dB
-     - 4 LSB
+     - 23.82 dB
+     - 3 LSB
    * - 400 MS/s
      - 61/128 fs (190.6 MHz)
-     - 10.67 dB
-     - 27 LSB
+     - 12.37 dB
+     - 19 LSB
    * - 600 MS/s
      - 13/128 fs (60.9 MHz)
-     - 30.66 dB
+     - 32.14 dB
      - 1 LSB
    * - 600 MS/s
      - 61/128 fs (285.9 MHz)
-     - 3.35 dB
-     - 50 LSB
+     - 6.80 dB
+     - 38 LSB
 
-The converter holds 33 dB only up to about 50 MHz at 400 MS/s, far below Nyquist, and the faster fold and the track-and-hold mode are the work that follows.
+The converter holds 33 dB up to about 55 MHz at 400 MS/s, far below Nyquist. The faster fold gained 1.6 to 2.1 dB at 21 to 61/128 fs and 1.5 to 3.5 dB at 600 MS/s over the design before it (run F2), and the track-and-hold mode is the work that follows.
 
 .. figure:: frequency.png
 
-   SNDR at tt against input frequency: the converter on transistors with the extracted core at 400 and 600 MS/s (``make frequency``, run F2), and the real-number model at 400 MS/s (agreement bench, run C6).
+   SNDR at tt against input frequency: the converter on transistors with the extracted core at 400 and 600 MS/s (``make frequency``, run F3), and the real-number model at 400 MS/s (agreement bench, run C7).
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, and each was caught in run C6.
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, and each was caught in run C7.
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +235,7 @@ Each planted fault is a patch in ``tests/faults/`` that signoff applies to a cop
      - Caught by
    * - ``g4_offset_current_missing.patch``
      - folder_g4 without its offset current, so its fold never crosses zero; the correction bench's block run passes its transfer into the model
-     - row correction: 1.54 to 1.62 dB at the three corners
+     - row correction: 1.57 to 1.58 dB at the three corners
    * - ``bias_no_kick.patch``
      - the bias cell's start-up device left out
      - row startup: 69.86 us at slow_cold
@@ -297,24 +300,24 @@ The ones below describe the blocks of the first cut (four instances on the Q and
 Curves
 ------
 
-The curves are made by ``doc/plots.py`` from the run folders of run C6 (``python3 doc/plots.py build/signoff/pigeon_gray`` in the CI clone, with ``--sweep`` naming the table of ``make frequency`` from run F2).
+The curves are made by ``doc/plots.py`` from the run folders of run C7 (``python3 doc/plots.py build/signoff/pigeon_gray`` in the CI clone, with ``--sweep`` naming the table of ``make frequency`` from run F3).
 The correction and frequency curves sit with the model's sections below.
 
 .. figure:: spectrum.png
 
-   Output spectrum at 400 MS/s, fin = 13/128 fs, 128 samples, tt, extracted core (run C6).
+   Output spectrum at 400 MS/s, fin = 13/128 fs, 128 samples, tt, extracted core (run C7).
 
 .. figure:: dnl.png
 
-   DNL from the comparator thresholds over mismatch seeds 1 to 16 at tt, slow_cold and fast_hot, front end with the core's schematic (bench thresholds_schematic, run C6).
+   DNL from the comparator thresholds over mismatch seeds 1 to 16 at tt, slow_cold and fast_hot, front end with the core's schematic (bench thresholds_schematic, run C7).
 
 .. figure:: inl.png
 
-   INL from the same thresholds against the end-point line (run C6).
+   INL from the same thresholds against the end-point line (run C7).
 
 .. figure:: fold.png
 
-   Q and I folds with the interpolator ring attached, tt, extracted core, no mismatch (run C6).
+   Q and I folds with the interpolator ring attached, tt, extracted core, no mismatch (run C7).
 
 Dynamic thresholds
 ------------------
@@ -460,9 +463,9 @@ Delay correction
 
 The correction bench runs the model at each corner over a coarse-to-fine delay from 0 to 3.5 sample periods, with a 0.396 V sine at 17/1024 fs and 1024 samples.
 Zero delay is where QF and IF see the input at the same instant as the fine comparators.
-The blocks themselves put the fine path 184 to 197 ps (0.07 to 0.08 periods) behind QF and IF (the mean delay of the fine comparators on the slow ramp less that of QF and IF), so the design sits near the start of the sweep.
+The blocks themselves put the fine path 149 to 174 ps (0.06 to 0.07 periods) behind QF and IF (the mean delay of the fine comparators on the slow ramp less that of QF and IF), so the design sits near the start of the sweep.
 
-.. list-table:: Correction bench, real-number model (run C6)
+.. list-table:: Correction bench, real-number model (run C7)
    :header-rows: 1
 
    * - Figure
@@ -472,8 +475,8 @@ The blocks themselves put the fine path 184 to 197 ps (0.07 to 0.08 periods) beh
      - Limit
    * - Corrected SNDR at zero delay
      - 37.67 dB
-     - 37.35 dB
-     - 37.76 dB
+     - 37.32 dB
+     - 37.78 dB
      - 
    * - Largest change of the corrected SNDR up to 2.3 periods (row correction)
      - 0 dB
@@ -481,44 +484,44 @@ The blocks themselves put the fine path 184 to 197 ps (0.07 to 0.08 periods) beh
      - 0 dB
      - at most 0.5 dB
    * - Uncorrected SNDR at 2.3 periods
-     - 15.76 dB
-     - 15.73 dB
-     - 15.81 dB
+     - 15.83 dB
+     - 15.80 dB
+     - 15.86 dB
      - 
    * - Loss of the uncorrected SNDR at 2.3 periods (row uncorrected)
-     - 21.91 dB
-     - 21.63 dB
-     - 21.95 dB
+     - 21.84 dB
+     - 21.52 dB
+     - 21.92 dB
      - at least 10 dB
    * - First delay at which the corrected SNDR falls by 0.5 dB
-     - 2.5 periods
      - 2.4 periods
+     - 2.5 periods
      - 2.5 periods
      - bound 2.40 periods
    * - Coarse-to-fine delay of the blocks
-     - 167 ps
-     - 180 ps
-     - 151 ps
+     - 163 ps
+     - 174 ps
+     - 149 ps
      - 
    * - Comparator poles, fine
-     - 745 to 840 ps
-     - 800 to 936 ps
-     - 686 to 757 ps
+     - 641 to 734 ps
+     - 679 to 823 ps
+     - 600 to 663 ps
      - 
-   * - Comparator poles, coarse (none on G5R, G4R and in range, longest on QF and IF)
-     - 0 to 851 ps
-     - 0 to 968 ps
-     - 0 to 756 ps
+   * - Comparator poles, coarse (longest on QF and IF)
+     - 0 to 737 ps
+     - 111 to 845 ps
+     - 0 to 657 ps
      - 
    * - Comparator delays
-     - 46 to 253 ps
-     - 4 to 286 ps
-     - 37 to 214 ps
+     - -8 to 250 ps
+     - 7 to 284 ps
+     - 38 to 209 ps
      - 
    * - Largest extra delay of a threshold and direction
-     - 51 ps
-     - 64 ps
-     - 41 ps
+     - 43 ps
+     - 54 ps
+     - 36 ps
      - 
    * - Latch sampling instant after the clock source's edge starts
      - 69 ps
@@ -532,32 +535,32 @@ The blocks themselves put the fine path 184 to 197 ps (0.07 to 0.08 periods) beh
      - none (own row)
 
 The corrected SNDR does not move at all up to 2.3 periods, because every sample whose coarse and fine decisions straddle a quadrant is put right.
-It first falls by more than 0.5 dB at 2.4 periods at slow_cold and at 2.5 periods at tt and fast_hot, beside the bound fin x delay <= 1/(8 pi) of 2.40 periods from Kobayashi et al., "Error Correction Algorithm for Folding/Interpolation ADC" (section VI), whose simulations in section VII show the same.
+It first falls by more than 0.5 dB at 2.4 periods at tt and at 2.5 periods at slow_cold and fast_hot, beside the bound fin x delay <= 1/(8 pi) of 2.40 periods from Kobayashi et al., "Error Correction Algorithm for Folding/Interpolation ADC" (section VI), whose simulations in section VII show the same.
 The uncorrected code takes g5, g4 and g3 straight from G5R, G4R and QF and loses more than 21 dB at 2.3 periods.
-G5R, G4R and the in-range comparator lag the input by the same 96 to 136 ps on both ramps, since their folders load 90 and 250 ohm, so the model gives them a delay and no pole.
+The model gives a comparator a pole only where its delay changes with the input's slope: at tt and fast_hot at least one coarse comparator gets none, and at slow_cold every coarse comparator gets one.
 
 .. figure:: correction.png
 
-   Corrected (solid) and uncorrected (dotted) SNDR against the coarse-to-fine delay from the model at each corner (run C6).
+   Corrected (solid) and uncorrected (dotted) SNDR against the coarse-to-fine delay from the model at each corner (run C7).
 
 The agreement bench runs the transistor converter (extracted core, correction co-simulated) and the model on the same 13/128 fs record at tt.
 
-.. list-table:: Agreement at tt, 400 MS/s, fin = 13/128 fs, 128 samples (run C6)
+.. list-table:: Agreement at tt, 400 MS/s, fin = 13/128 fs, 128 samples (run C7)
    :header-rows: 1
 
    * - View
      - SNDR
    * - Transistors, extracted core, correction co-simulated
-     - 34.38 dB
+     - 34.80 dB
    * - Real-number model
-     - 34.45 dB
+     - 35.06 dB
    * - Difference (row model_agreement, at most 1.5 dB)
-     - 0.07 dB
+     - 0.27 dB
 
 The same bench sweeps the model from 13/128 fs to just below Nyquist, 1024 samples for each frequency.
 In the model the loss comes from the comparators' poles and delays, which differ from comparator to comparator and with the input's slope, so their timing errors cost more of an LSB as the slope grows.
-It falls 3 dB below its value at 105/1024 fs (34.4 dB) near 0.14 fs (57 MHz at 400 MS/s), which an oscilloscope user can take as the resolution bandwidth, and reads 8.8 dB just below Nyquist (run C6).
-The transistors at 21, 37 and 61/128 fs read 30.1, 21.8 and 10.7 dB (run F2), against the model's 30.2, 22.7 and 9.3 dB at the nearest points of its sweep.
+It falls 3 dB below its value at 105/1024 fs (35.3 dB) near 0.145 fs (58 MHz at 400 MS/s), which an oscilloscope user can take as the resolution bandwidth, and reads 10.7 dB just below Nyquist (run C7).
+The transistors at 21, 37 and 61/128 fs read 31.8, 23.8 and 12.4 dB (run F3), against the model's 31.4, 25.3 and 12.6 dB at the nearest points of its sweep.
 
 The curve is drawn with the transistor sweep under Results.
 
@@ -570,7 +573,7 @@ The decisions arrive 0.167 ns after the edge at the earliest and 0.8 ns at the l
 The outputs leave the acquisition memory 0.5 ns for its setup time and hold 0.2 ns past the edge.
 rst_n is asynchronous: its path is bounded to one period and its removal check is dropped, because a release that the registers see on different edges only spoils the first codes.
 
-.. list-table:: Routed correction stage (run C6)
+.. list-table:: Routed correction stage (run C7)
    :header-rows: 1
 
    * - Figure
@@ -604,7 +607,7 @@ Device sizes and instance counts sit in tables at the top of the script, so a sc
 
 .. figure:: layout.png
 
-   The core, 689 um x 179 um, with the I folder above the ring band and the Q folder below it.
+   The core, 755 um x 174 um, with the I folder above the ring band and the Q folder below it.
    Made by ``make layout`` and ``$PYTHON_EXE doc/layout_image.py``.
 
 Floorplan
@@ -664,12 +667,12 @@ The quads of a folder sit in one row in threshold order, with the dummy quads (+
 
     -500 (dummy), -300, -100, offset half, offset half, +100, +300, +500 (dummy)
 
-The centre of the Q row holds the two halves of the offset current, XQC1 on VINP and XQC2 on VINN (Nx = 8 each, four columns), each with its own 7-finger tail.
-The centre of the I row holds the quad at 0 mV, with the tail compensation HBTs XQK1 to its left and XQK2 to its right, and the dummy slope pair XQS1 and XQS2 outside them (Nx = 8 each, four columns), so the I row reads m6 m4 m2 s1 k1 z0 k2 s2 p2 p4 p6.
+The centre of the Q row holds the two halves of the offset current, XQC1 on VINP and XQC2 on VINN (Nx = 10 each, five columns), each with its own 9-finger tail.
+The centre of the I row holds the quad at 0 mV, with the tail compensation HBTs XQK1 to its left and XQK2 to its right, and the dummy slope pair XQS1 and XQS2 outside them (Nx = 10 each, five columns), so the I row reads m6 m4 m2 s1 k1 z0 k2 s2 p2 p4 p6.
 These groups are not interleaved, because their emitters differ.
 
-The tails of a group are multi-finger NMOS of 10 um fingers (7 fingers of 10u/2u for a 7 NU tail) just outside it, on the side away from the ring.
-The PU sources of a folder form one multi-finger PMOS row in the middle of the folder, 10 um fingers of 0.5 um, with OUTP and OUTN drains alternating (58 fingers a side for Q, 74 for I).
+The tails of a group are multi-finger NMOS of 10 um fingers (9 fingers of 10u/2u for a 9 NU tail) just outside it, on the side away from the ring.
+The PU sources of a folder form one multi-finger PMOS row in the middle of the folder, 10 um fingers of 1 um, with OUTP and OUTN drains alternating (58 fingers a side for Q, 74 for I).
 Fingers stay 10 um wide because the kit's MOS model changes the current per micron with finger width (design notes, "Wide fingers break the mirrors").
 
 The ring resistors are one array of the sixteen segments in ring order, with a dummy at each end.
@@ -681,7 +684,7 @@ Splitting the segments into equal units was not done, because the head resistanc
 Results
 ~~~~~~~
 
-``signoff run signoff/core.toml`` ended with SIGNOFF PASS:
+``signoff run signoff/core.toml`` ended with SIGNOFF PASS (run C7):
 
 .. list-table::
    :header-rows: 1
@@ -693,13 +696,13 @@ Results
    * - LVS, Magic extraction against ``cells/core.spice``
      - matched
    * - Area
-     - 129,232 um^2
+     - 131,034 um^2
    * - Wiring capacitance, all nets
-     - 4.30 pF
+     - 4.73 pF
    * - Planted fault (tests/faults/core_wrong_net.patch)
      - caught by LVS
 
-The row on the core alone is the smaller of the peak Q and I folds, from a DC sweep of the extracted core over +-400 mV with the project's bias and ladder cells and 20 fF on every comparator input (``benches/core_fold.sp``):
+The row on the core alone is the smaller of the peak Q and I folds, from a DC sweep of the extracted core over +-400 mV with the project's bias, ladder and fold loop cells and 20 fF on every comparator input (``benches/core_fold.sp``):
 
 .. list-table::
    :header-rows: 1
@@ -709,19 +712,19 @@ The row on the core alone is the smaller of the peak Q and I folds, from a DC sw
      - I peak
      - Limit
    * - tt
-     - 96.2 mV
-     - 91.2 mV
+     - 104.7 mV
+     - 101.7 mV
      - at least 60 mV
    * - slow_cold
-     - 102.9 mV
-     - 96.5 mV
+     - 113.0 mV
+     - 108.7 mV
      - at least 60 mV
    * - fast_hot
-     - 81.6 mV
-     - 78.1 mV
+     - 88.6 mV
+     - 86.9 mV
      - at least 60 mV
 
-These are from run C6. The bench biases the core's sources from PBIAS without the fold loop, so its fold nodes sit where the open-loop excess puts them.
+These are from run C7. The bench closes the fold loop as the front end does, because the Q and I sources carry more than the bias cell's PBIAS would give them.
 
 The folder outputs carry the wiring that sets the fold delay:
 
@@ -731,19 +734,19 @@ The folder outputs carry the wiring that sets the fold delay:
    * - Net
      - Wiring capacitance
    * - QP, QN
-     - 247 fF, 255 fF
+     - 250 fF, 261 fF
    * - IP, IN
-     - 299 fF, 300 fF
+     - 295 fF, 296 fF
    * - VINP, VINN
-     - 402 fF, 402 fF
+     - 412 fF, 410 fF
 
-These are the sums of the capacitors on each net in ``build/signoff/core/netlists/core.spice`` after ``signoff run signoff/core.toml``, whose figure core.wiring_fF gives 4.30 pF for all nets (run C6).
+These are the sums of the capacitors on each net in ``build/signoff/core/netlists/core.spice`` after ``signoff run signoff/core.toml``, whose figure core.wiring_fF gives 4.73 pF for all nets (run C7).
 The I outputs carry more than the Q outputs because the I row holds the XQS pair and 74 source fingers a side against 58.
-In a draw with 1 um PU sources, about 50 fF of each output's share was to AVDD, 30 to 40 fF to PBIAS (most of it between the drain of each PU unit and its own source columns and gates) and 57 to 65 fF to VSS. That split was not recomputed for the 0.5 um sources drawn now.
+In an earlier draw, also with 1 um sources, about 50 fF of each output's share was to AVDD, 30 to 40 fF to PBIAS (most of it between the drain of each PU unit and its own source columns and gates) and 57 to 65 fF to VSS. That split was not recomputed for the present draw.
 
-Note that signoff's extracted netlist joins the parallel HBT instances of a device into one npn13g2 with nx = 8, and its HBTs carry no selft=0.
-A mismatch run on the extracted core therefore draws one area error a device, not one an instance, and the self-heating network is active.
-The merged device also has less collector capacitance than the eight it replaces: 19.4 fF against 22.5 fF in an AC run with the collector at 1.25 V (run K5).
-QP carries 12 merged devices, QN 14, and IP and IN 16 each, so the extracted core lacks 36 to 48 fF on each output, 3 to 4% of the 1.1 to 1.2 pF on those nodes.
-As an estimate, not a simulation, the extracted fold delay therefore reads about 20 to 25 ps short of the drawn layout's.
+Note that signoff's extraction joins parallel HBT instances into one npn13g2 only at an nx that the core's schematic uses somewhere.
+The schematic's only multi-emitter devices are the six offset and compensation HBTs at Nx = 10, so every quad instance is extracted as its own device with nx = 1, and a mismatch run on the extracted core draws one area error an instance, as drawn.
+The six Nx = 10 devices are joined, as in the schematic, and a joined device has less collector capacitance than the instances it replaces (19.4 fF against 22.5 fF for eight, run K5).
+QN carries two of them and IP and IN two each, so as an estimate, not a simulation, the extracted core lacks about 8 fF on each of those outputs, under 1% of the node, or a few picoseconds of fold delay.
+The extracted HBTs carry no selft=0, so the self-heating network is active.
 Restoring selft=0 in the extracted netlist moved every DC transition by at most 0.003 LSB in the review of the landed design.

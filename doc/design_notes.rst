@@ -543,3 +543,9 @@ Extraction keeps the quads' instances
    A mismatch sample of the extracted core then draws one area error an instance, as the layout has, and the collector capacitance that the merged devices lacked is back except on those six devices (about 8 fF on QN, IP and IN, none on QP, from the 3.0 fF a device of run K5).
    Over CI's 16 seeds the extracted core now reads a largest DNL of 0.306, 0.279 and 0.396 LSB and a midscale transition of -0.375 to 0.302, -0.247 to 0.167 and -0.554 to 0.525 LSB at tt, slow_cold and fast_hot (run R4), so the rows dnl and midscale are met and their 'tool:' rows left the pending list.
    The extracted HBTs still carry no selft=0, so the extracted core runs with self-heating, which moved every DC transition by at most 0.003 LSB in the review of the landed design.
+
+Crossed corners again
+   ``make crossed`` on the design of run C7 (run F3) met every row it runs at the four crossed corners but hbt_model_range, which reads 0.310 to 0.338 V at 85 C, as at the locked corners.
+   The largest folder forward bias is 0.379 V at fast_cold_low -40 C, where run X2 read 0.423 V, because VCM now follows TAP4 instead of falling to about 1.19 V.
+   The largest preamplifier forward bias is 0.361 V (slow_passives_fast, 85 C, DVDD 1.14 V), the smallest tail margin 0.154 V, the largest VCE 1.26 V, the largest DNL without mismatch 0.135 LSB and the smallest fold 77.2 mV (slow_hot).
+   The NU unit reaches 1.237 of its design current at fast_cold_low, still close to the own row's 1.25.

@@ -231,12 +231,12 @@ No limit was eased.
    * - T2
      - The fold is too slow for what an oscilloscope sees: 11.5 dB at 400 MS/s and 61/128 fs, 3.0 dB at 600 MS/s, where Q never crosses zero.
      - serious
-     - Not fixed yet. The faster fold is the next step within the joint budget of T11, and the track-and-hold mode follows it.
+     - In part. 9 NU Q and I tails on 750 ohm loads make the slowest fold crossing 557, 602 and 512 ps on the extracted core against 613, 659 and 566 ps (run R4, design notes, "Faster fold"). The compact core and the track-and-hold mode are not built, so the stretch row still fails.
      - ``make frequency`` (datasheet curve); ``fast`` bench (stretch row)
    * - T3
      - Midscale spread: sample sigma 0.48 LSB at fast_hot over 16 seeds CI does not use, so about 4% of parts would miss the row.
      - serious
-     - The stand-in now runs 48 seeds at fast_hot with a sigma row. The resizing that brings the sigma to 0.27 LSB shares its instance counts with the fold speed (T11) and is not done yet.
+     - The stand-in runs 48 seeds at fast_hot with a sigma row. 1 um Q and I sources brought the sigma from 0.360 to 0.301 LSB, and two more sizings gave less (design notes, "Midscale spread at fast_hot"), so the row stays pending at 0.301 LSB.
      - own rows ``midscale_sigma_fast_hot``, ``midscale_schematic_core_fast_hot``, ``dnl_schematic_core_fast_hot``
    * - T4
      - XQC in folder_q was one npn13G2 with Nx=16, where the model holds Nx 1 to 10.
@@ -246,7 +246,7 @@ No limit was eased.
    * - T5
      - The merged extraction also understates each Q and I output's collector-substrate capacitance by about 40 fF and drops selft=0.
      - minor
-     - Stated in the 'tool:' reasons and, as an estimate of the fold delay, in the datasheet. Restoring selft=0 moved every DC transition by at most 0.003 LSB.
+     - With the offset and compensation HBTs at Nx=10, the extraction keeps every quad instance as its own device, so the shortfall is left on the six joined devices only (about 8 fF on QN, IP and IN, an estimate in the datasheet). selft=0 is still dropped; restoring it moved every DC transition by at most 0.003 LSB.
      - pending list; datasheet
    * - T6
      - rppd vmax warnings in every run.
@@ -276,7 +276,7 @@ No limit was eased.
    * - T11
      - Fold speed and midscale share the instance count: 450 ps needs an offset lever other than instance count.
      - serious
-     - One joint budget, midscale first; not done yet.
+     - One joint budget, midscale first: the faster fold leaves the midscale spread as it was (run R2) and the 1 um sources cut it, with no capacitance added to the fold node. An offset lever other than instance count is not built.
      - own rows ``fold_delay`` and ``midscale_sigma_fast_hot``
    * - T12
      - 3-sigma rows over 16 seeds are decided by the seeds.

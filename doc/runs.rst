@@ -130,7 +130,14 @@ The README and the documents name the run behind each figure, and the table belo
    * - R4
      - ``signoff sim signoff/pigeon_gray.toml converter --corner tt,slow_cold,fast_hot``, ``signoff sim signoff/pigeon_gray.toml thresholds --corner tt,slow_cold,fast_hot --samples 16`` and ``thresholds_schematic --corner tt,slow_cold --samples 16``, the seeds of CI, and ``signoff run signoff/core.toml`` (outside CI)
      - the design of run R3, drawn
+   * - C7
+     - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray, 41 of 43 spec items passed, the two failing ones in the pending list, and 3 of 3 planted faults caught), exit 0, 3485 s and 346 CPU-minutes
+     - commit "Own row fold_delay bound at 610 ps ..."; the commits after it change documents, the pending list's reasons, a docstring, the curves and the checks of the split target only
+   * - F3
+     - ``make frequency``, ``make split`` and ``make crossed`` in the clone of run C7 after it, side by side (outside CI)
+     - the design of run C7
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.
 Run T1 printed the same SNDR at each corner as run C3 for the chosen 7.1 um resistors (34.05, 34.53 and 34.11 dB).
+Run C6 took 3267 s and 330 CPU-minutes. Run C7 took 3485 s and 346 CPU-minutes, with 2442 s in the pigeon_gray spec check and 802 s in its planted faults; its converter, supply and agreement benches made three clean converter transients between them instead of seven.

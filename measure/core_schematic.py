@@ -1,9 +1,8 @@
 """The thresholds bench with the core's schematic in place of its extracted netlist.
 
-signoff's extraction joins the eight separate npn13G2 instances of each matched device
-into one device (nx = 8), which draws one area error where the layout has eight, so a
-mismatch sample of the extracted core overstates the HBT offsets. This bench stands
-in for the mismatch rows until that is mended.
+It carries the own rows on the mismatch spread, with 48 seeds at fast_hot. It first stood
+in for the mismatch rows while signoff's extraction joined the eight npn13G2 instances
+of each quad device into one device with one area draw.
 """
 
 import sys

@@ -24,65 +24,68 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | Value | View | Corner | Run |
 |---|---|---|---|---|---|
-| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB; the plan's budget is 35 dB | 34.38 / 34.02 / 34.72 dB | extracted | tt / slow_cold / fast_hot | C6 |
-| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C6 |
-| Aperture delay (fitted, printed) | | -789 / -824.5 / -728.5 ps | extracted | tt / slow_cold / fast_hot | C6 |
-| Fold delay, slowest crossing (own row) | at most 670 ps; the plan's budget is 450 to 540 ps | 613 / 659 / 566 ps | extracted | tt / slow_cold / fast_hot | C6 |
-| Fold delay spread with input slope (printed) | | 116 / 148 / 90 ps | extracted | tt / slow_cold / fast_hot | C6 |
-| Power, AVDD, DVDD and references | at most 32 mW; the plan's budget is 31 mW | 28.66 mW | extracted | tt | C6 |
-| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0.18 / 0 / 0.06 dB | extracted | tt / slow_cold / fast_hot | C6 |
-| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 3.35 dB, unmet | extracted | tt | C6 |
-| Largest DNL, 16 seeds | at most 0.5 LSB | 0.513 / 0.433 / 0.711 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C6 |
-| Midscale transition, 16 seeds | within 1 LSB | -1.05 to 0.94 / -0.67 to 0.68 / -1.60 to 1.30 LSB, unmet (see below) | extracted | tt / slow_cold / fast_hot | C6 |
-| Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C6 |
-| Largest DNL, core's schematic (own rows) | at most 0.5 LSB | 0.330 (16 seeds, tt and slow_cold) / 0.515 LSB (48 seeds, fast_hot), unmet at fast_hot by sample 37 | schematic | tt and slow_cold / fast_hot | C6 |
-| Midscale transition, core's schematic (own rows) | within 1 LSB | -0.464 to 0.395 (16 seeds, tt and slow_cold) / -0.708 to 0.817 LSB (48 seeds, fast_hot) | schematic | tt and slow_cold / fast_hot | C6 |
-| Midscale sample sigma, 48 seeds, core's schematic (own row) | at most 0.27 LSB | 0.360 LSB, unmet | schematic | fast_hot | C6 |
-| Missing codes, core's schematic (own rows) | none | none | schematic | every corner | C6 |
-| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.098 / 0.133 / 0.087 LSB | extracted | tt / slow_cold / fast_hot | C6 |
-| Comparator noise, an estimate from .noise | | 0.021 LSB rms | extracted | tt | C6 |
-| Largest VCE, -40 and 85 C | at most 1.5 V | 1.11 / 0.99 / 1.23 V | extracted | tt / slow_cold / fast_hot | C6 |
-| Largest folder base-collector forward bias, -40 and 85 C (own row) | at most 0.4 V | 0.365 / 0.363 / 0.368 V | extracted | tt / slow_cold / fast_hot | C6 |
-| Largest preamplifier base-collector forward bias, -40 and 85 C (own row) | at most 0.4 V | 0.297 / 0.356 / 0.238 V | extracted | tt / slow_cold / fast_hot | C6 |
-| The same with AVDD 1.89 V and DVDD 1.14 V (own rows) | at most 0.4 V | folders 0.368 V, preamplifiers 0.356 V | extracted | fast_hot | C6 |
-| The same with AVDD 1.71 V and DVDD 1.26 V (own rows) | at most 0.4 V | folders 0.363 V, preamplifiers 0.238 V | extracted | slow_cold | C6 |
-| Smallest tail margin over VDSAT, -40 and 85 C (own row) | at least 0.1 V | 0.164 / 0.164 / 0.163 V | extracted | tt / slow_cold / fast_hot | C6 |
-| Peaking of the fold-level loop, -40 and 85 C (own row) | at most 1 dB | 0.29 / 0 / 0.85 dB | extracted | tt / slow_cold / fast_hot | C6 |
-| Peaking of the VCM loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0 dB | extracted | tt / slow_cold / fast_hot | C6 |
-| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C6 |
-| Logic bench: failures, codes walked, unknown outputs after reset | 0, 16, 0 | 0, 16, 0 | RTL | | C6 |
-| Core: DRC, LVS, Q and I fold swing (own row, at least 60 mV) | clean, matched | clean, matched, 91.2 / 96.5 / 78.1 mV | extracted | tt / slow_cold / fast_hot | C6 |
-| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | 0 / 0 / 0 dB | model | tt / slow_cold / fast_hot | C6 |
-| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | 21.91 / 21.63 / 21.95 dB | model | tt / slow_cold / fast_hot | C6 |
-| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | 2.5 / 2.4 / 2.5 periods | model | tt / slow_cold / fast_hot | C6 |
-| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | 34.45 dB against 34.38 dB, 0.07 dB apart | model, extracted | tt | C6 |
-| Model known-answer checks (own row) | none failed | none failed | model | tt / slow_cold / fast_hot | C6 |
-| Correction stage in the stock flow: route and antenna violations | none | none | routed | | C6 |
-| Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | 0.327 ns (slow), 0.094 ns (fast) | routed | slow and fast Liberty | C6 |
+| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB; the plan's budget is 35 dB | 34.80 / 34.02 / 36.63 dB | extracted | tt / slow_cold / fast_hot | C7 |
+| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C7 |
+| Aperture delay (fitted, printed) | | -727 / -775 / -671.5 ps | extracted | tt / slow_cold / fast_hot | C7 |
+| Fold delay, slowest crossing (own row) | at most 610 ps; the plan's budget is 450 to 540 ps | 557 / 602 / 512 ps | extracted | tt / slow_cold / fast_hot | C7 |
+| Fold delay spread with input slope (printed) | | 108 / 134 / 87 ps | extracted | tt / slow_cold / fast_hot | C7 |
+| Power, AVDD, DVDD and references | at most 32 mW; the plan's budget is 31 mW with 1 mW of it for the track-and-hold | 30.01 mW | extracted | tt | C7 |
+| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0 / 0.12 / 0 dB | extracted | tt / slow_cold / fast_hot | C7 |
+| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 6.96 dB, unmet | extracted | tt | C7 |
+| Largest DNL, 16 seeds | at most 0.5 LSB | 0.306 / 0.279 / 0.396 LSB | extracted | tt / slow_cold / fast_hot | C7 |
+| Midscale transition, 16 seeds | within 1 LSB | -0.375 to 0.302 / -0.247 to 0.167 / -0.554 to 0.525 LSB | extracted | tt / slow_cold / fast_hot | C7 |
+| Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C7 |
+| Largest DNL, core's schematic (own rows) | at most 0.5 LSB | 0.345 (16 seeds, tt and slow_cold) / 0.475 LSB (48 seeds, fast_hot) | schematic | tt and slow_cold / fast_hot | C7 |
+| Midscale transition, core's schematic (own rows) | within 1 LSB | -0.607 to 0.255 (16 seeds, tt and slow_cold) / -0.811 to 0.469 LSB (48 seeds, fast_hot) | schematic | tt and slow_cold / fast_hot | C7 |
+| Midscale sample sigma, 48 seeds, core's schematic (own row) | at most 0.27 LSB | 0.301 LSB, unmet | schematic | fast_hot | C7 |
+| Missing codes, core's schematic (own rows) | none | none | schematic | every corner | C7 |
+| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.100 / 0.136 / 0.086 LSB | extracted | tt / slow_cold / fast_hot | C7 |
+| Comparator noise, an estimate from .noise | | 0.019 LSB rms | extracted | tt | C7 |
+| Largest VCE, -40 and 85 C | at most 1.5 V | 1.11 / 0.98 / 1.23 V | extracted | tt / slow_cold / fast_hot | C7 |
+| Smallest VCE of a conducting HBT, -40 and 85 C (own row) | at least 0.4 V, the kit's model range | 0.322 / 0.331 / 0.316 V at 85 C, unmet; 0.44 V or more at -40 C | extracted | tt / slow_cold / fast_hot | C7 |
+| Largest folder base-collector forward bias, -40 and 85 C (own row) | at most 0.4 V | 0.374 / 0.371 / 0.377 V | extracted | tt / slow_cold / fast_hot | C7 |
+| Largest preamplifier base-collector forward bias, -40 and 85 C (own row) | at most 0.4 V | 0.300 / 0.360 / 0.240 V | extracted | tt / slow_cold / fast_hot | C7 |
+| The same with AVDD 1.89 V and DVDD 1.14 V (own rows) | at most 0.4 V | folders 0.377 V, preamplifiers 0.358 V | extracted | fast_hot | C7 |
+| The same with AVDD 1.71 V and DVDD 1.26 V (own rows) | at most 0.4 V | folders 0.371 V, preamplifiers 0.242 V | extracted | slow_cold | C7 |
+| Smallest tail margin over VDSAT, -40 and 85 C (own row) | at least 0.1 V | 0.166 / 0.166 / 0.165 V | extracted | tt / slow_cold / fast_hot | C7 |
+| Peaking of the fold-level loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0 dB | extracted | tt / slow_cold / fast_hot | C7 |
+| Peaking of the VCM loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0 dB | extracted | tt / slow_cold / fast_hot | C7 |
+| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C7 |
+| Logic bench: failures, codes walked, unknown outputs after reset | 0, 16, 0 | 0, 16, 0 | RTL | | C7 |
+| Core: DRC, LVS, Q and I fold swing with the fold loop (own row, at least 60 mV) | clean, matched | clean, matched, 101.7 / 108.7 / 86.9 mV | extracted | tt / slow_cold / fast_hot | C7 |
+| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | 0 / 0 / 0 dB | model | tt / slow_cold / fast_hot | C7 |
+| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | 21.84 / 21.52 / 21.92 dB | model | tt / slow_cold / fast_hot | C7 |
+| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | 2.4 / 2.5 / 2.5 periods | model | tt / slow_cold / fast_hot | C7 |
+| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | 35.06 dB against 34.80 dB, 0.27 dB apart | model, extracted | tt | C7 |
+| Model known-answer checks (own row) | none failed | none failed | model | tt / slow_cold / fast_hot | C7 |
+| Correction stage in the stock flow: route and antenna violations | none | none | routed | | C7 |
+| Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | 0.327 ns (slow), 0.094 ns (fast) | routed | slow and fast Liberty | C7 |
 
-Outside CI, the converter bench at AVDD 1.89 V, DVDD 1.14 V, 85 C on the fast_hot process (``make split``, run F2) gave 34.72 dB with a largest code error of 1 LSB, and the SNDR against input frequency (``make frequency``, run F2) is in the datasheet.
+Outside CI, the converter bench at AVDD 1.89 V, DVDD 1.14 V, 85 C on the fast_hot process (``make split``, run F3) gave 36.63 dB with a largest code error of 1 LSB, and the SNDR against input frequency (``make frequency``, run F3) is in the datasheet.
 Every mismatch sample ran, with no transient operating point.
-The mismatch rows on the extracted core are unmet because signoff's extraction joins the eight separate npn13G2 instances of each matched device into one device with one area draw, which overstates the HBT offsets by about 2.8 times.
-They stand in the pending list with a reason that starts with 'tool:', and the own rows on the core's schematic hold the same limits over the same seeds, with 48 seeds at fast_hot.
-Those rows show the spread that the next resizing has to cut: one fast_hot sample of 48 misses the DNL limit, and the midscale sigma is 0.36 LSB against the 0.27 LSB that keeps three sigma inside 1 LSB.
-The design notes give the error budget behind the sizes, the fold levels over the operating range, and why the fold stays slower than the plan's budget.
+The mismatch rows now hold on the extracted core, which keeps every quad instance as its own device with its own area draw (design notes, "Extraction keeps the quads' instances").
+The own rows on the core's schematic hold the same limits, with 48 seeds at fast_hot, and the midscale sigma there is 0.301 LSB against the 0.27 LSB that keeps three sigma inside 1 LSB.
+Two own rows are unmet and stand in the pending list: that sigma, and the smallest VCE of a conducting HBT at 85 C, which is below the kit's model range.
+The design notes give the error budget behind the sizes, the fold levels over the operating range, the faster fold and the attempts on the midscale spread.
 
-Run C6, the whole of `.ci/run` on a clean clone with an empty HOME, took 3267 s (54 minutes) of wall time and 330 CPU-minutes on this 8-core machine (`/usr/bin/time` around `.ci/run`), against the aim of 50 minutes and 160 CPU-minutes, which it misses.
-Its spec check took 2589 s and the planted faults 593 s.
+Run C7, the whole of `.ci/run` on a clean clone with an empty HOME, took 3485 s (58 minutes) of wall time and 346 CPU-minutes on this 8-core machine (`/usr/bin/time` around `.ci/run`), against the aim of 50 minutes and 160 CPU-minutes, which it misses.
+Its spec check took 2442 s and the planted faults 802 s.
+Benches whose decks are identical share one run, so the converter, supply and agreement benches make three clean transients between them instead of seven, and the agreement bench takes the correction bench's block runs at tt.
 
-| Bench | Runs | Sum of the runs' wall times (run C6) |
+| Bench | Runs | Sum of the runs' wall times (run C7) |
 |---|---|---|
-| converter | 3 | 70 minutes |
-| supply (two transients a run) | 3 | 66 minutes |
-| thresholds_schematic | 80 | 51 minutes |
-| thresholds | 51 | 44 minutes |
-| correction | 3 | 25 minutes |
+| supply (two transients a run, the clean one shared) | 3 | 67 minutes |
+| converter (waiting for the shared run included) | 3 | 66 minutes |
+| thresholds | 51 | 57 minutes |
+| thresholds_schematic | 80 | 53 minutes |
+| correction | 3 | 27 minutes |
 | fast | 1 | 22 minutes |
-| agreement | 1 | 18 minutes |
-| headroom | 10 | 10 minutes |
-| flow, logic, loops, startup | 11 | 7 minutes |
+| agreement (waiting for the shared runs included) | 1 | 14 minutes |
+| headroom | 10 | 13 minutes |
+| flow, logic, loops, startup | 11 | 6 minutes |
 
-The eleven converter transients make up about two thirds of the CPU time, and each took 20 to 24 minutes with the others beside it, about twice what one took before the operating-range changes; why is not known yet.
+The seven converter transients make up about half of the CPU time, at 22 to 23 minutes each with the others beside them.
+The extracted core now holds 416 separate HBTs instead of 58 merged ones, and the benches on it got dearer: the thresholds runs took 57 minutes in all against 44 in run C6, and the planted faults 802 s against 593 s, most of it the g4 fault's rerun of the correction bench.
 
 ## Blocks
 
@@ -103,7 +106,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The core is drawn b
 Every folder output has a PMOS source from AVDD and an rppd load to VCM, which a loop in the bias cell holds at TAP4 (1.25 V).
 The coarse folders' sources carry a little more than their mean collector current, and a second loop sets the Q and I sources so that their loads carry no mean current, so the fold nodes sit at 1.25 V at every corner and rail pairing.
 That level keeps every folder and preamplifier HBT within 0.4 V of forward base-collector bias with the rails apart (AVDD 1.89 V with DVDD 1.14 V, and 1.71 V with 1.26 V), because each preamplifier takes half its tail from AVDD and so drops only half as far below DVDD.
-Tails are whole multiples of the unit NU (sg13_lv_nmos 10u/2u, 25 uA at 27 C, PTAT), sources of the unit PU (sg13_lv_pmos 10u/0.5u).
+Tails are whole multiples of the unit NU (sg13_lv_nmos 10u/2u, 25 uA at 27 C, PTAT), sources of the unit PU (sg13_lv_pmos 10u/0.5u), except the Q and I sources, whose 10u/1u fingers match better and take their gate from a diode of the same length in the fold loop.
 The DC thresholds are taken on the front end, because the latches take no part in them.
 
 ## Pins
@@ -137,8 +140,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | `make flow` | the correction stage through the stock OpenROAD flow into `build/flow`, timed at the slow and fast corners |
 | `make kickback` | dynamic against DC thresholds of six fine comparators at tt (about 30 minutes, not in CI) |
 | `make crossed` | the thresholds, startup and headroom benches at four crossed corners (not in CI) |
-| `make frequency` | the converter bench at tt at 400 MS/s with fin = 13, 21, 37 and 61/128 fs and at 600 MS/s with fin = 13 and 61/128 fs, six transients side by side, into `build/frequency.csv` (about 10 minutes a transient, not in CI) |
-| `make split` | the converter bench at AVDD = 1.89 V and DVDD = 1.14 V on the fast_hot process at 85 C, printing its figures (not in CI) |
+| `make frequency` | the converter bench at tt at 400 MS/s with fin = 13, 21, 37 and 61/128 fs and at 600 MS/s with fin = 13 and 61/128 fs, six transients side by side, into `build/frequency.csv` (about half an hour on 8 cores, not in CI) |
+| `make split` | the converter bench at AVDD = 1.89 V and DVDD = 1.14 V on the fast_hot process at 85 C, printing its figures; signoff sim reports the power row, which holds at tt only, as missed there, and the target checks the printed figures instead (not in CI) |
 
 `.ci/run` calls `make setup` and then `make test`.
 
