@@ -64,8 +64,8 @@ def figures(hbts, tails, voltages, tail_values):
 
     vce = {name: volts(c) - volts(e) for name, (c, b, e) in hbts.items()}
     vbc = {name: volts(b) - volts(c) for name, (c, b, e) in hbts.items()}
-    vbe = {name: volts(b) - volts(e) for name, (c, b, e) in hbts.items()}
-    conducting = {name: vce[name][vbe[name] >= VBE_ON] for name in hbts if (vbe[name] >= VBE_ON).any()}
+    on = {name: volts(b) - volts(e) >= VBE_ON for name, (c, b, e) in hbts.items()}
+    conducting = {name: vce[name][mask] for name, mask in on.items() if mask.any()}
     if not conducting:
         raise MeasureError(f"no HBT reaches VBE {VBE_ON} V anywhere in the sweep")
     lowest = min(conducting, key=lambda name: conducting[name].min())
