@@ -9,7 +9,7 @@ VDVDD dvdd 0 {dvdd}
 
 * bias cell with the VCM load of the folders
 XBIAS avdd 0 nbias pbias vcm vcmref bias
-VCMREF vcmref 0 1.25
+VCMREF vcmref 0 1.35
 IVCM avdd vcm 0.75m
 
 * both input pairs at the ring common mode, sign flipped every period
@@ -21,7 +21,9 @@ ESN inn cm vd 0 -0.5
 VCK ck 0 PULSE(0 {dvdd} {first} {edge} {edge} {period/2-edge} {period})
 RCK ck clk 50
 
-XP inp inn inp inn prep pren avdd dvdd 0 nbias pbias preamp
+* the preamplifiers' load node and its loop, as in the front end
+XPCM vpl vcm pb avdd 0 nbias preamp_cm
+XP inp inn inp inn prep pren avdd vpl 0 nbias pb preamp
 XL prep pren clk outp outn dvdd 0 latch
 
 .options method=gear reltol=1e-4

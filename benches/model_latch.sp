@@ -2,7 +2,8 @@
 .param period=2.5n edge=30p first={2*period} swing=20m ramp=200p
 .param when={first+2*period}
 
-VCM cm 0 {dvdd-0.17}
+* VPL, which the preamplifiers' loop holds at VCM
+VCM cm 0 1.35
 VDVDD dvdd 0 {dvdd}
 
 * clock as in the converter: 30 ps edges through 50 ohm, 21 latches and the clock wiring

@@ -8,7 +8,7 @@ VREF aref 0 {vdd}
 .subckt loaded AVDD NOUT POUT
 XB AVDD 0 NBIAS PBIAS VCM CMREF bias
 * the ladder tap that VCM follows
-VCMREF CMREF 0 1.25
+VCMREF CMREF 0 1.35
 * tail and source replicas, one unit each
 XMN NOUT NBIAS 0 0 sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMP POUT PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u

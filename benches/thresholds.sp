@@ -2,7 +2,6 @@
 .include $ROOT/cells/frontend.spice
 
 VAVDD avdd 0 {vdd}
-VDVDD dvdd 0 {dvdd}
 VREFP refp 0 1.65
 VREFN refn 0 1.05
 
@@ -17,7 +16,7 @@ RSN sn vinn 50
 * The front end stops at the preamplifier outputs. With the latches in reset, their
 * set-reset stages sit on a metastable point that the operating point with mismatch
 * cannot leave, and the latches take no part in a DC threshold anyway.
-XADC vinp vinn refp refn avdd dvdd 0
+XADC vinp vinn refp refn avdd 0
 + pre_p0 pre_n0 pre_p1 pre_n1 pre_p2 pre_n2 pre_p3 pre_n3 pre_p4 pre_n4 pre_p5 pre_n5 pre_p6 pre_n6 pre_p7 pre_n7 pre_p8 pre_n8 pre_p9 pre_n9 pre_p10 pre_n10
 + pre_p11 pre_n11 pre_p12 pre_n12 pre_p13 pre_n13 pre_p14 pre_n14 pre_p15 pre_n15 pre_p16 pre_n16 pre_p17 pre_n17 pre_p18 pre_n18 pre_p19 pre_n19 pre_p20 pre_n20 frontend
 

@@ -52,14 +52,17 @@ xp_diode2 PBIAS PBIAS AVDD AVDD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p p
 * what brings it to REF. The PTAT gate alone drifted VCM by +0.6 mV/K, which the folders'
 * base-collector junctions cannot take at both ends of the temperature range.
 xp_ref refgate pgate AVDD AVDD sg13_lv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xr_refgate refgate VSS VSS rppd w=1u l=53u b=0
+* 61 um for REF at TAP6 (1.35 V); 53 um, sized for TAP4, left the trim 100 mV to add
+xr_refgate refgate VSS VSS rppd w=1u l=61u b=0
 
 * VCM regulation against REF
-xn_amp1 vdiode VCM vtail VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xn_amp2 vamp REF vtail VSS sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* A narrow pair and a wide mirror keep the pair saturated with its inputs at 1.35 V and
+* AVDD at 1.71 V; 5 um pairs under 5 um mirrors sat at VDS 0.17 V there, at a loop gain of 2.
+xn_amp1 vdiode VCM vtail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn_amp2 vamp REF vtail VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xn_amptail vtail NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xp_ampdiode vdiode vdiode AVDD AVDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xp_ampmirror vamp vdiode AVDD AVDD sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xp_ampdiode vdiode vdiode AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xp_ampmirror vamp vdiode AVDD AVDD sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 * about 10 pF, which keeps the loop's bandwidth near 1 MHz, below the pole of the follower gate
 xc_amp1 vamp AVDD cap_cmim w=40u l=40u
 xc_amp2 vamp AVDD cap_cmim w=40u l=40u

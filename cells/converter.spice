@@ -1,7 +1,7 @@
 * pigeon-gray analog top: front end and the 21 latches
 .subckt converter VINP VINN VREFP VREFN CLK AVDD DVDD VSS D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 D19 D20
 
-XFE VINP VINN VREFP VREFN AVDD DVDD VSS
+XFE VINP VINN VREFP VREFN AVDD VSS
 + PRE_P0 PRE_N0 PRE_P1 PRE_N1 PRE_P2 PRE_N2 PRE_P3 PRE_N3 PRE_P4 PRE_N4 PRE_P5 PRE_N5 PRE_P6 PRE_N6 PRE_P7 PRE_N7 PRE_P8 PRE_N8 PRE_P9 PRE_N9 PRE_P10 PRE_N10
 + PRE_P11 PRE_N11 PRE_P12 PRE_N12 PRE_P13 PRE_N13 PRE_P14 PRE_N14 PRE_P15 PRE_N15 PRE_P16 PRE_N16 PRE_P17 PRE_N17 PRE_P18 PRE_N18 PRE_P19 PRE_N19 PRE_P20 PRE_N20 frontend
 

@@ -1,5 +1,5 @@
 * analog front end: ladder, bias, folders, core and its common-mode loop, preamplifiers and averaging ring
-.subckt frontend VINP VINN VREFP VREFN AVDD DVDD VSS
+.subckt frontend VINP VINN VREFP VREFN AVDD VSS
 + PRE_P0 PRE_N0 PRE_P1 PRE_N1 PRE_P2 PRE_N2 PRE_P3 PRE_N3 PRE_P4 PRE_N4 PRE_P5 PRE_N5 PRE_P6 PRE_N6 PRE_P7 PRE_N7 PRE_P8 PRE_N8 PRE_P9 PRE_N9 PRE_P10 PRE_N10
 + PRE_P11 PRE_N11 PRE_P12 PRE_N12 PRE_P13 PRE_N13 PRE_P14 PRE_N14 PRE_P15 PRE_N15 PRE_P16 PRE_N16 PRE_P17 PRE_N17 PRE_P18 PRE_N18 PRE_P19 PRE_N19 PRE_P20 PRE_N20
 
@@ -7,7 +7,10 @@
 XLAD VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 VSS ladder
 
 * bias, mirror lines and load node
-XBIAS AVDD VSS NBIAS PBIAS VCM TAP4 bias
+* VCM at TAP6, the input's own common mode (1.35 V): a folder HBT whose base is at the top
+* of the input range then keeps VCE 0.4 V at 85 C, where VBE is smallest. TAP4 left 0.32 V.
+* Higher would take the PMOS sources out of saturation at AVDD = 1.71 V.
+XBIAS AVDD VSS NBIAS PBIAS VCM TAP6 bias
 
 * folders
 XG5 VINP VINN TAP6 G5P G5N AVDD VSS NBIAS PBIAS VCM folder_g5
@@ -18,30 +21,33 @@ XCORE VINP VINN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 VREFN
 + AVDD VSS NBIAS PQ VCM core
 XCM QP QN IP IN VCM PQ AVDD VSS NBIAS fold_cm
 
+* preamplifier load node and its loop
+XPCM VPL VCM PB AVDD VSS NBIAS preamp_cm
+
 * fine preamplifiers: even ones take a phase, odd ones the mean of two neighbours
-XP0 QPD QND QPD QND PRE_P0 PRE_N0 AVDD DVDD VSS NBIAS PBIAS preamp
-XP1 QPD QND PH1P PH1N PRE_P1 PRE_N1 AVDD DVDD VSS NBIAS PBIAS preamp na=4 nb=5
-XP2 PH1P PH1N PH1P PH1N PRE_P2 PRE_N2 AVDD DVDD VSS NBIAS PBIAS preamp
-XP3 PH1P PH1N PH2P PH2N PRE_P3 PRE_N3 AVDD DVDD VSS NBIAS PBIAS preamp
-XP4 PH2P PH2N PH2P PH2N PRE_P4 PRE_N4 AVDD DVDD VSS NBIAS PBIAS preamp
-XP5 PH2P PH2N PH3P PH3N PRE_P5 PRE_N5 AVDD DVDD VSS NBIAS PBIAS preamp
-XP6 PH3P PH3N PH3P PH3N PRE_P6 PRE_N6 AVDD DVDD VSS NBIAS PBIAS preamp
-XP7 PH3P PH3N IND IPD PRE_P7 PRE_N7 AVDD DVDD VSS NBIAS PBIAS preamp na=5 nb=4
-XP8 IND IPD IND IPD PRE_P8 PRE_N8 AVDD DVDD VSS NBIAS PBIAS preamp
-XP9 IND IPD PH5P PH5N PRE_P9 PRE_N9 AVDD DVDD VSS NBIAS PBIAS preamp na=4 nb=5
-XP10 PH5P PH5N PH5P PH5N PRE_P10 PRE_N10 AVDD DVDD VSS NBIAS PBIAS preamp
-XP11 PH5P PH5N PH6P PH6N PRE_P11 PRE_N11 AVDD DVDD VSS NBIAS PBIAS preamp
-XP12 PH6P PH6N PH6P PH6N PRE_P12 PRE_N12 AVDD DVDD VSS NBIAS PBIAS preamp
-XP13 PH6P PH6N PH7P PH7N PRE_P13 PRE_N13 AVDD DVDD VSS NBIAS PBIAS preamp
-XP14 PH7P PH7N PH7P PH7N PRE_P14 PRE_N14 AVDD DVDD VSS NBIAS PBIAS preamp
-XP15 PH7P PH7N QND QPD PRE_P15 PRE_N15 AVDD DVDD VSS NBIAS PBIAS preamp na=5 nb=4
+XP0 QPD QND QPD QND PRE_P0 PRE_N0 AVDD VPL VSS NBIAS PB preamp
+XP1 QPD QND PH1P PH1N PRE_P1 PRE_N1 AVDD VPL VSS NBIAS PB preamp na=4 nb=5
+XP2 PH1P PH1N PH1P PH1N PRE_P2 PRE_N2 AVDD VPL VSS NBIAS PB preamp
+XP3 PH1P PH1N PH2P PH2N PRE_P3 PRE_N3 AVDD VPL VSS NBIAS PB preamp
+XP4 PH2P PH2N PH2P PH2N PRE_P4 PRE_N4 AVDD VPL VSS NBIAS PB preamp
+XP5 PH2P PH2N PH3P PH3N PRE_P5 PRE_N5 AVDD VPL VSS NBIAS PB preamp
+XP6 PH3P PH3N PH3P PH3N PRE_P6 PRE_N6 AVDD VPL VSS NBIAS PB preamp
+XP7 PH3P PH3N IND IPD PRE_P7 PRE_N7 AVDD VPL VSS NBIAS PB preamp na=5 nb=4
+XP8 IND IPD IND IPD PRE_P8 PRE_N8 AVDD VPL VSS NBIAS PB preamp
+XP9 IND IPD PH5P PH5N PRE_P9 PRE_N9 AVDD VPL VSS NBIAS PB preamp na=4 nb=5
+XP10 PH5P PH5N PH5P PH5N PRE_P10 PRE_N10 AVDD VPL VSS NBIAS PB preamp
+XP11 PH5P PH5N PH6P PH6N PRE_P11 PRE_N11 AVDD VPL VSS NBIAS PB preamp
+XP12 PH6P PH6N PH6P PH6N PRE_P12 PRE_N12 AVDD VPL VSS NBIAS PB preamp
+XP13 PH6P PH6N PH7P PH7N PRE_P13 PRE_N13 AVDD VPL VSS NBIAS PB preamp
+XP14 PH7P PH7N PH7P PH7N PRE_P14 PRE_N14 AVDD VPL VSS NBIAS PB preamp
+XP15 PH7P PH7N QND QPD PRE_P15 PRE_N15 AVDD VPL VSS NBIAS PB preamp na=5 nb=4
 
 * coarse preamplifiers
-XP16 QP QN QP QN PRE_P16 PRE_N16 AVDD DVDD VSS NBIAS PBIAS preamp
-XP17 IP IN IP IN PRE_P17 PRE_N17 AVDD DVDD VSS NBIAS PBIAS preamp
-XP18 G4P G4N G4P G4N PRE_P18 PRE_N18 AVDD DVDD VSS NBIAS PBIAS preamp
-XP19 G5P G5N G5P G5N PRE_P19 PRE_N19 AVDD DVDD VSS NBIAS PBIAS preamp
-XP20 OORP OORN OORP OORN PRE_P20 PRE_N20 AVDD DVDD VSS NBIAS PBIAS preamp
+XP16 QP QN QP QN PRE_P16 PRE_N16 AVDD VPL VSS NBIAS PB preamp
+XP17 IP IN IP IN PRE_P17 PRE_N17 AVDD VPL VSS NBIAS PB preamp
+XP18 G4P G4N G4P G4N PRE_P18 PRE_N18 AVDD VPL VSS NBIAS PB preamp
+XP19 G5P G5N G5P G5N PRE_P19 PRE_N19 AVDD VPL VSS NBIAS PB preamp
+XP20 OORP OORN OORP OORN PRE_P20 PRE_N20 AVDD VPL VSS NBIAS PB preamp
 
 * averaging ring over the fine preamplifier outputs, one preamplifier load per segment
 * The wrap crosses over because FINE[16] is NOT FINE[0].

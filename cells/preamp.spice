@@ -1,5 +1,5 @@
 * preamplifier of a fine comparator, two npn13G2 pairs summed on rppd loads
-.subckt preamp INAP INAN INBP INBN OUTP OUTN AVDD DVDD VSS NBIAS PBIAS na=5 nb=5
+.subckt preamp INAP INAN INBP INBN OUTP OUTN AVDD VPL VSS NBIAS PB na=5 nb=5
 
 * pair A
 * Each transistor is two Nx=1 instances, which averages the kit's per-instance area
@@ -23,15 +23,16 @@ XMTA TAILA NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m={na} as=3.4p ad=3.4p ps=
 XMTB TAILB NBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 m={nb} as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * loads, 1.33 kohm, gain 6.4
-XRP DVDD OUTP VSS rppd w=2u l=10u b=0
-XRN DVDD OUTN VSS rppd w=2u l=10u b=0
+* VPL sits at VCM whatever DVDD does, so the collectors stay within 0.3 V of the highest
+* fold at both ends of DVDD, where a load on DVDD left 0.36 V at DVDD = 1.14 V and 85 C.
+XRP VPL OUTP VSS rppd w=2u l=10u b=0
+XRN VPL OUTN VSS rppd w=2u l=10u b=0
 
 * bleed, half the tail into each output
 * The loads then carry only the signal, so the side that takes the whole tail drops
-* half as far below DVDD and its HBT stays out of saturation at DVDD = 1.14 V and 85 C.
-* The bleed comes from AVDD because the output rises above DVDD on the idle side.
-XSP OUTP PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m={(na+nb)/4} as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XSN OUTN PBIAS AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m={(na+nb)/4} as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* half as far below VPL. The preamplifiers' loop sets PB so that the bleeds match the tails.
+XSP OUTP PB AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m={(na+nb)/4} as=6.8p ad=3.8p ps=41.36u pd=20.76u
+XSN OUTN PB AVDD AVDD sg13_lv_pmos w=20u l=0.5u ng=2 m={(na+nb)/4} as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * estimated wiring
 * the outputs carry the averaging ring taps

@@ -2,7 +2,7 @@ pigeon-gray datasheet
 =====================
 
 pigeon-gray converts a differential input of 0.8 Vpp into a 6-bit code at 400 MS/s.
-It is a folding and interpolating converter in IHP SG13G2: npn13G2 folders on AVDD = 1.8 V, sg13_lv StrongARM comparators on DVDD = 1.2 V, and a SystemVerilog correction stage that removes the effect of the delay between the coarse and the fine path.
+It is a folding and interpolating converter in IHP SG13G2: npn13G2 folders and preamplifiers on AVDD = 1.8 V, sg13_lv StrongARM latches on DVDD = 1.2 V, and a SystemVerilog correction stage that removes the effect of the delay between the coarse and the fine path.
 The folder-and-interpolator core (the Q and I folders, the interpolation ring and the Q and I delay resistors) is drawn, and every bench that simulates it takes its extracted netlist.
 The other blocks are schematics with estimated wire loads.
 Each figure names its view (schematic or extracted) and the run that made it, and the README's results table holds the specification's rows.
@@ -19,9 +19,9 @@ The cells of a folder alternate their collectors between its two outputs, so the
 * folder_q crosses at +-100 and +-300 mV, folder_i at 0, +-200 and +-400 mV. Both have a period of 32 LSB and sit 90 degrees apart.
 
 Folders with an even number of cells get one constant current, equal to a cell tail, into the output that the cells leave low, so that they cross zero at all.
-The standing current of each output comes from a PMOS source on AVDD, and the rppd loads return to VCM, which a loop in the bias cell holds at TAP4 (1.25 V).
-A second loop (``fold_cm``) senses the mean of QP, QN, IP and IN through four 20 kohm resistors and sets the gate of the Q and I sources, so their loads carry no mean current and the fold nodes sit at 1.25 V at every corner and rail pairing.
-That level sits inside a narrow window: a folder HBT whose base is at the top of the input range must stay within 0.4 V of its collector, and so must a preamplifier HBT whose base is on the fold node while its collector is pulled below DVDD.
+The standing current of each output comes from a PMOS source on AVDD, and the rppd loads return to VCM, which a loop in the bias cell holds at TAP6 (1.35 V, the input's common mode).
+A second loop (``fold_cm``) senses the mean of QP, QN, IP and IN through four 20 kohm resistors and sets the gate of the Q and I sources, so their loads carry no mean current and the fold nodes sit at VCM at every corner and rail pairing.
+That level sits inside a narrow window: a folder HBT whose base is at the top of the input range must keep 0.4 V from collector to emitter at 85 C, where VBE is smallest, and the PMOS sources above the node must stay saturated at AVDD 1.71 V.
 For the same reason the end dummies compare VINP with VREFN (or TAP1) in both pairs rather than holding a base at VREFP or TAP11, and the tail slope that this adds is cancelled by the XQS pair in the I folder and by the two halves of the Q folder's offset current, which follow VINP and VINN.
 
 A closed rppd ring from Q through -I, -Q and I makes eight phases 22.5 degrees apart.
@@ -32,7 +32,9 @@ A circular resistive ring joins the 16 fine preamplifier outputs and averages th
 
 All 21 comparators decide on the rising CLK edge.
 Each is an npn13G2 preamplifier (gain about 6) into a StrongARM latch, two inverters and a NAND SR latch that holds the decision until the next edge.
-Each preamplifier output takes half the tail from a PMOS bleed on AVDD, so the loads to DVDD carry only the signal and the output that takes the whole tail drops half as far below DVDD at the same gain.
+Each preamplifier output takes half the tail from a PMOS bleed on AVDD, so its loads carry only the signal and the output that takes the whole tail drops half as far at the same gain.
+The loads of all 21 preamplifiers meet on a node VPL, tied to VCM through 200 ohm, and a third loop (``preamp_cm``) sets the bleeds' gate so that this resistor carries no mean current.
+The preamplifier collectors therefore follow the fold level rather than DVDD, the latches see an input common mode near 1.33 V at any DVDD, and DVDD feeds nothing but the latches and the logic.
 
 The correction stage registers the 21 decisions on the next edge and the corrected code on the edge after, so CODE[5:0] changes on the second rising edge after the sample and is read before the third, a latency of 3 clock periods as the converter bench measures it.
 It reads the fine thermometer into g3 to g0, aligns the coarse bits to the Q and I decisions, and applies Algorithm 2 of Kobayashi et al., "Error Correction Algorithm for Folding/Interpolation ADC" (section III), to (qf, if, qi, ii).
@@ -135,9 +137,9 @@ The figures of every row of the specification and of the project's own rows, wit
 Operating range
 ~~~~~~~~~~~~~~~
 
-The rails move independently, so the headroom bench sweeps the front end over the input range (+-450 mV) at both temperatures at the three locked corners and at the two split pairings, on the extracted core (rows preamp_saturation, folder_saturation and their split versions, run C7).
+The rails move independently, so the headroom bench sweeps the front end over the input range (+-450 mV) at both temperatures at the three locked corners and at the two split pairings, on the extracted core (rows preamp_saturation, folder_saturation and their split versions, run V4).
 
-.. list-table:: Largest base-collector forward bias over the input range, V (run C7)
+.. list-table:: Largest base-collector forward bias over the input range, V (run V4)
    :header-rows: 1
 
    * - Process, AVDD / DVDD
@@ -146,36 +148,36 @@ The rails move independently, so the headroom bench sweeps the front end over th
      - Preamplifiers, -40 C
      - Preamplifiers, 85 C
    * - tt, 1.8 / 1.2 V
-     - 0.374
-     - 0.364
-     - 0.233
-     - 0.300
+     - 0.281
+     - 0.275
+     - 0.205
+     - 0.262
    * - ss, 1.71 / 1.14 V
-     - 0.371
-     - 0.362
-     - 0.294
-     - 0.360
+     - 0.278
+     - 0.276
+     - 0.198
+     - 0.254
    * - ff, 1.89 / 1.26 V
-     - 0.377
-     - 0.367
-     - 0.171
-     - 0.240
+     - 0.283
+     - 0.277
+     - 0.210
+     - 0.271
    * - ff, 1.89 / 1.14 V
-     - 0.377
-     - 0.367
-     - 0.289
-     - 0.358
+     - 0.283
+     - 0.277
+     - 0.210
+     - 0.271
    * - ss, 1.71 / 1.26 V
-     - 0.371
-     - 0.362
-     - 0.176
-     - 0.242
+     - 0.278
+     - 0.276
+     - 0.198
+     - 0.254
 
 Every NU tail keeps at least 0.165 V of VDS over its saturation voltage in the same sweeps, at -40 C, where the HBTs' VBE is largest, and no HBT sees more than 1.23 V from collector to emitter.
-The Q and I sources keep at least 0.14 V over their saturation voltage at slow_cold 85 C (run R3, on the core's schematic).
+The folder PMOS sources keep at least 0.0685 V over their saturation voltage, at slow_cold 85 C with AVDD at 1.71 V (own row source_headroom, run V4).
 
-The kit gives its HBT model for VCE from 0.4 V, and at 85 C the Q and I folder HBTs run down to 0.322, 0.331 and 0.316 V at tt, slow_cold and fast_hot where they conduct (own row hbt_model_range, run C7), while at -40 C every HBT keeps 0.44 V or more.
-Raising the fold node would push the preamplifiers past their 0.4 V of forward bias at DVDD 1.14 V, so this stays open until a level shift between the folders and the preamplifiers is designed (design notes, "HBT model range at 85 C").
+The kit gives its HBT model for VCE from 0.4 V, and at 85 C the smallest VCE of any conducting HBT is 0.411, 0.418 and 0.406 V at tt, slow_cold and fast_hot (own row hbt_model_range, run V4), while at -40 C every HBT keeps 0.53 V or more.
+DVDD reaches no front-end device, so the split pairings read the operating points of their corners (design notes, "Preamplifier loads on their own loop").
 
 The whole converter at the harder split pairing, AVDD 1.89 V and DVDD 1.14 V at 85 C on the fast_hot process, reads 36.63 dB at 13/128 fs with a largest code error of 1 LSB, a fold delay of 514 ps and 41.2 mW (``make split``, run F3, extracted core).
 

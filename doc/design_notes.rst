@@ -549,3 +549,14 @@ Crossed corners again
    The largest folder forward bias is 0.379 V at fast_cold_low -40 C, where run X2 read 0.423 V, because VCM now follows TAP4 instead of falling to about 1.19 V.
    The largest preamplifier forward bias is 0.361 V (slow_passives_fast, 85 C, DVDD 1.14 V), the smallest tail margin 0.154 V, the largest VCE 1.26 V, the largest DNL without mismatch 0.135 LSB and the smallest fold 77.2 mV (slow_hot).
    The NU unit reaches 1.237 of its design current at fast_cold_low, still close to the own row's 1.25.
+
+Preamplifier loads on their own loop
+   To give the folders their 0.4 V at 85 C, VCM now follows TAP6 (1.35 V, the input's own common mode) instead of TAP4, which raises the fold nodes by 0.1 V, and the preamplifier loads had to leave DVDD, whose 1.14 V would otherwise put their collectors 0.19 V under 1.14 V while their bases rose.
+   First attempt: the loads on VCM itself (run V2). The tails and the bleeds, both mirrors of the bias cell, differ by -14% to +6% of the tails over the corners, because the tails' drains follow the preamplifier emitters and the bleeds' drains follow AVDD (0.73 mA drawn at slow_cold 85 C, 0.30 mA returned at fast_hot -40 C, on an ideal 1.25 V). VCM's follower sources only its 8 PU of standing current, so VCM fell to 1.12 V at slow_cold 85 C and the coarse folders' forward bias reached 0.502 V.
+   Second attempt: VCM at TAP6 and the loads on an ideal 1.25 V (run V3). Every folder HBT kept 0.4 V, but the preamplifier bases had risen with the fold nodes, and their forward bias reached 0.413 V at slow_cold 85 C, a VCE of 0.313 V.
+   Fix: the loads of all 21 preamplifiers meet on a node VPL, tied to VCM through 200 ohm and held by 20 pF, and a loop (``cells/preamp_cm.spice``, the fold loop's amplifier) sets the bleeds' gate PB so that the 200 ohm carries no mean current. VPL sits 8 to 24 mV below VCM (run V4), the preamplifier collectors follow the fold level rather than DVDD, and DVDD now feeds no front-end device, so the split pairings read the same operating points as the tied corners.
+   The bleeds were on PBIAS; PB is a line of its own with a 2 NU diode, 103 times smaller than the bleeds, and the loop peaks by at most 0.14 dB (own row preamp_loop_stability, run V4). With 400 ohm or a stiffer PB feed it peaked by 0.88 to 1.21 dB at fast_hot -40 C.
+   VCM's own regulation amplifier lost its gain at REF 1.35 V with AVDD at 1.71 V: its 5 um pair sat at VDS 0.17 V under the 5 um mirror, the closed-loop gain fell to -3.4 dB at slow_cold 85 C and the loop bench's bandwidth measure found no crossing. The pair is now 2 um and the mirror 20 um wide, and the PTAT gate resistor 61 um long, so the trim has 0.1 V less to add. VCM sits 7 to 12 mV under TAP6 (run V4).
+   The window is narrow at both ends of AVDD: the smallest VCE of a conducting HBT is 0.411, 0.418 and 0.406 V at 85 C at tt, slow_cold and fast_hot, and the folder PMOS sources keep 0.0685 V over saturation at slow_cold 85 C (own row source_headroom, at least 0.05 V). Every folder HBT stays at or below 0.283 V of forward bias and every preamplifier at or below 0.271 V, at -40 and 85 C and at every rail pairing (run V4).
+   The latches now see an input common mode near VCM, 1.33 V, whatever DVDD is, which is 0.19 V above DVDD at 1.14 V; the largest gate voltage on an input pair is VPL plus a full-steer rise of about 0.19 V, under the kit's 1.6 V for lv devices.
+   At the four crossed corners (``make crossed``, run X4) every row it runs holds but hbt_model_range, which reads 0.3969 V at fast_cold_low at 85 C (ff process and HBTs, AVDD 1.71 V), where the sources keep 0.0598 V; the sources' smallest margin is 0.0524 V at slow_passives_fast. A VCM 3 mV higher would meet the first and, at 2.4 mV, leave the second at its 0.05 V, so at the crossed corners the window between the folders' VCE and the sources' saturation is closed by under 1 mV, and only lower-VDSAT sources or a smaller overrange would open it. Every folder and preamplifier HBT stays at or below 0.287 V and 0.271 V of forward bias there, the smallest tail margin is 0.154 V, the largest DNL without mismatch 0.133 LSB and the smallest fold 72.1 mV (slow_hot).

@@ -271,8 +271,8 @@ No limit was eased.
    * - T10
      - The fold-node window was empty at DVDD 1.14 V and 85 C: end-dummy bases at VREFP and TAP11, a full-steer drop of 0.38 V, and a node 0.12 to 0.21 V above VCM.
      - serious
-     - The circuit changes of T1, and the end dummies copy their inner pairs, with the tail slope this adds cancelled by the XQS pair and the offset halves (design notes, "End dummies on VREFP and TAP11"). The tail headroom stays at 0.163 V or more at -40 C.
-     - own rows at the split pairings; ``tail_headroom``; ``fold_loop_stability`` and ``vcm_loop_stability``
+     - The circuit changes of T1, and the end dummies copy their inner pairs, with the tail slope this adds cancelled by the XQS pair and the offset halves (design notes, "End dummies on VREFP and TAP11"). The window then still held no node at which the folder HBTs kept the kit's 0.4 V of VCE at 85 C, so VCM now sits at TAP6 and the preamplifier loads meet on a node that a third loop holds at VCM rather than on DVDD (design notes, "Preamplifier loads on their own loop"): the smallest conducting VCE is 0.406 V, the largest forward bias 0.283 V (folders) and 0.271 V (preamplifiers), and the tail headroom 0.165 V or more at -40 C (run V4).
+     - own rows at the split pairings; ``tail_headroom``, ``source_headroom`` and ``hbt_model_range``; ``fold_loop_stability``, ``vcm_loop_stability`` and ``preamp_loop_stability``
    * - T11
      - Fold speed and midscale share the instance count: 450 ps needs an offset lever other than instance count.
      - serious

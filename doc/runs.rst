@@ -136,6 +136,18 @@ The README and the documents name the run behind each figure, and the table belo
    * - F3
      - ``make frequency``, ``make split`` and ``make crossed`` in the clone of run C7 after it, side by side (outside CI)
      - the design of run C7
+   * - V2
+     - ``signoff sim signoff/pigeon_gray.toml headroom --corner slow_cold --at temp=85``, and operating points of its deck with the preamplifier loads on an ideal source, read for that source's current at tt, slow_cold and fast_hot, -40 and 85 C (outside CI)
+     - the design of run C7 with VCM at TAP6 and the preamplifier loads on VCM; the headroom run took its extracted core from an older layout with 0.5 um sources that the work tree still held, the operating points the core of run C7
+   * - V3
+     - ``signoff sim signoff/pigeon_gray.toml headroom --at temp=85 --at dvdd=1.25`` at slow_cold and fast_hot, the preamplifier loads on DVDD standing in for an ideal 1.25 V (outside CI)
+     - the design of run C7 with VCM at TAP6, on the same older layout as run V2
+   * - V4
+     - ``signoff sim signoff/pigeon_gray.toml`` with headroom and loops at tt, slow_cold and fast_hot, thresholds with ``--samples 0`` at tt and fast_hot, startup at the three corners and converter at tt (outside CI)
+     - the design of run C7 with VCM at TAP6, the preamplifier loads on VPL under the loop ``preamp_cm``, and the VCM amplifier resized, on the layout of run C7
+   * - X4
+     - ``make crossed`` (outside CI)
+     - the design of run V4
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.

@@ -1,7 +1,7 @@
 """Headroom over the input range: VCE, base-collector bias and tail margins.
 
 A first ngspice run lists the flattened devices; a second one sweeps the input
-and saves every HBT's terminal voltages and every tail's VDS and VDSAT.
+and saves every HBT's terminal voltages and every tail's and PMOS source's VDS and VDSAT.
 """
 
 import re
@@ -22,8 +22,9 @@ LINE = re.compile(r"^\s*\d+\s*:\s*([qn]\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+
 
 
 def devices(listing):
-    """HBTs as name to (c, b, e) and NMOS tails on an NBIAS line, from 'listing e'."""
-    hbts, tails = {}, []
+    """HBTs as name to (c, b, e), NMOS tails on an NBIAS line and PMOS sources on a PBIAS or
+    PQ line, from 'listing e'."""
+    hbts, tails, sources = {}, [], []
     for line in listing.splitlines():
         match = LINE.match(line)
         if not match:
@@ -35,30 +36,42 @@ def devices(listing):
         elif "nmos" in match.group(6).lower() and nodes[1].endswith(".nbias") and ".xbias." not in name:
             # the bias cell's own devices on NBIAS are mirrors and a start-up sense switch, not tails
             tails.append(name)
-    return hbts, tails
+        elif "pmos" in match.group(6).lower() and nodes[1].endswith((".pbias", ".pq")) and ".xbias." not in name:
+            # a diode on the line is its reference, not a source; an extracted device may name
+            # its source terminal as drain, so either may be the gate
+            if nodes[1] not in (nodes[0], nodes[2]):
+                sources.append(name)
+    return hbts, tails, sources
 
 
 def node(name):
     return "0" if name in ("0", "gnd") else f"v({name})"
 
 
-def control(hbts, tails):
+def control(hbts, mos):
     nodes = sorted({node(n) for c_b_e in hbts.values() for n in c_b_e} - {"0"})
-    params = [f"@{name}[{what}]" for name in tails for what in ("vds", "vdss")]
+    params = [f"@{name}[{what}]" for name in mos for what in ("vds", "vdss")]
     lines = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(nodes + params)]
     for direction, sweep in SWEEPS.items():
         lines.append(sweep)
         # wrdata takes plain vector names, so the device parameters get short names first
-        for index, name in enumerate(tails):
-            lines.append(f"let tail{index}_vds = @{name}[vds]")
-            lines.append(f"let tail{index}_vdss = @{name}[vdss]")
+        for index, name in enumerate(mos):
+            lines.append(f"let mos{index}_vds = @{name}[vds]")
+            lines.append(f"let mos{index}_vdss = @{name}[vdss]")
         lines.append(f"wrdata nodes_{direction}.txt " + " ".join(nodes))
-        lines.append(f"wrdata tails_{direction}.txt " + " ".join(f"tail{i}_vds tail{i}_vdss" for i in range(len(tails))))
+        lines.append(f"wrdata mos_{direction}.txt " + " ".join(f"mos{i}_vds mos{i}_vdss" for i in range(len(mos))))
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
-def figures(hbts, tails, voltages, tail_values):
+def margins(names, mos, values):
+    """VDS less VDSAT of each named MOS over the sweep, as magnitudes, so that a PMOS and an
+    extracted device whose drain and source are swapped read like an NMOS."""
+    index = {name: i for i, name in enumerate(mos)}
+    return [np.abs(values[f"mos{index[n]}_vds"]) - np.abs(values[f"mos{index[n]}_vdss"]) for n in names]
+
+
+def figures(hbts, tails, sources, voltages, mos_values):
     def volts(name):
         return np.zeros(POINTS) if name in ("0", "gnd") else np.array(voltages[f"v({name})"])
 
@@ -71,20 +84,26 @@ def figures(hbts, tails, voltages, tail_values):
     lowest = min(conducting, key=lambda name: conducting[name].min())
     preamp = [name for name in hbts if re.search(r"\.xp\d+\.", name)]
     others = [name for name in hbts if name not in preamp]
-    margins = [np.array(tail_values[f"tail{i}_vds"]) - np.array(tail_values[f"tail{i}_vdss"]) for i in range(len(tails))]
+    mos = tails + sources
+    values = {key: np.array(column) for key, column in mos_values.items()}
+    tail_margins = margins(tails, mos, values)
+    source_margins = margins(sources, mos, values)
     worst = max(vce, key=lambda name: vce[name].max())
-    tightest = tails[int(np.argmin([m.min() for m in margins]))]
+    tightest = tails[int(np.argmin([m.min() for m in tail_margins]))]
+    tightest_source = sources[int(np.argmin([m.min() for m in source_margins]))]
     result = {
         "hbt_count": len(hbts),
         "tail_count": len(tails),
         "vce_max_v": float(vce[worst].max()),
         "vce_min_on_v": float(conducting[lowest].min()),
         "vbc_folder_max_v": float(max(vbc[name].max() for name in others)),
-        "tail_margin_min_v": float(min(m.min() for m in margins)),
+        "tail_margin_min_v": float(min(m.min() for m in tail_margins)),
+        "source_count": len(sources),
+        "source_margin_min_v": float(min(m.min() for m in source_margins)),
     }
     if preamp:
         result["vbc_preamp_max_v"] = float(max(vbc[name].max() for name in preamp))
-    return result, (worst, lowest, tightest)
+    return result, (worst, lowest, tightest, tightest_source)
 
 
 def main():
@@ -93,22 +112,22 @@ def main():
         base = spice.deck(TEMPLATE, header, netlist).replace("\n.end\n", "\n")
         first, run = spice.start(folder, "listing", base + "\n.control\nop\nlisting e > flat.txt\n.endc\n.end\n")
         spice.finish(first, run)
-        hbts, tails = devices((run / "flat.txt").read_text(errors="replace"))
-        if not hbts or not tails:
-            raise MeasureError(f"found {len(hbts)} HBTs and {len(tails)} tails in the listing")
+        hbts, tails, sources = devices((run / "flat.txt").read_text(errors="replace"))
+        if not hbts or not tails or not sources:
+            raise MeasureError(f"found {len(hbts)} HBTs, {len(tails)} tails and {len(sources)} sources in the listing")
 
-        sweep, run = spice.start(folder, "sweep", base + "\n" + control(hbts, tails) + "\n")
+        sweep, run = spice.start(folder, "sweep", base + "\n" + control(hbts, tails + sources) + "\n")
         spice.finish(sweep, run)
         voltages = joined_sweeps(run, "nodes")
-        tail_values = joined_sweeps(run, "tails")
-        for table in (voltages, tail_values):
+        mos_values = joined_sweeps(run, "mos")
+        for table in (voltages, mos_values):
             if any(len(values) != POINTS for values in table.values()):
                 raise MeasureError(f"the sweep has not {POINTS} points")
-        result, (worst, lowest, tightest) = figures(hbts, tails, voltages, tail_values)
+        result, (worst, lowest, tightest, tightest_source) = figures(hbts, tails, sources, voltages, mos_values)
     except (MeasureError, OSError, KeyError) as error:
         print(f"measure.headroom: {error}", file=sys.stderr)
         return 1
-    print(f"largest VCE at {worst}, smallest VCE of a conducting HBT at {lowest}, smallest tail margin at {tightest}")
+    print(f"largest VCE at {worst}, smallest VCE of a conducting HBT at {lowest}, smallest tail margin at {tightest}, smallest source margin at {tightest_source}")
     for name, value in result.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -71,13 +71,18 @@ LISTING = (
     "  292 : n.xadc.xfq.xmt1.nsg13_lv_nmos xadc.e1 xadc.nbias 0 0 xadc.xfq.xmt1:sg13g2_lv_nmos_psp w=5e-06\n"
     "  293 : n.xadc.xl1.xm3.nsg13_lv_nmos xadc.xl1.a clk 0 0 xadc.xl1.xm3:sg13g2_lv_nmos_psp w=1e-06\n"
     "  294 : n.xadc.xbias.xn_sense.nsg13_lv_nmos xadc.xbias.kick xadc.nbias 0 0 model w=5e-06\n"
+    "  295 : n.xadc.xcore.x7.nsg13_lv_pmos avdd xadc.pq xadc.qp avdd xadc.xcore.x7:sg13g2_lv_pmos_psp w=1e-05\n"
+    "  296 : n.xadc.xcm.xmd.nsg13_lv_pmos xadc.pq xadc.pq avdd avdd xadc.xcm.xmd:sg13g2_lv_pmos_psp w=9e-05\n"
+    "  297 : n.xadc.xbias.xp_vcm1.nsg13_lv_pmos xadc.vcm xadc.pbias avdd avdd xadc.xbias.xp_vcm1:sg13g2_lv_pmos_psp w=1e-05\n"
 )
 
 
-def test_listing_gives_hbt_terminals_and_tails():
-    hbts, tails = headroom.devices(LISTING)
+def test_listing_gives_hbt_terminals_tails_and_sources():
+    # the PQ diode and the bias cell's own PMOS are not sources
+    hbts, tails, sources = headroom.devices(LISTING)
     assert hbts["q.xadc.xfq.xq1.qnpn13g2"] == ["xadc.qp", "vinp", "xadc.e1"]
     assert tails == ["n.xadc.xfq.xmt1.nsg13_lv_nmos"]
+    assert sources == ["n.xadc.xcore.x7.nsg13_lv_pmos"]
 
 
 def sweep_tables(collector_top=1.3):
@@ -91,14 +96,18 @@ def sweep_tables(collector_top=1.3):
         "v(xadc.ph1p)": list(np.full(points, 1.4)),
         "v(xadc.xfe.xp3.taila)": list(np.full(points, 0.55)),
     }
-    tails = {"tail0_vds": list(0.3 + 0.4 * ramp), "tail0_vdss": list(np.full(points, 0.1))}
-    return voltages, tails
+    # the extracted source names its AVDD terminal as drain, so its VDS and VDSAT are positive
+    mos = {
+        "mos0_vds": list(0.3 + 0.4 * ramp), "mos0_vdss": list(np.full(points, 0.1)),
+        "mos1_vds": list(0.5 - 0.2 * ramp), "mos1_vdss": list(np.full(points, 0.25)),
+    }
+    return voltages, mos
 
 
 def test_figures_pick_the_worst_of_each():
-    hbts, tails = headroom.devices(LISTING)
-    voltages, tail_values = sweep_tables()
-    result, (worst, lowest, tightest) = headroom.figures(hbts, tails, voltages, tail_values)
+    hbts, tails, sources = headroom.devices(LISTING)
+    voltages, mos_values = sweep_tables()
+    result, (worst, lowest, tightest, tightest_source) = headroom.figures(hbts, tails, sources, voltages, mos_values)
     assert worst == "q.xadc.xfq.xq1.qnpn13g2"
     assert lowest == "q.xadc.xfe.xp3.xqa1.qnpn13g2"
     assert result["vce_min_on_v"] == pytest.approx(0.45)
@@ -107,38 +116,50 @@ def test_figures_pick_the_worst_of_each():
     assert result["vbc_folder_max_v"] == pytest.approx(1.55 - 1.2)
     assert result["vbc_preamp_max_v"] == pytest.approx(0.4)
     assert result["tail_margin_min_v"] == pytest.approx(0.2)
+    assert tightest_source == "n.xadc.xcore.x7.nsg13_lv_pmos"
+    assert result["source_margin_min_v"] == pytest.approx(0.05)
+
+
+def test_pmos_margin_reads_magnitudes():
+    # a PMOS named the usual way has negative VDS and VDSAT, and reads the same margin
+    hbts, tails, sources = headroom.devices(LISTING)
+    voltages, mos_values = sweep_tables()
+    mos_values["mos1_vds"] = [-value for value in mos_values["mos1_vds"]]
+    mos_values["mos1_vdss"] = [-value for value in mos_values["mos1_vdss"]]
+    result, _ = headroom.figures(hbts, tails, sources, voltages, mos_values)
+    assert result["source_margin_min_v"] == pytest.approx(0.05)
 
 
 def test_collector_order_matters():
     # a collector 0.2 V higher raises VCE and lowers the base-collector bias by as much
-    hbts, tails = headroom.devices(LISTING)
-    result, _ = headroom.figures(hbts, tails, *sweep_tables(collector_top=1.5))
+    hbts, tails, sources = headroom.devices(LISTING)
+    result, _ = headroom.figures(hbts, tails, sources, *sweep_tables(collector_top=1.5))
     assert result["vce_max_v"] == pytest.approx(1.2)
     assert result["vbc_folder_max_v"] == pytest.approx(0.15)
 
 
 def test_smallest_vce_counts_only_conducting_points():
     # the folder HBT turns off as its emitter rises, so its low VCE at the top does not count
-    hbts, tails = headroom.devices(LISTING)
-    voltages, tail_values = sweep_tables()
+    hbts, tails, sources = headroom.devices(LISTING)
+    voltages, mos_values = sweep_tables()
     voltages["v(xadc.e1)"] = list(0.3 + 0.8 * np.linspace(0, 1, headroom.POINTS))
-    result, (_, lowest, _) = headroom.figures(hbts, tails, voltages, tail_values)
+    result, (_, lowest, _, _) = headroom.figures(hbts, tails, sources, voltages, mos_values)
     assert lowest == "q.xadc.xfe.xp3.xqa1.qnpn13g2"
     assert result["vce_min_on_v"] == pytest.approx(0.45)
 
 
 def test_sweep_with_no_conducting_hbt_fails():
-    hbts, tails = headroom.devices(LISTING)
-    voltages, tail_values = sweep_tables()
+    hbts, tails, sources = headroom.devices(LISTING)
+    voltages, mos_values = sweep_tables()
     voltages["v(xadc.e1)"] = list(np.full(headroom.POINTS, 1.2))
     voltages["v(xadc.xfe.xp3.taila)"] = list(np.full(headroom.POINTS, 1.2))
     with pytest.raises(MeasureError):
-        headroom.figures(hbts, tails, voltages, tail_values)
+        headroom.figures(hbts, tails, sources, voltages, mos_values)
 
 
 def test_missing_node_fails():
-    hbts, tails = headroom.devices(LISTING)
-    voltages, tail_values = sweep_tables()
+    hbts, tails, sources = headroom.devices(LISTING)
+    voltages, mos_values = sweep_tables()
     del voltages["v(xadc.e1)"]
     with pytest.raises(KeyError):
-        headroom.figures(hbts, tails, voltages, tail_values)
+        headroom.figures(hbts, tails, sources, voltages, mos_values)

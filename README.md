@@ -3,7 +3,7 @@
 pigeon-gray is a 6-bit, 400 MS/s folding and interpolating ADC for the acquisition channel of a digital oscilloscope, on IHP SG13G2.
 The input (0.8 Vpp differential, 1 LSB = 12.5 mV) drives five npn13G2 folders directly, with no track-and-hold.
 A resistive ring interpolates eight phases from the Q and I folds, 16 fine and 5 coarse comparators fire on one clock edge, and a SystemVerilog stage encodes the fine bits and corrects the delay between the coarse and fine paths in real time with the case table of Kobayashi et al., "Error Correction Algorithm for Folding/Interpolation ADC" (sections III to V).
-The folders, ladder and bias run from AVDD = 1.8 V, the preamplifier loads, latches and logic from DVDD = 1.2 V.
+The folders, ladder, bias and preamplifiers run from AVDD = 1.8 V, the latches and logic from DVDD = 1.2 V.
 
 ```
  VINP/VINN ─┬─> folder_g5 ──┐
@@ -97,15 +97,17 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The core is drawn b
 | `folder_g5`, `folder_g4`, `folder_oor` | cross-coupled quads at 0, +-200 and +-400 mV, single-instance devices, constant current on the even ones; g5 load 180 ohm, g4 and oor 420 ohm | 0.4 to 0.45 mA each |
 | `core` (drawn) | `folder_q` and `folder_i` (6 and 7 quads with a dummy at each end that copies its inner pair, eight separate instances a device, constant current on Q in two halves that follow VINP and VINN, slope compensation pairs on I), the `interpolator` ring from Q to -I to -Q to I, and the four Q and I delay resistors; 9 NU tails, 10u/1u sources, 750 ohm loads | 3.6 and 4.5 mA |
 | `fold_cm` | common-mode loop: senses the mean of QP, QN, IP and IN and sets PQ, the gate of the Q and I sources, so that their loads carry no mean current | 0.33 mA |
-| `preamp` | two npn13G2 pairs on rppd loads to DVDD, tails weighted for the comparators next to Q and I, half the tail bled in from AVDD | 0.25 mA each, 21 in all |
+| `preamp` | two npn13G2 pairs on rppd loads to VPL, tails weighted for the comparators next to Q and I, half the tail bled in from AVDD on the gate PB | 0.25 mA each, 21 in all |
+| `preamp_cm` | common-mode loop of the preamplifiers: VPL tied to VCM through 200 ohm, and PB set so that the resistor carries no mean current | 0.08 mA |
 | `latch` | sg13_lv StrongARM, buffers and NAND SR latch | about 0.07 mW each at 400 MHz |
-| `bias` | delta-VBE PTAT cell with start-up, NBIAS and PBIAS mirrors, VCM follower regulated to REF (TAP4, 1.25 V) | 0.42 mA |
-| `frontend` | ladder, bias, folders, core and its common-mode loop, the 21 preamplifiers and the averaging ring over the 16 fine preamplifier outputs | |
+| `bias` | delta-VBE PTAT cell with start-up, NBIAS and PBIAS mirrors, VCM follower regulated to REF (TAP6, 1.35 V) | 0.42 mA |
+| `frontend` | ladder, bias, folders, core and its common-mode loop, the 21 preamplifiers with their loop and the averaging ring over the 16 fine preamplifier outputs | |
 | `converter` | the analog top: front end and the 21 latches | |
 
-Every folder output has a PMOS source from AVDD and an rppd load to VCM, which a loop in the bias cell holds at TAP4 (1.25 V).
-The coarse folders' sources carry a little more than their mean collector current, and a second loop sets the Q and I sources so that their loads carry no mean current, so the fold nodes sit at 1.25 V at every corner and rail pairing.
-That level keeps every folder and preamplifier HBT within 0.4 V of forward base-collector bias with the rails apart (AVDD 1.89 V with DVDD 1.14 V, and 1.71 V with 1.26 V), because each preamplifier takes half its tail from AVDD and so drops only half as far below DVDD.
+Every folder output has a PMOS source from AVDD and an rppd load to VCM, which a loop in the bias cell holds at TAP6 (1.35 V).
+The coarse folders' sources carry a little more than their mean collector current, and a second loop sets the Q and I sources so that their loads carry no mean current, so the fold nodes sit at VCM at every corner and rail pairing.
+That level keeps every conducting HBT at 0.4 V or more from collector to emitter at 85 C, inside the kit's model range, with the folder sources still saturated at AVDD 1.71 V.
+The preamplifier loads meet on VPL, which a third loop holds at VCM by setting the bleeds that give each output half its tail, so the preamplifier collectors follow the fold level rather than DVDD and the rails can sit apart (AVDD 1.89 V with DVDD 1.14 V, and 1.71 V with 1.26 V) with every HBT within 0.4 V of forward base-collector bias.
 Tails are whole multiples of the unit NU (sg13_lv_nmos 10u/2u, 25 uA at 27 C, PTAT), sources of the unit PU (sg13_lv_pmos 10u/0.5u), except the Q and I sources, whose 10u/1u fingers match better and take their gate from a diode of the same length in the fold loop.
 The DC thresholds are taken on the front end, because the latches take no part in them.
 
