@@ -6,6 +6,7 @@ It is a folding and interpolating converter in IHP SG13G2: npn13G2 folders and p
 The folder-and-interpolator core (the Q and I folders, the interpolation ring and the Q and I delay resistors) is drawn, and every bench that simulates it takes its extracted netlist.
 The other blocks are schematics with estimated wire loads.
 Each figure names its view (schematic or extracted) and the run that made it, and the README's results table holds the specification's rows.
+The README's table and the operating-range figures here are from runs C8 and V4, on the design with VCM at TAP6 and the preamplifier loads on their own loop; the tables and curves that name run C7, F3 or an earlier run were made on the design before that change and were not made again.
 
 Operation
 ---------
@@ -228,6 +229,7 @@ Planted faults
 ~~~~~~~~~~~~~~
 
 Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, and each was caught in run C7.
+In run C8 the g4 fault was not: with it, the correction bench stopped at tt because the in-range comparator followed the fast ramp 1.50 ns late at +400 mV, so signoff read the row as not measured there, and the fault stands in the pending list as a listed miss; the other two were caught.
 
 .. list-table::
    :header-rows: 1

@@ -560,3 +560,4 @@ Preamplifier loads on their own loop
    The window is narrow at both ends of AVDD: the smallest VCE of a conducting HBT is 0.411, 0.418 and 0.406 V at 85 C at tt, slow_cold and fast_hot, and the folder PMOS sources keep 0.0685 V over saturation at slow_cold 85 C (own row source_headroom, at least 0.05 V). Every folder HBT stays at or below 0.283 V of forward bias and every preamplifier at or below 0.271 V, at -40 and 85 C and at every rail pairing (run V4).
    The latches now see an input common mode near VCM, 1.33 V, whatever DVDD is, which is 0.19 V above DVDD at 1.14 V; the largest gate voltage on an input pair is VPL plus a full-steer rise of about 0.19 V, under the kit's 1.6 V for lv devices.
    At the four crossed corners (``make crossed``, run X4) every row it runs holds but hbt_model_range, which reads 0.3969 V at fast_cold_low at 85 C (ff process and HBTs, AVDD 1.71 V), where the sources keep 0.0598 V; the sources' smallest margin is 0.0524 V at slow_passives_fast. A VCM 3 mV higher would meet the first and, at 2.4 mV, leave the second at its 0.05 V, so at the crossed corners the window between the folders' VCE and the sources' saturation is closed by under 1 mV, and only lower-VDSAT sources or a smaller overrange would open it. Every folder and preamplifier HBT stays at or below 0.287 V and 0.271 V of forward bias there, the smallest tail margin is 0.154 V, the largest DNL without mismatch 0.133 LSB and the smallest fold 72.1 mV (slow_hot).
+   In CI (run C8) every row held as before but the midscale sigma (0.306 LSB), and the planted g4 fault was no longer seen: with the g4 offset current left out, the correction bench stopped at tt because the in-range comparator's crossing at +400 mV followed the fast ramp of the block run 1.50 ns late, against 0.16 ns without the fault, past the 1.5 ns bound of the delay measurement. Why the g4 fault slows that comparator is not known yet, and the fault stands in the pending list as a listed miss. The DC benches also got dearer (the README's table of CI times, run P4), and that cause is not found yet either.

@@ -148,8 +148,14 @@ The README and the documents name the run behind each figure, and the table belo
    * - X4
      - ``make crossed`` (outside CI)
      - the design of run V4
+   * - C8
+     - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF FAIL (pigeon_gray: 44 of 45 spec items passed, the failing one in the pending list, and 2 of 3 planted faults caught, the g4 fault's correction bench stopping at tt), exit 2, 4745 s and 490 CPU-minutes
+     - commit "Every conducting HBT inside the kit's model range ..."
+   * - P4
+     - ``signoff sim signoff/pigeon_gray.toml thresholds --corner fast_hot --samples 2`` on the designs of runs C7 and C8 side by side, timed from each run folder's files (outside CI)
+     - the designs of runs C7 and C8
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.
 Run T1 printed the same SNDR at each corner as run C3 for the chosen 7.1 um resistors (34.05, 34.53 and 34.11 dB).
-Run C6 took 3267 s and 330 CPU-minutes. Run C7 took 3485 s and 346 CPU-minutes, with 2442 s in the pigeon_gray spec check and 802 s in its planted faults; its converter, supply and agreement benches made three clean converter transients between them instead of seven.
+Run C6 took 3267 s and 330 CPU-minutes. Run C8 took 4745 s and 490 CPU-minutes, with 3557 s in the pigeon_gray spec check and 891 s in its planted faults. Run C7 took 3485 s and 346 CPU-minutes, with 2442 s in the pigeon_gray spec check and 802 s in its planted faults; its converter, supply and agreement benches made three clean converter transients between them instead of seven.

@@ -24,68 +24,71 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | Value | View | Corner | Run |
 |---|---|---|---|---|---|
-| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB; the plan's budget is 35 dB | 34.80 / 34.02 / 36.63 dB | extracted | tt / slow_cold / fast_hot | C7 |
-| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C7 |
-| Aperture delay (fitted, printed) | | -727 / -775 / -671.5 ps | extracted | tt / slow_cold / fast_hot | C7 |
-| Fold delay, slowest crossing (own row) | at most 610 ps; the plan's budget is 450 to 540 ps | 557 / 602 / 512 ps | extracted | tt / slow_cold / fast_hot | C7 |
-| Fold delay spread with input slope (printed) | | 108 / 134 / 87 ps | extracted | tt / slow_cold / fast_hot | C7 |
-| Power, AVDD, DVDD and references | at most 32 mW; the plan's budget is 31 mW with 1 mW of it for the track-and-hold | 30.01 mW | extracted | tt | C7 |
-| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0 / 0.12 / 0 dB | extracted | tt / slow_cold / fast_hot | C7 |
-| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 6.96 dB, unmet | extracted | tt | C7 |
-| Largest DNL, 16 seeds | at most 0.5 LSB | 0.306 / 0.279 / 0.396 LSB | extracted | tt / slow_cold / fast_hot | C7 |
-| Midscale transition, 16 seeds | within 1 LSB | -0.375 to 0.302 / -0.247 to 0.167 / -0.554 to 0.525 LSB | extracted | tt / slow_cold / fast_hot | C7 |
-| Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C7 |
-| Largest DNL, core's schematic (own rows) | at most 0.5 LSB | 0.345 (16 seeds, tt and slow_cold) / 0.475 LSB (48 seeds, fast_hot) | schematic | tt and slow_cold / fast_hot | C7 |
-| Midscale transition, core's schematic (own rows) | within 1 LSB | -0.607 to 0.255 (16 seeds, tt and slow_cold) / -0.811 to 0.469 LSB (48 seeds, fast_hot) | schematic | tt and slow_cold / fast_hot | C7 |
-| Midscale sample sigma, 48 seeds, core's schematic (own row) | at most 0.27 LSB | 0.301 LSB, unmet | schematic | fast_hot | C7 |
-| Missing codes, core's schematic (own rows) | none | none | schematic | every corner | C7 |
-| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.100 / 0.136 / 0.086 LSB | extracted | tt / slow_cold / fast_hot | C7 |
-| Comparator noise, an estimate from .noise | | 0.019 LSB rms | extracted | tt | C7 |
-| Largest VCE, -40 and 85 C | at most 1.5 V | 1.11 / 0.98 / 1.23 V | extracted | tt / slow_cold / fast_hot | C7 |
-| Smallest VCE of a conducting HBT, -40 and 85 C (own row) | at least 0.4 V, the kit's model range | 0.322 / 0.331 / 0.316 V at 85 C, unmet; 0.44 V or more at -40 C | extracted | tt / slow_cold / fast_hot | C7 |
-| Largest folder base-collector forward bias, -40 and 85 C (own row) | at most 0.4 V | 0.374 / 0.371 / 0.377 V | extracted | tt / slow_cold / fast_hot | C7 |
-| Largest preamplifier base-collector forward bias, -40 and 85 C (own row) | at most 0.4 V | 0.300 / 0.360 / 0.240 V | extracted | tt / slow_cold / fast_hot | C7 |
-| The same with AVDD 1.89 V and DVDD 1.14 V (own rows) | at most 0.4 V | folders 0.377 V, preamplifiers 0.358 V | extracted | fast_hot | C7 |
-| The same with AVDD 1.71 V and DVDD 1.26 V (own rows) | at most 0.4 V | folders 0.371 V, preamplifiers 0.242 V | extracted | slow_cold | C7 |
-| Smallest tail margin over VDSAT, -40 and 85 C (own row) | at least 0.1 V | 0.166 / 0.166 / 0.165 V | extracted | tt / slow_cold / fast_hot | C7 |
-| Peaking of the fold-level loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0 dB | extracted | tt / slow_cold / fast_hot | C7 |
-| Peaking of the VCM loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0 dB | extracted | tt / slow_cold / fast_hot | C7 |
-| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C7 |
-| Logic bench: failures, codes walked, unknown outputs after reset | 0, 16, 0 | 0, 16, 0 | RTL | | C7 |
-| Core: DRC, LVS, Q and I fold swing with the fold loop (own row, at least 60 mV) | clean, matched | clean, matched, 101.7 / 108.7 / 86.9 mV | extracted | tt / slow_cold / fast_hot | C7 |
-| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | 0 / 0 / 0 dB | model | tt / slow_cold / fast_hot | C7 |
-| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | 21.84 / 21.52 / 21.92 dB | model | tt / slow_cold / fast_hot | C7 |
-| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | 2.4 / 2.5 / 2.5 periods | model | tt / slow_cold / fast_hot | C7 |
-| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | 35.06 dB against 34.80 dB, 0.27 dB apart | model, extracted | tt | C7 |
-| Model known-answer checks (own row) | none failed | none failed | model | tt / slow_cold / fast_hot | C7 |
-| Correction stage in the stock flow: route and antenna violations | none | none | routed | | C7 |
-| Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | 0.327 ns (slow), 0.094 ns (fast) | routed | slow and fast Liberty | C7 |
+| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB; the plan's budget is 35 dB | 34.87 / 34.08 / 36.63 dB | extracted | tt / slow_cold / fast_hot | C8 |
+| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C8 |
+| Aperture delay (fitted, printed) | | -727.5 / -777 / -671.5 ps | extracted | tt / slow_cold / fast_hot | C8 |
+| Fold delay, slowest crossing (own row) | at most 610 ps; the plan's budget is 450 to 540 ps | 553 / 596 / 510 ps | extracted | tt / slow_cold / fast_hot | C8 |
+| Fold delay spread with input slope (printed) | | 107 / 132 / 86 ps | extracted | tt / slow_cold / fast_hot | C8 |
+| Power, AVDD, DVDD and references | at most 32 mW; the plan's budget is 31 mW with 1 mW of it for the track-and-hold | 30.34 mW | extracted | tt | C8 |
+| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0 / -0.18 / 0 dB | extracted | tt / slow_cold / fast_hot | C8 |
+| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 6.49 dB, unmet | extracted | tt | C8 |
+| Largest DNL, 16 seeds | at most 0.5 LSB | 0.297 / 0.280 / 0.377 LSB | extracted | tt / slow_cold / fast_hot | C8 |
+| Midscale transition, 16 seeds | within 1 LSB | -0.454 to 0.388 / -0.296 to 0.260 / -0.660 to 0.585 LSB | extracted | tt / slow_cold / fast_hot | C8 |
+| Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C8 |
+| Largest DNL, core's schematic (own rows) | at most 0.5 LSB | 0.331 (16 seeds, tt and slow_cold) / 0.454 LSB (48 seeds, fast_hot) | schematic | tt and slow_cold / fast_hot | C8 |
+| Midscale transition, core's schematic (own rows) | within 1 LSB | -0.373 to 0.236 (16 seeds, tt and slow_cold) / -0.685 to 0.709 LSB (48 seeds, fast_hot) | schematic | tt and slow_cold / fast_hot | C8 |
+| Midscale sample sigma, 48 seeds, core's schematic (own row) | at most 0.27 LSB | 0.306 LSB, unmet | schematic | fast_hot | C8 |
+| Missing codes, core's schematic (own rows) | none | none | schematic | every corner | C8 |
+| Largest DNL, no mismatch (own row) | at most 0.5 LSB | 0.097 / 0.134 / 0.084 LSB | extracted | tt / slow_cold / fast_hot | C8 |
+| Comparator noise, an estimate from .noise | | 0.019 LSB rms | extracted | tt | C8 |
+| Largest VCE, -40 and 85 C | at most 1.5 V | 1.11 / 1.08 / 1.23 V | extracted | tt / slow_cold / fast_hot | C8 |
+| Smallest VCE of a conducting HBT, -40 and 85 C (own row) | at least 0.4 V, the kit's model range | 0.411 / 0.418 / 0.406 V at 85 C; 0.53 V or more at -40 C | extracted | tt / slow_cold / fast_hot | C8 |
+| Largest folder base-collector forward bias, -40 and 85 C (own row) | at most 0.4 V | 0.281 / 0.278 / 0.283 V | extracted | tt / slow_cold / fast_hot | C8 |
+| Largest preamplifier base-collector forward bias, -40 and 85 C (own row) | at most 0.4 V | 0.262 / 0.254 / 0.271 V | extracted | tt / slow_cold / fast_hot | C8 |
+| The same with AVDD 1.89 V and DVDD 1.14 V (own rows) | at most 0.4 V | folders 0.283 V, preamplifiers 0.271 V | extracted | fast_hot | C8 |
+| The same with AVDD 1.71 V and DVDD 1.26 V (own rows) | at most 0.4 V | folders 0.278 V, preamplifiers 0.254 V | extracted | slow_cold | C8 |
+| Smallest tail margin over VDSAT, -40 and 85 C (own row) | at least 0.1 V | 0.166 / 0.166 / 0.165 V | extracted | tt / slow_cold / fast_hot | C8 |
+| Smallest folder source margin over VDSAT, -40 and 85 C (own row) | at least 0.05 V | 0.146 / 0.0685 / 0.226 V | extracted | tt / slow_cold / fast_hot | C8 |
+| Peaking of the fold-level loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0 dB | extracted | tt / slow_cold / fast_hot | C8 |
+| Peaking of the VCM loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0 dB | extracted | tt / slow_cold / fast_hot | C8 |
+| Peaking of the preamplifier load loop, -40 and 85 C (own row) | at most 1 dB | 0 / 0 / 0.14 dB | schematic (no core in the loop) | tt / slow_cold / fast_hot | C8 |
+| Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C8 |
+| Logic bench: failures, codes walked, unknown outputs after reset | 0, 16, 0 | 0, 16, 0 | RTL | | C8 |
+| Core: DRC, LVS, Q and I fold swing with the fold loop (own row, at least 60 mV) | clean, matched | clean, matched, 86.96 to 108.74 mV | extracted | tt / slow_cold / fast_hot | C8 |
+| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | 0 / 0 / 0 dB | model | tt / slow_cold / fast_hot | C8 |
+| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | 21.85 / 21.51 / 21.95 dB | model | tt / slow_cold / fast_hot | C8 |
+| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | 2.4 / 2.5 / 2.5 periods | model | tt / slow_cold / fast_hot | C8 |
+| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | 35.32 dB against 34.87 dB, 0.45 dB apart | model, extracted | tt | C8 |
+| Model known-answer checks (own row) | none failed | none failed | model | tt / slow_cold / fast_hot | C8 |
+| Correction stage in the stock flow: route and antenna violations | none | none | routed | | C8 |
+| Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | 0.327 ns (slow), 0.094 ns (fast) | routed | slow and fast Liberty | C8 |
 
-Outside CI, the converter bench at AVDD 1.89 V, DVDD 1.14 V, 85 C on the fast_hot process (``make split``, run F3) gave 36.63 dB with a largest code error of 1 LSB, and the SNDR against input frequency (``make frequency``, run F3) is in the datasheet.
+Outside CI, the converter bench at AVDD 1.89 V, DVDD 1.14 V, 85 C on the fast_hot process (``make split``, run F3) gave 36.63 dB with a largest code error of 1 LSB, and the SNDR against input frequency (``make frequency``, run F3) is in the datasheet; both ran on the design of run C7, before VCM moved to TAP6, and were not run again on this design.
 Every mismatch sample ran, with no transient operating point.
 The mismatch rows now hold on the extracted core, which keeps every quad instance as its own device with its own area draw (design notes, "Extraction keeps the quads' instances").
-The own rows on the core's schematic hold the same limits, with 48 seeds at fast_hot, and the midscale sigma there is 0.301 LSB against the 0.27 LSB that keeps three sigma inside 1 LSB.
-Two own rows are unmet and stand in the pending list: that sigma, and the smallest VCE of a conducting HBT at 85 C, which is below the kit's model range.
+The own rows on the core's schematic hold the same limits, with 48 seeds at fast_hot, and the midscale sigma there is 0.306 LSB against the 0.27 LSB that keeps three sigma inside 1 LSB.
+That sigma is the one own row that is unmet, and it stands in the pending list; the planted g4 fault stands there too, as a listed miss (below).
+Every conducting HBT now keeps the kit's 0.4 V from collector to emitter at the locked corners and split pairings, with VCM at TAP6 and the preamplifier loads on their own loop (design notes, "Preamplifier loads on their own loop"); at the crossed corners of ``make crossed`` (run X4) one case reads 0.397 V.
 The design notes give the error budget behind the sizes, the fold levels over the operating range, the faster fold and the attempts on the midscale spread.
 
-Run C7, the whole of `.ci/run` on a clean clone with an empty HOME, took 3485 s (58 minutes) of wall time and 346 CPU-minutes on this 8-core machine (`/usr/bin/time` around `.ci/run`), against the aim of 50 minutes and 160 CPU-minutes, which it misses.
-Its spec check took 2442 s and the planted faults 802 s.
+Run C8, the whole of `.ci/run` on a clean clone with an empty HOME, took 4745 s (79 minutes) of wall time and 490 CPU-minutes on this 8-core machine (`/usr/bin/time` around `.ci/run`), against the aim of 50 minutes and 160 CPU-minutes, which it misses; run C7, before the preamplifier loop, took 58 minutes and 346 CPU-minutes.
+Its spec check took 3557 s and the planted faults 891 s.
 Benches whose decks are identical share one run, so the converter, supply and agreement benches make three clean transients between them instead of seven, and the agreement bench takes the correction bench's block runs at tt.
 
-| Bench | Runs | Sum of the runs' wall times (run C7) |
-|---|---|---|
-| supply (two transients a run, the clean one shared) | 3 | 67 minutes |
-| converter (waiting for the shared run included) | 3 | 66 minutes |
-| thresholds | 51 | 57 minutes |
-| thresholds_schematic | 80 | 53 minutes |
-| correction | 3 | 27 minutes |
-| fast | 1 | 22 minutes |
-| agreement (waiting for the shared runs included) | 1 | 14 minutes |
-| headroom | 10 | 13 minutes |
-| flow, logic, loops, startup | 11 | 6 minutes |
+| Bench | Runs | Sum of the runs' wall times (run C8) | Run C7 |
+|---|---|---|---|
+| thresholds | 51 | 112 minutes | 57 minutes |
+| supply (two transients a run, the clean one shared) | 3 | 84 minutes | 67 minutes |
+| converter (waiting for the shared run included) | 3 | 84 minutes | 66 minutes |
+| thresholds_schematic | 80 | 74 minutes | 53 minutes |
+| correction | 3 | 32 minutes | 27 minutes |
+| fast | 1 | 25 minutes | 22 minutes |
+| headroom | 10 | 25 minutes | 13 minutes |
+| agreement (waiting for the shared runs included) | 1 | 11 minutes | 14 minutes |
+| flow, logic, loops, startup | 11 | 9 minutes | 6 minutes |
 
-The seven converter transients make up about half of the CPU time, at 22 to 23 minutes each with the others beside them.
-The extracted core now holds 416 separate HBTs instead of 58 merged ones, and the benches on it got dearer: the thresholds runs took 57 minutes in all against 44 in run C6, and the planted faults 802 s against 593 s, most of it the g4 fault's rerun of the correction bench.
+The seven converter transients make up about two fifths of the CPU time, at about 28 minutes each with the others beside them.
+The preamplifier loop made every DC sweep dearer: side by side, a thresholds sample at fast_hot took 63 to 74 s against 50 to 52 s on the design of run C7 (run P4), and in CI, with eight runs at once, the DC benches took about twice as long; where the extra iterations go is not found yet.
 
 ## Blocks
 
