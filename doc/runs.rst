@@ -151,6 +151,9 @@ The README and the documents name the run behind each figure, and the table belo
    * - C8
      - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF FAIL (pigeon_gray: 44 of 45 spec items passed, the failing one in the pending list, and 2 of 3 planted faults caught, the g4 fault's correction bench stopping at tt), exit 2, 4745 s and 490 CPU-minutes
      - commit "Every conducting HBT inside the kit's model range ..."
+   * - C9
+     - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray: 44 of 45 spec items passed and 2 of 3 planted faults caught, the failing spec item and the g4 fault both in the pending list), exit 0, 4708 s and 493 CPU-minutes, with every figure of run C8
+     - commit "Results of run C8 in the README ..."; the commit after it adds this row and the README's line on run C9 only
    * - P4
      - ``signoff sim signoff/pigeon_gray.toml thresholds --corner fast_hot --samples 2`` on the designs of runs C7 and C8 side by side, timed from each run folder's files (outside CI)
      - the designs of runs C7 and C8

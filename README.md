@@ -73,6 +73,7 @@ The design notes give the error budget behind the sizes, the fold levels over th
 
 Run C8, the whole of `.ci/run` on a clean clone with an empty HOME, took 4745 s (79 minutes) of wall time and 490 CPU-minutes on this 8-core machine (`/usr/bin/time` around `.ci/run`), against the aim of 50 minutes and 160 CPU-minutes, which it misses; run C7, before the preamplifier loop, took 58 minutes and 346 CPU-minutes.
 Its spec check took 3557 s and the planted faults 891 s.
+Run C9, the same on the commit that put these results in, ended with exit 0 (SIGNOFF PASS on core, SIGNOFF OPEN on pigeon_gray with every figure of run C8) in 4708 s (78 minutes) and 493 CPU-minutes.
 Benches whose decks are identical share one run, so the converter, supply and agreement benches make three clean transients between them instead of seven, and the agreement bench takes the correction bench's block runs at tt.
 
 | Bench | Runs | Sum of the runs' wall times (run C8) | Run C7 |
