@@ -180,7 +180,7 @@ The folder PMOS sources keep at least 0.0685 V over their saturation voltage, at
 The kit gives its HBT model for VCE from 0.4 V, and at 85 C the smallest VCE of any conducting HBT is 0.411, 0.418 and 0.406 V at tt, slow_cold and fast_hot (own row hbt_model_range, run V4), while at -40 C every HBT keeps 0.53 V or more.
 DVDD reaches no front-end device, so the split pairings read the operating points of their corners (design notes, "Preamplifier loads on their own loop").
 
-The whole converter at the harder split pairing, AVDD 1.89 V and DVDD 1.14 V at 85 C on the fast_hot process, reads 36.63 dB at 13/128 fs with a largest code error of 1 LSB, a fold delay of 514 ps and 41.2 mW (``make split``, run F3, extracted core).
+The whole converter at the harder split pairing, AVDD 1.89 V and DVDD 1.14 V at 85 C on the fast_hot process, reads 36.63 dB at 13/128 fs with a largest code error of 1 LSB, a fold delay of 510 ps and 41.5 mW (the command of ``make split``, run F4, extracted core); on the design of run C7 it read 36.63 dB, 514 ps and 41.2 mW (run F3).
 
 Input frequency
 ~~~~~~~~~~~~~~~

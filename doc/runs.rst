@@ -154,6 +154,9 @@ The README and the documents name the run behind each figure, and the table belo
    * - C9
      - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray: 44 of 45 spec items passed and 2 of 3 planted faults caught, the failing spec item and the g4 fault both in the pending list), exit 0, 4708 s and 493 CPU-minutes, with every figure of run C8
      - commit "Results of run C8 in the README ..."; the commit after it adds this row and the README's line on run C9 only
+   * - F4
+     - ``signoff sim signoff/pigeon_gray.toml converter --corner fast_hot --at dvdd=1.14 --out build/split``, the simulation of ``make split`` without its layout rebuild, whose header holds dvdd = 1.14 alone (outside CI)
+     - commit "Run C9 in the list of runs ...", the design of runs C8 and C9
    * - P4
      - ``signoff sim signoff/pigeon_gray.toml thresholds --corner fast_hot --samples 2`` on the designs of runs C7 and C8 side by side, timed from each run folder's files (outside CI)
      - the designs of runs C7 and C8

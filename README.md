@@ -63,7 +63,7 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 | Correction stage in the stock flow: route and antenna violations | none | none | routed | | C8 |
 | Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | 0.327 ns (slow), 0.094 ns (fast) | routed | slow and fast Liberty | C8 |
 
-Outside CI, the converter bench at AVDD 1.89 V, DVDD 1.14 V, 85 C on the fast_hot process (``make split``, run F3) gave 36.63 dB with a largest code error of 1 LSB, and the SNDR against input frequency (``make frequency``, run F3) is in the datasheet; both ran on the design of run C7, before VCM moved to TAP6, and were not run again on this design.
+Outside CI, the converter bench at AVDD 1.89 V, DVDD 1.14 V, 85 C on the fast_hot process (the command of ``make split``, run F4) gave 36.63 dB with a largest code error of 1 LSB, and the SNDR against input frequency (``make frequency``, run F3) is in the datasheet; the frequency sweep ran on the design of run C7, before VCM moved to TAP6, and was not run again on this design.
 Every mismatch sample ran, with no transient operating point.
 The mismatch rows now hold on the extracted core, which keeps every quad instance as its own device with its own area draw (design notes, "Extraction keeps the quads' instances").
 The own rows on the core's schematic hold the same limits, with 48 seeds at fast_hot, and the midscale sigma there is 0.306 LSB against the 0.27 LSB that keeps three sigma inside 1 LSB.
