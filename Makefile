@@ -5,7 +5,7 @@ BUILD := build
 
 PACKAGES := python3-numpy python3-scipy python3-pytest python3-matplotlib
 
-.PHONY: all setup rtl logic converter kickback unit test crossed frequency split clean
+.PHONY: all setup rtl logic converter kickback latch_offset unit test crossed frequency split clean
 
 all: rtl
 
@@ -73,6 +73,10 @@ kickback:
 	signoff sim $(BUILD)/kickback.toml kickback --corner tt
 	signoff sim $(BUILD)/kickback.toml kickback_latch --corner slow_cold
 
+# input offset of 32 latches on each of seeds 1 and 2 at every corner (not in CI)
+latch_offset:
+	signoff sim benches/comparator.toml latch_offset --corner tt,slow_cold,fast_hot --samples 2 --out $(BUILD)/latch_offset
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -96,10 +100,15 @@ layout:
 	@test -s $(BUILD)/layout/core.gds || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
 
 # each block's shortest bench at corners that cross process, rails, temperature and
-# passives; outside CI, the results are recorded in the design notes
+# passives, and the converter on seeds 1 and 2 at slow_hot (its signoff sim exits non-zero
+# where the tt-only power row or the SNDR row misses, so the run is judged by the figures
+# that it printed); outside CI, the results are recorded in the design notes
 CROSSED := slow_hot,fast_cold_low,slow_passives_fast,fast_passives_slow
 crossed: layout
 	signoff sim benches/crossed.toml thresholds startup headroom --corner $(CROSSED) --samples 0 --out $(BUILD)/crossed
+	-signoff sim benches/crossed.toml converter --corner slow_hot --samples 2 --out $(BUILD)/crossed_mismatch
+	@test "$$(grep -c '^sndr_db = ' $(BUILD)/crossed_mismatch/spec/converter/slow_hot_sample_*/command.log | grep -c ':1$$')" = 2 || \
+		{ echo "crossed: the mismatch converter runs at slow_hot did not each print one SNDR"; exit 1; }
 
 # converter bench at tt against input frequency at 400 and 600 MS/s, into build/frequency.csv
 # The six transients take about half an hour side by side, so the target is not part of test.

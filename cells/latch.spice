@@ -9,12 +9,13 @@ XM1 DP INP TAIL VSS sg13_lv_nmos w=6u l=0.18u ng=1 as=2.04p ad=2.04p ps=12.68u p
 XM2 DN INN TAIL VSS sg13_lv_nmos w=6u l=0.18u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * cross-coupled inverters
-* The NMOS pair sets the regeneration rate near mid-rail at slow_cold, where the nodes
-* stalled at 2u x 0.13u and the decision took 743 ps.
-XM3 LN LP DP VSS sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM4 LP LN DN VSS sg13_lv_nmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM5 LN LP DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM6 LP LN DVDD DVDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* With the inputs near 1.33 V the input pair drops DP and DN within about 80 ps, so these
+* pairs decide on little gain and set most of the offset. They are sized for area: at
+* 4u x 0.2u and 2u x 0.13u the offset was 14 mV, one sigma, against 11 mV here.
+XM3 LN LP DP VSS sg13_lv_nmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM4 LP LN DN VSS sg13_lv_nmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM5 LN LP DVDD DVDD sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM6 LP LN DVDD DVDD sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * reset to DVDD while CLK is low
 XM7 LN CLK DVDD DVDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

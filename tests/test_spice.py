@@ -1,6 +1,6 @@
 import pytest
 
-from measure import spice, supply
+from measure import converter, spice
 from measure.data import MeasureError
 
 
@@ -25,9 +25,9 @@ def test_disturbed_deck_takes_the_dvdd_steps(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "netlist.spice"
     header.write_text("* header\n")
     netlist.write_text("* netlist\n")
-    text = spice.deck(supply.DISTURBED, header, netlist, [(supply.DVDD_SOURCE, supply.dvdd_steps())])
-    assert supply.dvdd_steps() in text
-    assert supply.DVDD_SOURCE not in text
+    text = spice.deck(converter.DISTURBED, header, netlist, [(converter.DVDD_SOURCE, converter.dvdd_steps())])
+    assert converter.dvdd_steps() in text
+    assert converter.DVDD_SOURCE not in text
     assert "VAVDD avdd 0 DC {vdd} SIN(" in text
 
 

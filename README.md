@@ -145,7 +145,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | `make model` | the real-number model's known-answer testbench in Icarus |
 | `make flow` | the correction stage through the stock OpenROAD flow into `build/flow`, timed at the slow and fast corners |
 | `make kickback` | dynamic against DC thresholds of six fine comparators at tt (about 30 minutes, not in CI) |
-| `make crossed` | the thresholds, startup and headroom benches at four crossed corners (not in CI) |
+| `make crossed` | the thresholds, startup and headroom benches at four crossed corners, and the converter bench on seeds 1 and 2 at slow_hot (not in CI) |
+| `make latch_offset` | the input offset of 32 latches, each driven through the preamplifier load, on seeds 1 and 2 at tt, slow_cold and fast_hot (not in CI) |
 | `make frequency` | the converter bench at tt at 400 MS/s with fin = 13, 21, 37 and 61/128 fs and at 600 MS/s with fin = 13 and 61/128 fs, six transients side by side, into `build/frequency.csv` (about half an hour on 8 cores, not in CI) |
 | `make split` | the converter bench at AVDD = 1.89 V and DVDD = 1.14 V on the fast_hot process at 85 C, printing its figures; signoff sim reports the power row, which holds at tt only, as missed there, and the target checks the printed figures instead (not in CI) |
 
