@@ -36,6 +36,8 @@ Each is an npn13G2 preamplifier (gain about 6) into a StrongARM latch, two inver
 Each preamplifier output takes half the tail from a PMOS bleed on AVDD, so its loads carry only the signal and the output that takes the whole tail drops half as far at the same gain.
 The loads of all 21 preamplifiers meet on a node VPL, tied to VCM through 200 ohm, and a third loop (``preamp_cm``) sets the bleeds' gate so that this resistor carries no mean current.
 The preamplifier collectors therefore follow the fold level rather than DVDD, the latches see an input common mode near 1.33 V at any DVDD, and DVDD feeds nothing but the latches and the logic.
+This departs from the specification's block list, which puts the preamplifier loads on the 1.2 V rail.
+Once VCM followed TAP6, the preamplifier bases rose with the fold nodes, and loads on a fixed 1.25 V already let the preamplifier HBTs reach 0.413 V of base-collector forward bias at slow_cold 85 C (run V3), so loads on DVDD at 1.14 V would sit lower still (design notes, "Preamplifier loads on their own loop").
 
 The correction stage registers the 21 decisions on the next edge and the corrected code on the edge after, so CODE[5:0] changes on the second rising edge after the sample and is read before the third, a latency of 3 clock periods as the converter bench measures it.
 It reads the fine thermometer into g3 to g0, aligns the coarse bits to the Q and I decisions, and applies Algorithm 2 of Kobayashi et al., "Error Correction Algorithm for Folding/Interpolation ADC" (section III), to (qf, if, qi, ii).
@@ -66,13 +68,13 @@ Pins
      - ladder ends, 1.65 V and 1.05 V
    * - CLK
      - input
-     - sample clock on DVDD levels, all comparators decide on the rising edge
+     - sample clock on DVDD levels, all comparators decide on the rising edge; the figures hold for a source with 30 ps edges through 50 ohm
    * - AVDD
      - supply
      - 1.8 V (1.71 to 1.89 V), folders, ladder and bias
    * - DVDD
      - supply
-     - 1.2 V (1.14 to 1.26 V), preamplifier loads and latches
+     - 1.2 V (1.14 to 1.26 V), latches
    * - VSS
      - supply
      - ground
@@ -97,7 +99,7 @@ Pins
      - asynchronous reset, active low; clears the decision and output registers
    * - d[20:0]
      - input
-     - D0 to D20, valid 0.167 to 0.8 ns after the rising edge
+     - D0 to D20, timed as arriving 0.167 to 0.8 ns after the rising edge; a decision with 1 mV at its latch input arrives by 0.77 ns at slow_cold, and a smaller input decides later
    * - code[5:0]
      - output
      - corrected binary code, two rising edges after the sample
@@ -114,12 +116,12 @@ Timing
    * - Quantity
      - Value
      - Source
-   * - Decision delay, CLK to SR latch output, slowest
-     - 656 ps (slow_cold, 1 mV at the latch input)
-     - comparator block deck, schematic
-   * - Decision delay, fastest
-     - 167 ps (fast_hot, 150 mV input)
-     - comparator block deck, schematic
+   * - Decision delay, CLK to SR latch output, 1 mV at the latch input
+     - 769 ps at slow_cold; a smaller input decides later, with no bound
+     - comparator slice of ``make kickback``, run Q2
+   * - Decision delay, 153 mV at the latch input
+     - 210 ps at fast_hot
+     - the same deck with a 25 mV preamplifier input, run Q2
    * - Latency
      - two rising edges from sample to CODE
      - RTL
@@ -229,7 +231,7 @@ Planted faults
 ~~~~~~~~~~~~~~
 
 Each planted fault is a patch in ``tests/faults/`` that signoff applies to a copy of the project, and each was caught in run C7.
-In run C8 the g4 fault was not: with it, the correction bench stopped at tt because the in-range comparator followed the fast ramp 1.50 ns late at +400 mV, so signoff read the row as not measured there, and the fault stands in the pending list as a listed miss; the other two were caught.
+In run C8 the g4 fault was not, because the correction bench's fit stopped at tt on the in-range comparator's +400 mV threshold near the turn of the fast ramp; with the fit mended (design notes, "SNDR with mismatch") it is caught again in run C11.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +256,7 @@ Figures
 -------
 
 The figures of the specification's rows, with the runs that made them, are in the README's results table.
-The ones below describe the blocks of the first cut (four instances on the Q and I quads, NU 5u/1u, PU 10u/0.5u, schematic) and come from the block decks and the runs named.
+The ones below describe the blocks of the first cut (four instances on the Q and I quads, NU 5u/1u, PU 10u/0.5u, schematic) and come from the block decks and the runs named, except the latch offset, which is measured on this design.
 
 .. list-table::
    :header-rows: 1
@@ -284,11 +286,16 @@ The ones below describe the blocks of the first cut (four instances on the Q and
      -
      -
      - comparator block deck, 2 and 3 seeds (an estimate)
-   * - Latch offset referred to the preamplifier input, one sigma, left out of the DC thresholds
-     - about 0.84 mV (0.07 LSB)
-     -
-     -
-     - an estimate: about 5.4 mV differential from the 6u/0.18u input pair over a preamplifier gain of 6.4
+   * - Latch offset at the latch input, one sigma over 64 latches (seeds 1 and 2), left out of the DC thresholds
+     - 12.0 mV
+     - 12.8 mV
+     - 13.4 mV
+     - ``make latch_offset``, run O2
+   * - The same referred to the preamplifier input, over the gain above
+     - 1.9 mV
+     - 1.9 mV
+     - 2.3 mV
+     - run O2
    * - VCM at 0.75 mA sink
      - 1.297 V
      - 1.287 V
@@ -573,7 +580,8 @@ Correction stage implementation
 
 ``flow/run.py`` takes ``rtl/correction.sv`` through the kit's stock OpenROAD flow (OpenROAD-flow-scripts under ``$FLOW_HOME``, platform ihp-sg13g2) at 2.5 ns, then times the routed block with each corner's Liberty loaded on its own.
 The SDC (``flow/constraint.sdc``) derates every cell and net by 5% early and late and propagates the clock once the tree is built.
-The decisions arrive 0.167 ns after the edge at the earliest and 0.8 ns at the latest, which are the minimum and maximum input delays on d.
+The minimum and maximum input delays on d are 0.167 ns, below the fastest decision (210 ps), and 0.8 ns, which covers a decision with 1 mV at its latch input at slow_cold (769 ps).
+A comparator whose input lies closer to its threshold decides later, with no bound, and its decision is still registered while it arrives within the 0.8 ns and the setup slack below.
 The outputs leave the acquisition memory 0.5 ns for its setup time and hold 0.2 ns past the edge.
 rst_n is asynchronous: its path is bounded to one period and its removal check is dropped, because a release that the registers see on different edges only spoils the first codes.
 

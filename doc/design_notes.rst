@@ -561,3 +561,12 @@ Preamplifier loads on their own loop
    The latches now see an input common mode near VCM, 1.33 V, whatever DVDD is, which is 0.19 V above DVDD at 1.14 V; the largest gate voltage on an input pair is VPL plus a full-steer rise of about 0.19 V, under the kit's 1.6 V for lv devices.
    At the four crossed corners (``make crossed``, run X4) every row it runs holds but hbt_model_range, which reads 0.3969 V at fast_cold_low at 85 C (ff process and HBTs, AVDD 1.71 V), where the sources keep 0.0598 V; the sources' smallest margin is 0.0524 V at slow_passives_fast. A VCM 3 mV higher would meet the first and, at 2.4 mV, leave the second at its 0.05 V, so at the crossed corners the window between the folders' VCE and the sources' saturation is closed by under 1 mV, and only lower-VDSAT sources or a smaller overrange would open it. Every folder and preamplifier HBT stays at or below 0.287 V and 0.271 V of forward bias there, the smallest tail margin is 0.154 V, the largest DNL without mismatch 0.133 LSB and the smallest fold 72.1 mV (slow_hot).
    In CI (run C8) every row held as before but the midscale sigma (0.306 LSB), and the planted g4 fault was no longer seen: with the g4 offset current left out, the correction bench stopped at tt because the in-range comparator's crossing at +400 mV followed the fast ramp of the block run 1.50 ns late, against 0.16 ns without the fault, past the 1.5 ns bound of the delay measurement. Why the g4 fault slows that comparator is not known yet, and the fault stands in the pending list as a listed miss. The DC benches also got dearer (the README's table of CI times, run P4), and that cause is not found yet either.
+
+SNDR with mismatch
+   Every converter transient had run without mismatch. Drawn over every device on seeds 1 and 2 (own row sndr_mismatch), the design of run C8 read 29.63 and 33.01 dB at tt and 27.21 and 31.76 dB at slow_cold, with code errors up to 3 LSB.
+   Most of it was the latch. Its inputs sit near 1.33 V, above DVDD, so at the clock edge the input pair drops DP and DN within about 80 ps, the regenerative pairs decide on little gain, and their mismatch sets the offset. On a deck of 20 latches, each driven through 1.33 kohm from a slow ramp, the offset was 14.9 and 13.4 mV one sigma on seeds 1 and 2 at tt, and with mismatch on the regenerative pairs alone it kept about half of that (run O1). At speed the fine comparators' latch inputs lie only about 50 to 65 mV apart per LSB, against 75 to 95 mV in DC (run I1), so such an offset leaves bubbles in the fine thermometer, which the XOR fine encoder turns into errors of several LSB.
+   First attempt: NMOS source followers on DVDD ahead of the input pair (16u/0.5u, sinks 1u/6u from DVDD, 26 uA each), a 16u/0.3u pair, an 8u tail and larger regenerative pairs. The offset fell to about 6 mV at tt (run O1), but without mismatch the SNDR fell to 33.40 dB at tt and 34.91 dB at fast_hot, the power rose to 32.82 mW at tt, over the 32 mW limit, and seed 1 still read 30.85 dB at tt, 29.89 dB at slow_cold and 31.34 dB at fast_hot (run Q1). With 8 uA sinks the kickback passed the followers and the offset rose to 24 mV. Not kept.
+   Second attempt, kept: the regenerative NMOS at 8u/0.3u and PMOS at 4u/0.2u, the input pair and tail as before. The offset is 12.0, 12.8 and 13.4 mV one sigma over 64 latches at tt, slow_cold and fast_hot (run O2), a decision with 1 mV at the latch input takes 769 ps at slow_cold against 656 ps before (run Q2), and the power at tt rose by 0.47 mW to 30.81 mW (run C10).
+   Seeds 1 and 2 now read 31.19 and 33.08 dB at tt, 30.82 and 32.85 dB at slow_cold and 30.18 and 32.85 dB at fast_hot (run C10), and 27.37 and 31.06 dB at ss, AVDD 1.71 V, DVDD 1.14 V and 85 C (run X5), so the row stays unmet and stands in the pending list.
+   The front end's own mismatch is a second share that is not mended here: with each decision of seed 1 taken as the sign of its preamplifier output, the records read 32 to 33 dB at tt and 32.8 dB at slow_cold (run I1), so a latch without offset would not meet the row alone. The levers that remain are a lower latch input common mode at no cost in SNDR or power, a fine encoder that takes a bubble without a multi-LSB error, and a faster fold, whose larger dynamic spacing would shrink both shares.
+   On this design the correction bench first stopped at tt (run C10). The in-range comparator's slow-ramp delays scattered by 15 ps and their mean stood 1.3 ps above the fast-ramp ones, just over the 1 ps below which the fit takes no pole, and no pole can explain that spread at its +400 mV threshold, which the fast ramp passes 0.36 ns before it stops, so the search ran to the longest pole whose crossing still lay within 1.5 ns and the fit's last evaluation fell outside. A spread within the standard error of the delays now counts as no slope dependence, and thresholds within 1 ns of the slow ramp from the ramps' peak are left out before the search, as their crossings were afterwards.

@@ -160,6 +160,27 @@ The README and the documents name the run behind each figure, and the table belo
    * - P4
      - ``signoff sim signoff/pigeon_gray.toml thresholds --corner fast_hot --samples 2`` on the designs of runs C7 and C8 side by side, timed from each run folder's files (outside CI)
      - the designs of runs C7 and C8
+   * - I1
+     - instrumented converter transients of seed 1 at tt and slow_cold that also record the 42 preamplifier outputs, read for each fine comparator's spacing at its sampling instants and decoded again with each decision taken as the sign of its preamplifier output (outside CI; the scripts were not kept)
+     - the design of run C8
+   * - O1
+     - plain ngspice decks of 20 latches, each driven through 1.33 kohm from one slow differential ramp at 1.33 V, at tt on seeds 1 and 2, with mismatch on all devices or on one group (the first form of the deck of ``make latch_offset``, outside CI)
+     - the latch of run C8, the source-follower latch of run Q1, and the latch of this design
+   * - Q1
+     - ``signoff sim signoff/pigeon_gray.toml converter --corner tt,slow_cold,fast_hot --samples 2`` (outside CI)
+     - the design of run C8 with source followers ahead of the latch (not kept)
+   * - Q2
+     - the comparator slice of ``make kickback`` (``kickback_latch``) at slow_cold, and the same deck with a 25 mV preamplifier input at fast_hot (outside CI)
+     - commit "Own row sndr_mismatch on seeds 1 and 2 ..."
+   * - O2
+     - ``make latch_offset``: 32 latches on each of seeds 1 and 2 at tt, slow_cold and fast_hot (outside CI)
+     - the same commit
+   * - X5
+     - the converter part of ``make crossed``: ``signoff sim benches/crossed.toml converter --corner slow_hot --samples 2`` (outside CI)
+     - the same commit
+   * - C10
+     - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; SIGNOFF PASS (core) and SIGNOFF FAIL (pigeon_gray): the correction bench stopped at tt with "no crossing within 1.5 ns of the input crossing", on a threshold 3 mV inside the peak of the model's slow ramp, so rows correction, uncorrected, model_agreement and model_known_answers gave no value; every converter figure as in run C11
+     - the same commit, with runs O2, Q2 and X5 beside it
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.

@@ -18,6 +18,8 @@ LATCH_EDGE = 10e-9
 LATCH_READ = 12.3e-9
 MODEL_SOURCES = ["rtl/correction.sv", "model/converter_model.sv"]
 FAST_SLOPE = 50e6
+# the slow ramp of the slopes deck, 25 mV/ns
+SLOW_SLOPE = 25e6
 RAMP_START = 3.2e-9
 GRID = 5e-12
 SPREAD_RESOLUTION = 1e-12
@@ -89,8 +91,12 @@ def delays_of(grid, vd, signal, levels):
     """Input crossing times, delays and slopes of one comparator signal on a steady ramp.
 
     A crossing within 1 ns of the start or a turn of the ramps is left out, because there
-    the lag depends on how long the input has been moving.
+    the lag depends on how long the input has been moving. A level within 1 ns of the slow
+    ramp from the ramps' peak is left out before the search: the input stops just past it,
+    so the signal may cross long after or never, and the crossing would be dropped anyway.
     """
+    reach = np.max(np.abs(vd)) - SLOW_SLOPE * STEADY
+    levels = [level for level in levels if abs(level) < reach]
     times, delays, slopes = signals.crossing_delays(grid, vd, signal, levels, RAMP_START)
     earlier = np.interp(times - STEADY, grid, vd)
     travelled = np.abs(np.interp(times, grid, vd) - earlier)
@@ -132,7 +138,8 @@ def fit(grid, vd, along, levels, measured):
 
     # No slope dependence to explain, so no pole. Below a picosecond the spread is the
     # crossings' interpolation, which no pole can fit, and the search would run to its end.
-    if target <= SPREAD_RESOLUTION:
+    # A spread within the scatter of the delays themselves is no slope dependence either.
+    if target <= max(SPREAD_RESOLUTION, scatter(delays[~fast], delays[fast])):
         tau = 0.0
     else:
         low, high = 0.0, LONGEST_POLE
@@ -145,6 +152,13 @@ def fit(grid, vd, along, levels, measured):
     left = delays - lags(tau)
     delay = float(np.mean(left))
     return tau, delay, left - delay
+
+
+def scatter(first, second):
+    """Standard error of the difference between the means of two sets of delays."""
+    def share(values):
+        return np.var(values, ddof=1) / len(values) if len(values) > 1 else 0.0
+    return float(np.sqrt(share(first) + share(second)))
 
 
 def crossing_extras(levels, times, residuals, slopes, grid, vd):

@@ -158,3 +158,26 @@ def test_latch_aperture_needs_one_change(tmp_path):
     latch_table(tmp_path, instant=500e-12)
     with pytest.raises(MeasureError):
         model_blocks.latch_aperture(tmp_path)
+
+
+def test_level_next_to_the_peak_is_left_out():
+    # the input stops 3 mV past the second level, where this signal does not cross
+    grid, vd = ramps()
+    signal = np.interp(grid - 100e-12, grid, vd) - 0.1
+    times, delays, _ = model_blocks.delays_of(grid, vd, signal, [0.1, 0.297])
+    assert len(times) > 0
+    assert np.all(np.abs(np.interp(times, grid, vd) - 0.1) < 1e-3)
+    assert delays == pytest.approx(100e-12, abs=5e-12)
+
+
+def test_spread_within_the_scatter_needs_no_pole():
+    grid, vd = ramps()
+    levels = np.array([-0.2, 0.0, 0.2]) + 8 * LSB
+    shifted = np.interp(grid - 130e-12, grid, vd)
+    times, delays, slopes = model_blocks.delays_of(grid, vd, fine_transfer(shifted), levels)
+    # slow delays scattered by 15 ps about a mean 3 ps above the fast ones
+    slow = slopes < model_blocks.FAST_SLOPE
+    noisy = delays.copy()
+    noisy[slow] += 3e-12 + 15e-12 * np.linspace(-1.0, 1.0, slow.sum())
+    tau, _, _ = model_blocks.fit(grid, vd, fine_transfer(vd), levels, (times, noisy, slopes))
+    assert tau == 0

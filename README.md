@@ -24,14 +24,15 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 
 | Figure | Limit | Value | View | Corner | Run |
 |---|---|---|---|---|---|
-| SNDR, 400 MS/s, fin = 13/128 fs | at least 33 dB; the plan's budget is 35 dB | 34.87 / 34.08 / 36.63 dB | extracted | tt / slow_cold / fast_hot | C8 |
-| Largest code error | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C8 |
-| Aperture delay (fitted, printed) | | -727.5 / -777 / -671.5 ps | extracted | tt / slow_cold / fast_hot | C8 |
-| Fold delay, slowest crossing (own row) | at most 610 ps; the plan's budget is 450 to 540 ps | 553 / 596 / 510 ps | extracted | tt / slow_cold / fast_hot | C8 |
-| Fold delay spread with input slope (printed) | | 107 / 132 / 86 ps | extracted | tt / slow_cold / fast_hot | C8 |
-| Power, AVDD, DVDD and references | at most 32 mW; the plan's budget is 31 mW with 1 mW of it for the track-and-hold | 30.34 mW | extracted | tt | C8 |
-| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD | at most 1.5 dB | 0 / -0.18 / 0 dB | extracted | tt / slow_cold / fast_hot | C8 |
-| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 6.49 dB, unmet | extracted | tt | C8 |
+| SNDR, 400 MS/s, fin = 13/128 fs, 0.396 V differential peak (-0.09 dBFS), no mismatch | at least 33 dB; the plan's budget is 35 dB | 34.84 / 33.97 / 36.43 dB | extracted | tt / slow_cold / fast_hot | C11 |
+| The same on mismatch seeds 1 and 2 (own row) | at least 33 dB | 31.19 and 33.08 / 30.82 and 32.85 / 30.18 and 32.85 dB, unmet | extracted | tt / slow_cold / fast_hot | C11 |
+| Largest code error, no mismatch | at most 1 LSB | 1 / 1 / 1 LSB | extracted | tt / slow_cold / fast_hot | C11 |
+| Aperture delay (fitted, printed) | | -721 / -767 / -669.5 ps | extracted | tt / slow_cold / fast_hot | C11 |
+| Fold delay, slowest crossing (own row) | at most 610 ps; the plan's budget is 450 to 540 ps | 553 / 596 / 511 ps | extracted | tt / slow_cold / fast_hot | C11 |
+| Fold delay spread with input slope (printed) | | 107 / 131 / 86 ps | extracted | tt / slow_cold / fast_hot | C11 |
+| Power, AVDD, DVDD and references | at most 32 mW; the plan's budget is 31 mW with 1 mW of it for the track-and-hold | 30.81 mW | extracted | tt | C11 |
+| SNDR drop, 20 mVpp on AVDD and 100 mV steps on DVDD, 0.396 V differential peak input, no mismatch | at most 1.5 dB | 0.02 / 0.15 / -0.20 dB | extracted | tt / slow_cold / fast_hot | C11 |
+| SNDR at 600 MS/s, fin = 61/128 fs (stretch) | at least 31 dB | 7.54 dB, unmet | extracted | tt | C11 |
 | Largest DNL, 16 seeds | at most 0.5 LSB | 0.297 / 0.280 / 0.377 LSB | extracted | tt / slow_cold / fast_hot | C8 |
 | Midscale transition, 16 seeds | within 1 LSB | -0.454 to 0.388 / -0.296 to 0.260 / -0.660 to 0.585 LSB | extracted | tt / slow_cold / fast_hot | C8 |
 | Missing codes, 16 seeds | none | none | extracted | tt / slow_cold / fast_hot | C8 |
@@ -65,9 +66,10 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 
 Outside CI, the converter bench at AVDD 1.89 V, DVDD 1.14 V, 85 C on the fast_hot process (the command of ``make split``, run F4) gave 36.63 dB with a largest code error of 1 LSB, and the SNDR against input frequency (``make frequency``, run F3) is in the datasheet; the frequency sweep ran on the design of run C7, before VCM moved to TAP6, and was not run again on this design.
 Every mismatch sample ran, with no transient operating point.
+The SNDR misses 33 dB on mismatch seed 1 at every corner, from the latch offset (12 to 13 mV one sigma, run O2) against the fine comparators' spacing at speed and from the front end's own mismatch; the row stands in the pending list (design notes, "SNDR with mismatch").
 The mismatch rows now hold on the extracted core, which keeps every quad instance as its own device with its own area draw (design notes, "Extraction keeps the quads' instances").
 The own rows on the core's schematic hold the same limits, with 48 seeds at fast_hot, and the midscale sigma there is 0.306 LSB against the 0.27 LSB that keeps three sigma inside 1 LSB.
-That sigma is the one own row that is unmet, and it stands in the pending list; the planted g4 fault stands there too, as a listed miss (below).
+That sigma and the SNDR on mismatch seeds are the own rows that are unmet, and they stand in the pending list.
 Every conducting HBT now keeps the kit's 0.4 V from collector to emitter at the locked corners and split pairings, with VCM at TAP6 and the preamplifier loads on their own loop (design notes, "Preamplifier loads on their own loop"); at the crossed corners of ``make crossed`` (run X4) one case reads 0.397 V.
 The design notes give the error budget behind the sizes, the fold levels over the operating range, the faster fold and the attempts on the midscale spread.
 
@@ -103,7 +105,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`. The core is drawn b
 | `fold_cm` | common-mode loop: senses the mean of QP, QN, IP and IN and sets PQ, the gate of the Q and I sources, so that their loads carry no mean current | 0.33 mA |
 | `preamp` | two npn13G2 pairs on rppd loads to VPL, tails weighted for the comparators next to Q and I, half the tail bled in from AVDD on the gate PB | 0.25 mA each, 21 in all |
 | `preamp_cm` | common-mode loop of the preamplifiers: VPL tied to VCM through 200 ohm, and PB set so that the resistor carries no mean current | 0.08 mA |
-| `latch` | sg13_lv StrongARM, buffers and NAND SR latch | about 0.07 mW each at 400 MHz |
+| `latch` | sg13_lv StrongARM, buffers and NAND SR latch | about 0.08 mW each at 400 MHz (DVDD over 21, tt converter record of run C11) |
 | `bias` | delta-VBE PTAT cell with start-up, NBIAS and PBIAS mirrors, VCM follower regulated to REF (TAP6, 1.35 V) | 0.42 mA |
 | `frontend` | ladder, bias, folders, core and its common-mode loop, the 21 preamplifiers with their loop and the averaging ring over the 16 fine preamplifier outputs | |
 | `converter` | the analog top: front end and the 21 latches | |
@@ -122,7 +124,7 @@ The DC thresholds are taken on the front end, because the latches take no part i
 | VINP, VINN | analog in | common mode 1.35 V, +-400 mV differential full scale |
 | VREFP, VREFN | reference in | 1.65 V and 1.05 V, 1.0 mA |
 | CLK | in | DVDD swing, rising edge samples |
-| D0 to D20 | out | comparator decisions, valid 0.66 ns after the edge at worst, held until the next decision |
+| D0 to D20 | out | comparator decisions, held until the next decision; with 1 mV at the latch input a decision is valid 0.77 ns after the edge at slow_cold (run Q2), and a smaller input decides later |
 | AVDD, DVDD, VSS | supply | 1.71 to 1.89 V, 1.14 to 1.26 V |
 | CODE[5:0], FLAG | out of the correction stage | straight binary, latency 3 clock periods from the sampling edge (updated on the second rising edge, captured on the third) |
 
