@@ -181,6 +181,9 @@ The README and the documents name the run behind each figure, and the table belo
    * - C10
      - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; SIGNOFF PASS (core) and SIGNOFF FAIL (pigeon_gray): the correction bench stopped at tt with "no crossing within 1.5 ns of the input crossing", on a threshold 3 mV inside the peak of the model's slow ramp, so rows correction, uncorrected, model_agreement and model_known_answers gave no value; every converter figure as in run C11
      - the same commit, with runs O2, Q2 and X5 beside it
+   * - C11
+     - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray: 44 of 46 spec items passed, the two failing ones, midscale_sigma_fast_hot and sndr_mismatch, in the pending list, and 3 of 3 planted faults caught), exit 0, 2444 s
+     - commit "Correction bench fit: a slope spread within the delays' scatter takes no pole ..."; the commit after it changes documents and the pending list's reasons only
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.

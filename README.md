@@ -56,11 +56,11 @@ Rows that are not met yet stand in `signoff/pending` with their reasons.
 | Start-up after a 1 us and a 100 us ramp | at most 10 us | 0.05 / 0.32 / 0 us | schematic (bias only) | tt / slow_cold / fast_hot | C8 |
 | Logic bench: failures, codes walked, unknown outputs after reset | 0, 16, 0 | 0, 16, 0 | RTL | | C8 |
 | Core: DRC, LVS, Q and I fold swing with the fold loop (own row, at least 60 mV) | clean, matched | clean, matched, 86.96 to 108.74 mV | extracted | tt / slow_cold / fast_hot | C8 |
-| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | 0 / 0 / 0 dB | model | tt / slow_cold / fast_hot | C8 |
-| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | 21.85 / 21.51 / 21.95 dB | model | tt / slow_cold / fast_hot | C8 |
-| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | 2.4 / 2.5 / 2.5 periods | model | tt / slow_cold / fast_hot | C8 |
-| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | 35.32 dB against 34.87 dB, 0.45 dB apart | model, extracted | tt | C8 |
-| Model known-answer checks (own row) | none failed | none failed | model | tt / slow_cold / fast_hot | C8 |
+| Largest change of the corrected SNDR up to 2.3 periods, 17/1024 fs, 1024 points | at most 0.5 dB | 0 / 0 / 0 dB | model | tt / slow_cold / fast_hot | C11 |
+| Loss of the uncorrected SNDR at 2.3 periods | at least 10 dB | 21.85 / 21.51 / 21.95 dB | model | tt / slow_cold / fast_hot | C11 |
+| First delay at which the corrected SNDR falls 0.5 dB (bound 2.40 periods) | | 2.4 / 2.5 / 2.5 periods | model | tt / slow_cold / fast_hot | C11 |
+| SNDR at 13/128 fs, model against transistors | at most 1.5 dB apart | 35.32 dB against 34.84 dB, 0.48 dB apart | model, extracted | tt | C11 |
+| Model known-answer checks (own row) | none failed | none failed | model | tt / slow_cold / fast_hot | C11 |
 | Correction stage in the stock flow: route and antenna violations | none | none | routed | | C8 |
 | Correction stage: worst of setup and hold slack, 400 MHz, 5% derate | at least 0 ns | 0.327 ns (slow), 0.094 ns (fast) | routed | slow and fast Liberty | C8 |
 
@@ -73,6 +73,7 @@ That sigma and the SNDR on mismatch seeds are the own rows that are unmet, and t
 Every conducting HBT now keeps the kit's 0.4 V from collector to emitter at the locked corners and split pairings, with VCM at TAP6 and the preamplifier loads on their own loop (design notes, "Preamplifier loads on their own loop"); at the crossed corners of ``make crossed`` (run X4) one case reads 0.397 V.
 The design notes give the error budget behind the sizes, the fold levels over the operating range, the faster fold and the attempts on the midscale spread.
 
+Run C11, the whole of `.ci/run` on a clean clone with an empty HOME on this design, took 2444 s (41 minutes) with its six mismatch converter transients, and ended with exit 0 (SIGNOFF PASS on core, SIGNOFF OPEN on pigeon_gray); its CPU time was not recorded, and the bench times below are those of run C8.
 Run C8, the whole of `.ci/run` on a clean clone with an empty HOME, took 4745 s (79 minutes) of wall time and 490 CPU-minutes on this 8-core machine (`/usr/bin/time` around `.ci/run`), against the aim of 50 minutes and 160 CPU-minutes, which it misses; run C7, before the preamplifier loop, took 58 minutes and 346 CPU-minutes.
 Its spec check took 3557 s and the planted faults 891 s.
 Run C9, the same on the commit that put these results in, ended with exit 0 (SIGNOFF PASS on core, SIGNOFF OPEN on pigeon_gray with every figure of run C8) in 4708 s (78 minutes) and 493 CPU-minutes.
