@@ -3,6 +3,7 @@ import pytest
 
 from measure import adc
 from measure.data import MeasureError
+from tables import write_table
 
 PERIOD = 2.5e-9
 EDGES = 140
@@ -51,12 +52,7 @@ def record(path, delay=150e-12, latency=2, invert_clock=False, bump=0, avdd_ma=8
     table["v(xadc.xfe.qn)"] = 1.3 - fold_q / 2
     table["v(xadc.xfe.ip)"] = 1.3 + fold_i / 2
     table["v(xadc.xfe.in)"] = 1.3 - fold_i / 2
-    names = columns or list(table)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(table[name] for name in names)):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
+    return write_table(path, table, columns)
 
 
 def test_perfect_quantizer_with_known_delay(tmp_path):

@@ -3,6 +3,7 @@ import pytest
 
 from measure import latch_offset
 from measure.data import MeasureError, read_table
+from tables import write_table
 
 
 def record(path, offsets_mv, dvdd=1.2):
@@ -13,11 +14,7 @@ def record(path, offsets_mv, dvdd=1.2):
     table = {"time": t}
     for number, offset in enumerate(offsets_mv):
         table[f"v(d{number})"] = np.where(ramp > offset * 1e-3, dvdd, 0.0)
-    with open(path, "w") as handle:
-        handle.write(" ".join(table) + "\n")
-        for row in zip(*table.values()):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
+    return write_table(path, table)
 
 
 def test_known_offsets(tmp_path):

@@ -3,6 +3,7 @@ import pytest
 
 from measure import headroom, startup
 from measure.data import MeasureError
+from tables import write_table
 
 UNIT = startup.design_current(27.0)
 
@@ -18,11 +19,7 @@ def record(path, fast_tau=0.5e-6, slow_tau=0.5e-6, reference=UNIT, stuck=None):
             final = 0.0 if copy == stuck else reference
             table[f"i(v{side}{copy})"] = -final * rise
         table[f"i(v{side}ref)"] = np.full_like(t, -reference)
-    with open(path, "w") as handle:
-        handle.write(" ".join(table) + "\n")
-        for row in zip(*table.values()):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    return path
+    return write_table(path, table)
 
 
 def test_known_time_constant(tmp_path):
