@@ -10,8 +10,8 @@ XM2 DN INN TAIL VSS sg13_lv_nmos w=6u l=0.18u ng=1 as=2.04p ad=2.04p ps=12.68u p
 
 * cross-coupled inverters
 * With the inputs near 1.33 V the input pair drops DP and DN within about 80 ps, so these
-* pairs decide on little gain and set most of the offset. They are sized for area: at
-* 4u x 0.2u and 2u x 0.13u the offset was 14 mV, one sigma, against 11 mV here.
+* pairs decide on little gain and set most of the offset, 9.9 of the 12 mV one sigma at tt.
+* A longer L raised it and took the decision at slow_cold past 1.3 ns.
 XM3 LN LP DP VSS sg13_lv_nmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM4 LP LN DN VSS sg13_lv_nmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM5 LN LP DVDD DVDD sg13_lv_pmos w=4u l=0.2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

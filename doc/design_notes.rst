@@ -568,5 +568,9 @@ SNDR with mismatch
    First attempt: NMOS source followers on DVDD ahead of the input pair (16u/0.5u, sinks 1u/6u from DVDD, 26 uA each), a 16u/0.3u pair, an 8u tail and larger regenerative pairs. The offset fell to about 6 mV at tt (run O1), but without mismatch the SNDR fell to 33.40 dB at tt and 34.91 dB at fast_hot, the power rose to 32.82 mW at tt, over the 32 mW limit, and seed 1 still read 30.85 dB at tt, 29.89 dB at slow_cold and 31.34 dB at fast_hot (run Q1). With 8 uA sinks the kickback passed the followers and the offset rose to 24 mV. Not kept.
    Second attempt, kept: the regenerative NMOS at 8u/0.3u and PMOS at 4u/0.2u, the input pair and tail as before. The offset is 12.0, 12.8 and 13.4 mV one sigma over 64 latches at tt, slow_cold and fast_hot (run O2), a decision with 1 mV at the latch input takes 769 ps at slow_cold against 656 ps before (run Q2), and the power at tt rose by 0.47 mW to 30.81 mW (run C10).
    Seeds 1 and 2 now read 31.19 and 33.08 dB at tt, 30.82 and 32.85 dB at slow_cold and 30.18 and 32.85 dB at fast_hot (run C10), and 27.37 and 31.06 dB at ss, AVDD 1.71 V, DVDD 1.14 V and 85 C (run X5), so the row stays unmet and stands in the pending list.
-   The front end's own mismatch is a second share that is not mended here: with each decision of seed 1 taken as the sign of its preamplifier output, the records read 32 to 33 dB at tt and 32.8 dB at slow_cold (run I1), so a latch without offset would not meet the row alone. The levers that remain are a lower latch input common mode at no cost in SNDR or power, a fine encoder that takes a bubble without a multi-LSB error, and a faster fold, whose larger dynamic spacing would shrink both shares.
+   The front end's own mismatch is a second share that is not mended here: with each decision of seed 1 taken as the sign of its preamplifier output, the records read 32 to 33 dB at tt and 32.8 dB at slow_cold (run I1), so a latch without offset would not meet the row alone.
+   Third attempt, not kept: a fine encoder that counts the ones of the circular thermometer and takes the half of the fold period from whether they sit among the lower or the upper eight comparators. A comparator that errs past its neighbour then moves the code by one, where the XOR encoder mirrors it about that comparator's threshold. The converter transients of this design at tt, slow_cold and fast_hot, without mismatch and on seeds 1 and 2, were made again with the 21 decisions recorded and decoded offline by both encoders (run E1). The XOR encoder gave each bench's SNDR to the hundredth of a dB, and the count encoder gave the same on all nine records, because none of them held a bubble. The count encoder also left the correction stage 1.919 ns short of setup at the slow corner (run G1).
+   The latch offset was then split by device group on the offset deck at tt, seeds 1 and 2, with the kit's mismatch on one group at a time (run O3). The regenerative pairs give 9.9 mV (the NMOS pair alone 8.2 mV), the input pair 5.3 mV, the reset switches 1.1 mV and the buffers with the set-reset latch 1.4 mV, against 12.0 mV with every device drawn. A weaker clocked tail (2u, 1u and 1u/0.25u against 4u/0.13u) read 12.0 to 12.7 mV and slowed a decision with 1 mV at slow_cold to 847 to 1051 ps (run Q3). Longer input pairs (6u/0.3u and 8u/0.36u) read 13.0 and 11.9 mV, and longer regenerative pairs (8u/0.6u and 4u/0.4u) read 14.2 mV and took 1381 ps to decide.
+   Fourth attempt, not kept: the input pair at 12u/0.18u, which took the offset to 9.5 mV at tt (run O3) with a decision in 788 ps at slow_cold (run Q3). In the converter it read 34.78, 34.48 and 36.63 dB without mismatch and 31.21 mW at tt, and 30.86 and 33.16 dB at tt, 29.59 and 32.48 dB at slow_cold and 30.26 and 32.67 dB at fast_hot on seeds 1 and 2 (run Q4). Seed 1 lost 1.2 dB at slow_cold, where one sample erred by 3 LSB, so the smaller offset did not carry over to the converter.
+   Most of the remaining error is dynamic. An ideal 6-bit quantizer gives 37.8 dB at this amplitude, so the design without mismatch (34.84 dB at tt) already carries as much error power again as its quantization. Fitted one comparator and one input direction at a time to the decisions of that record, the fine comparators' sampling instants lie between 620 and 865 ps before the clock edge, with some decisions that no single instant explains (run E1), and the fold delays of the same record spread by 107 ps over the thresholds. At the input's fastest slope, about 8 LSB per ns, 100 ps is worth 0.8 LSB. A part's latch and front-end offsets at speed add to that error and take seed 1 below 33 dB. The lever that remains is the faster fold of the plan (pending row fast_fold), whose smaller delay spread and larger dynamic spacing would shrink the dynamic error and both mismatch shares.
    On this design the correction bench first stopped at tt (run C10). The in-range comparator's slow-ramp delays scattered by 15 ps and their mean stood 1.3 ps above the fast-ramp ones, just over the 1 ps below which the fit takes no pole, and no pole can explain that spread at its +400 mV threshold, which the fast ramp passes 0.36 ns before it stops, so the search ran to the longest pole whose crossing still lay within 1.5 ns and the fit's last evaluation fell outside. A spread within the standard error of the delays now counts as no slope dependence, and thresholds within 1 ns of the slow ramp from the ramps' peak are left out before the search, as their crossings were afterwards.

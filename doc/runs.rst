@@ -184,6 +184,21 @@ The README and the documents name the run behind each figure, and the table belo
    * - C11
      - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray: 44 of 46 spec items passed, the two failing ones, midscale_sigma_fast_hot and sndr_mismatch, in the pending list, and 3 of 3 planted faults caught), exit 0, 2444 s
      - commit "Correction bench fit: a slope spread within the delays' scatter takes no pole ..."; the commit after it changes documents and the pending list's reasons only
+   * - E1
+     - ``signoff sim signoff/pigeon_gray.toml converter --corner tt,slow_cold,fast_hot --samples 2`` with the bench's deck also writing the 21 decisions and without the disturbed-supply transient, then the decisions decoded offline by the correction stage's Python model with the XOR fine encoder and with a count encoder (outside CI; the scripts were not kept)
+     - commit "One writer of wrdata-style records for the tests", the design of run C11
+   * - G1
+     - ``flow/run.py`` on the correction stage with the count fine encoder (outside CI; the encoder was not kept)
+     - the same commit with that encoder
+   * - O3
+     - the deck of ``make latch_offset`` at tt on seeds 1 and 2, on latches with other clocked tails, input pairs or regenerative pairs, and with the kit's mismatch on one device group at a time (``mm_ok=0`` on the others) (outside CI)
+     - the same commit with those latches (not kept)
+   * - Q3
+     - the comparator slice of ``make kickback`` (``kickback_latch``) at slow_cold on the latches of run O3 that change the circuit (outside CI)
+     - the same
+   * - Q4
+     - as run E1, with the latch's input pair at 12u/0.18u (outside CI)
+     - the same commit with that input pair (not kept)
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.
