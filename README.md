@@ -74,26 +74,26 @@ That sigma and the SNDR on mismatch seeds are the own rows that are unmet, and t
 Every conducting HBT now keeps the kit's 0.4 V from collector to emitter at the locked corners and split pairings, with VCM at TAP6 and the preamplifier loads on their own loop (design notes, "Preamplifier loads on their own loop"); at the crossed corners of ``make crossed`` (run X4) one case reads 0.397 V.
 The design notes give the error budget behind the sizes, the fold levels over the operating range, the faster fold and the attempts on the midscale spread.
 
-Run C11, the whole of `.ci/run` on a clean clone with an empty HOME on this design, took 2444 s (41 minutes) with its six mismatch converter transients, and ended with exit 0 (SIGNOFF PASS on core, SIGNOFF OPEN on pigeon_gray); its CPU time was not recorded, and the bench times below are those of run C8.
-Run C8, the whole of `.ci/run` on a clean clone with an empty HOME, took 4745 s (79 minutes) of wall time and 490 CPU-minutes on this 8-core machine (`/usr/bin/time` around `.ci/run`), against the aim of 50 minutes and 160 CPU-minutes, which it misses; run C7, before the preamplifier loop, took 58 minutes and 346 CPU-minutes.
-Its spec check took 3557 s and the planted faults 891 s.
-Run C9, the same on the commit that put these results in, ended with exit 0 (SIGNOFF PASS on core, SIGNOFF OPEN on pigeon_gray with every figure of run C8) in 4708 s (78 minutes) and 493 CPU-minutes.
-Benches whose decks are identical share one run, so the converter, supply and agreement benches make three clean transients between them instead of seven, and the agreement bench takes the correction bench's block runs at tt.
+Run C12, the whole of `.ci/run` on a clean clone with an empty HOME on this design, took 2728 s (45 minutes) of wall time and 280 CPU-minutes on this 8-core machine (`/usr/bin/time` around `.ci/run`), and ended with exit 0 (SIGNOFF PASS on core, SIGNOFF OPEN on pigeon_gray) with every figure of run C11.
+Its spec check took 2154 s and the planted faults 471 s.
+That meets the aim of 50 minutes and misses the aim of 160 CPU-minutes.
+Run C8, on the design before the larger regenerative pairs and with the supply bench still apart, took 79 minutes and 490 CPU-minutes.
+Benches whose decks are identical share one run, so the converter and agreement benches make three clean transients between them, and the agreement bench takes the correction bench's block runs at tt.
+Each converter run at a corner without mismatch also makes the disturbed-supply transient beside the clean one, and each mismatch sample makes the clean one alone.
 
-| Bench | Runs | Sum of the runs' wall times (run C8) | Run C7 |
+| Bench | Runs | Sum of the runs' wall times (run C12) | Run C8 |
 |---|---|---|---|
-| thresholds | 51 | 112 minutes | 57 minutes |
-| supply (two transients a run, the clean one shared) | 3 | 84 minutes | 67 minutes |
-| converter (waiting for the shared run included) | 3 | 84 minutes | 66 minutes |
-| thresholds_schematic | 80 | 74 minutes | 53 minutes |
-| correction | 3 | 32 minutes | 27 minutes |
-| fast | 1 | 25 minutes | 22 minutes |
-| headroom | 10 | 25 minutes | 13 minutes |
-| agreement (waiting for the shared runs included) | 1 | 11 minutes | 14 minutes |
-| flow, logic, loops, startup | 11 | 9 minutes | 6 minutes |
+| converter (three runs of two transients, six of one) | 9 | 122 minutes | 168 minutes, with the supply bench |
+| thresholds | 51 | 65 minutes | 112 minutes |
+| thresholds_schematic | 80 | 27 minutes | 74 minutes |
+| fast | 1 | 15 minutes | 25 minutes |
+| correction | 3 | 13 minutes | 32 minutes |
+| headroom | 10 | 11 minutes | 25 minutes |
+| agreement (waiting for the shared runs included) | 1 | 5 minutes | 11 minutes |
+| flow, logic, loops, startup | 11 | 4 minutes | 9 minutes |
 
-The seven converter transients make up about two fifths of the CPU time, at about 28 minutes each with the others beside them.
-The preamplifier loop made every DC sweep dearer: side by side, a thresholds sample at fast_hot took 63 to 74 s against 50 to 52 s on the design of run C7 (run P4), and in CI, with eight runs at once, the DC benches took about twice as long; where the extra iterations go is not found yet.
+A converter run took 15 to 17 minutes with its two transients and 10 to 13 minutes on a mismatch sample, with the others beside it.
+The sums come from each run folder's first and last file times.
 
 ## Blocks
 
