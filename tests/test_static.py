@@ -3,6 +3,7 @@ import pytest
 
 from measure import encoder, signals, static, thresholds
 from measure.data import MeasureError, joined_sweeps
+from tables import write_table
 
 LSB = 0.0125
 VD = np.arange(-0.46, 0.46 + 1e-9, 0.002)
@@ -87,11 +88,9 @@ def write_sweeps(folder, signals, vd=VD, log="Note: Dynamic gmin stepping comple
         columns += [1.0 + 0.5 * signal, 1.0 - 0.5 * signal]
     middle = int(np.argmin(np.abs(vd)))
     for name, rows in (("up", range(middle, len(vd))), ("down", range(middle, -1, -1))):
-        with open(folder / f"thresholds_{name}.txt", "w") as handle:
-            handle.write(" ".join(names) + "\n")
-            for row in rows:
-                values = [start if (index < 2 and row == middle) else column[row] for index, column in enumerate(columns)]
-                handle.write(" ".join(f"{value:.9e}" for value in values) + "\n")
+        table = {key: [start if (index < 2 and row == middle) else column[row] for row in rows]
+                 for index, (key, column) in enumerate(zip(names, columns))}
+        write_table(folder / f"thresholds_{name}.txt", table)
     (folder / "run.log").write_text(log)
 
 
