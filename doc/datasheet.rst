@@ -221,7 +221,9 @@ The fold multiplies the input frequency about four times at full scale, and the 
      - 6.80 dB
      - 38 LSB
 
-The converter holds 33 dB up to about 55 MHz at 400 MS/s, far below Nyquist. The faster fold gained 1.6 to 2.1 dB at 21 to 61/128 fs and 1.5 to 3.5 dB at 600 MS/s over the design before it (run F2), and the track-and-hold mode is the work that follows.
+Without mismatch, the converter holds 33 dB at tt up to about 55 MHz at 400 MS/s (run F3), far below Nyquist.
+On mismatch seeds it misses 33 dB already at 13/128 fs (40.6 MHz): seed 1 reads 31.19, 30.82 and 30.18 dB at tt, slow_cold and fast_hot (run C11; the README's row for mismatch seeds).
+The faster fold gained 1.6 to 2.1 dB at 21 to 61/128 fs and 1.5 to 3.5 dB at 600 MS/s over the design before it (run F2), and the track-and-hold mode is the work that follows.
 
 .. figure:: frequency.png
 
