@@ -294,7 +294,7 @@ No limit was eased.
      - The thresholds benches sweep in 4 mV steps (run K4), the headroom bench runs one front end and takes the split pairings from its rows, and a few wide fingers, which would have cut the extracted core's MOS tenfold, broke the kit's mirrors (run W1). Benches with the same deck now share one transient, which removes 4 of the 11 converter transients, and one transient of this design costs about a quarter more than one of the design of run C5 (run P3). The CI time stands in the README.
      - whole CI run in the README
    * - T15
-     - Later finding: transients never drew mismatch; on two seeds SNDR misses 33 dB, offsets adding to fold delay spread.
+     - Transients never drew mismatch; on two seeds SNDR misses 33 dB, offsets adding to delay spread.
      - serious
-     - Own row sndr_mismatch; larger regenerative pairs; waits for the faster fold.
-     - converter bench on two seeds (runs C11, X5)
+     - Own row sndr_mismatch; regenerative pairs kept; front end alone misses (run N1); out of reach.
+     - converter, two seeds (runs C11, X5)

@@ -202,6 +202,9 @@ The README and the documents name the run behind each figure, and the table belo
    * - C12
      - ``.ci/run`` under ``/usr/bin/time`` with an empty HOME on a clean clone beside the shared lock; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray: 44 of 46 spec items passed, the two failing ones, midscale_sigma_fast_hot and sndr_mismatch, in the pending list, and 3 of 3 planted faults caught), exit 0, 2728 s and 280 CPU-minutes, with every figure of run C11
      - commit "SNDR with mismatch: a count fine encoder and a wider latch input pair tried and not kept ..."; the commit after it changes documents and the pending list's reasons only
+   * - N1
+     - ``signoff sim signoff/pigeon_gray.toml converter --corner tt,slow_cold,fast_hot --samples 2 -j 8`` with ``mm_ok=0`` on each of the latch's 27 MOS, so that only the other devices draw mismatch (outside CI); the three runs without mismatch, which the change does not touch, were stopped
+     - commit "Datasheet: the input-frequency sentence holds without mismatch ...", the design of run C11, with that latch (not kept)
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.
