@@ -68,6 +68,7 @@ Outside CI, the converter bench at AVDD 1.89 V, DVDD 1.14 V, 85 C on the fast_ho
 Every mismatch sample ran, with no transient operating point.
 The SNDR misses 33 dB on mismatch seed 1 at every corner. The latch offset (12 to 13 mV one sigma, run O2) and the front end's own mismatch add to the dynamic error that the design carries without mismatch, which comes from the fold's delay spread, and with the latches matched seed 1 still misses at every corner (run N1; design notes, "SNDR with mismatch").
 After four attempts, recorded there, the row is out of reach for this design: it stands in the pending list, printed and unmet.
+On mismatch seeds 1 and 2 at tt the same bench read 32.02 and 31.44 mW with the latches matched (run N1), against 30.81 mW without mismatch; the power row is judged without mismatch, and the pending row power_mismatch holds this.
 The mismatch rows now hold on the extracted core, which keeps every quad instance as its own device with its own area draw (design notes, "Extraction keeps the quads' instances").
 The own rows on the core's schematic hold the same limits, with 48 seeds at fast_hot, and the midscale sigma there is 0.306 LSB against the 0.27 LSB that keeps three sigma inside 1 LSB.
 That sigma and the SNDR on mismatch seeds are the own rows that are unmet, and they stand in the pending list.
