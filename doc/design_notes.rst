@@ -576,3 +576,8 @@ SNDR with mismatch
    The shares were then taken apart on this design. The converter transients of seeds 1 and 2 at tt, slow_cold and fast_hot, with the latch's 27 MOS matched (``mm_ok=0``) and every other device drawn as before, read 31.96 and 33.58 dB at tt, 32.53 and 33.24 dB at slow_cold and 31.93 and 33.06 dB at fast_hot (run N1). The front end's mismatch alone takes seed 1 below 33 dB at every corner, so no repair of the latch or of the fine encoder can meet the row. Counted as error powers that add (an approximation), in units of the quantization's, seed 1 carries 4.6 at tt (1 of quantization, 1.0 that the design carries without mismatch, 1.9 from the front end's mismatch and 0.7 from the latches'), 5.0 at slow_cold (1, 1.4, 1.0 and 1.6) and 5.8 at fast_hot (1, 0.4, 2.5 and 1.9), where 33 dB allows 3.0 in all. At fast_hot the design without mismatch carries little, so the front end's share there comes from its offsets, which a faster fold would not shrink, and by the same count the latches' share alone would leave 3.3 there.
    The row is therefore recorded as out of reach for this design, with the four attempts above as its records (``out_of_reach`` on the row), and it stays printed and unmet in the pending list with its best figure, 30.18 dB on seed 1 at fast_hot (run C11). Meeting it needs both shares to shrink. The front end's offsets are those that set the midscale spread, mostly from the folder HBTs and PMOS sources ("Mismatch budget"), where three sizings by instance count and device area were tried (pending row midscale_sigma_fast_hot); the plan's other lever, the midscale transition on an interpolated crossing or averaging between folder outputs, is not built, and 30.81 mW at tt leaves no current to spend inside the plan's 31 mW.
    On this design the correction bench first stopped at tt (run C10). The in-range comparator's slow-ramp delays scattered by 15 ps and their mean stood 1.3 ps above the fast-ramp ones, just over the 1 ps below which the fit takes no pole, and no pole can explain that spread at its +400 mV threshold, which the fast ramp passes 0.36 ns before it stops, so the search ran to the longest pole whose crossing still lay within 1.5 ns and the fit's last evaluation fell outside. A spread within the standard error of the delays now counts as no slope dependence, and thresholds within 1 ns of the slow ramp from the ramps' peak are left out before the search, as their crossings were afterwards.
+
+Power on mismatch seeds
+   The power row is judged without mismatch, 30.81 mW at tt (run C11). On mismatch seeds 1 and 2 at tt, with the latches matched, the converter bench read 32.02 and 31.44 mW (run N1), so a part can pass the 32 mW limit.
+   The cause is the PTAT core of the bias cell, whose 1 to 8 ratio rests on one unit HBT instance, and the kit draws each instance's device area with 10% sigma. On a deck of the bias cell alone, a matched NU copy reads 28.85 uA without mismatch and spreads 4.07% one sigma over seeds 1 to 24 at tt, 3.73% with mismatch on the unit HBT alone, 0.43% on the core's PMOS pair alone, 0.20% on its resistor alone and 0.69% on the NBIAS copies alone (run N2). Every NU current follows NBIAS, so the front end's power moves with it.
+   Not mended: 4 unit and 32 big instances read 2.12% on the same deck, with the nominal current 1.0% lower, but more instances in the bias cell change every mismatch sample of the converter, so the change needs its own CI run and its resistor trimmed again. It stands in the pending list as the row power_mismatch.

@@ -205,6 +205,9 @@ The README and the documents name the run behind each figure, and the table belo
    * - N1
      - ``signoff sim signoff/pigeon_gray.toml converter --corner tt,slow_cold,fast_hot --samples 2 -j 8`` with ``mm_ok=0`` on each of the latch's 27 MOS, so that only the other devices draw mismatch (outside CI); the three runs without mismatch, which the change does not touch, were stopped
      - commit "Datasheet: the input-frequency sentence holds without mismatch ...", the design of run C11, with that latch (not kept)
+   * - N2
+     - a deck of the bias cell alone, REF at 1.35 V and a matched NU copy (``mm_ok=0``) with its drain at 0.9 V, one ``op`` at tt on seeds 1 to 24 with the kit's mismatch, then with mismatch on one device group at a time (``mm_ok=0`` on the others), and with 2 and 16 or 4 and 32 HBT instances in the PTAT core (outside CI; the deck was not kept)
+     - the bias cell of commit "Datasheet: the input-frequency sentence holds without mismatch ...", unchanged since
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.
