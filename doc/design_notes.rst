@@ -574,7 +574,7 @@ SNDR with mismatch
    Fourth attempt, not kept: the input pair at 12u/0.18u, which took the offset to 9.5 mV at tt (run O3) with a decision in 788 ps at slow_cold (run Q3). In the converter it read 34.78, 34.48 and 36.63 dB without mismatch and 31.21 mW at tt, and 30.86 and 33.16 dB at tt, 29.59 and 32.48 dB at slow_cold and 30.26 and 32.67 dB at fast_hot on seeds 1 and 2 (run Q4). Seed 1 lost 1.2 dB at slow_cold, where one sample erred by 3 LSB, so the smaller offset did not carry over to the converter.
    Without mismatch the design carries an error of its own. An ideal 6-bit quantizer gives 37.8 dB at this amplitude, so the design without mismatch (34.84 dB at tt) carries as much error power again as its quantization. Fitted one comparator and one input direction at a time to the decisions of that record, the fine comparators' sampling instants lie between 620 and 865 ps before the clock edge, with some decisions that no single instant explains (run E1), and the fold delays of the same record spread by 107 ps over the thresholds. At the input's fastest slope, about 8 LSB per ns, 100 ps is worth 0.8 LSB.
    The shares were then taken apart on this design. The converter transients of seeds 1 and 2 at tt, slow_cold and fast_hot, with the latch's 27 MOS matched (``mm_ok=0``) and every other device drawn as before, read 31.96 and 33.58 dB at tt, 32.53 and 33.24 dB at slow_cold and 31.93 and 33.06 dB at fast_hot (run N1). The front end's mismatch alone takes seed 1 below 33 dB at every corner, so no repair of the latch or of the fine encoder can meet the row. Counted as error powers that add (an approximation), in units of the quantization's, seed 1 carries 4.6 at tt (1 of quantization, 1.0 that the design carries without mismatch, 1.9 from the front end's mismatch and 0.7 from the latches'), 5.0 at slow_cold (1, 1.4, 1.0 and 1.6) and 5.8 at fast_hot (1, 0.4, 2.5 and 1.9), where 33 dB allows 3.0 in all. At fast_hot the design without mismatch carries little, so the front end's share there comes from its offsets, which a faster fold would not shrink, and by the same count the latches' share alone would leave 3.3 there.
-   The row is therefore recorded as out of reach for this design, with the four attempts above as its records (``out_of_reach`` on the row), and it stays printed and unmet in the pending list with its best figure, 30.18 dB on seed 1 at fast_hot (run C11). Meeting it needs both shares to shrink. The front end's offsets are those that set the midscale spread, mostly from the folder HBTs and PMOS sources ("Mismatch budget"), where three sizings by instance count and device area were tried (pending row midscale_sigma_fast_hot); the plan's other lever, the midscale transition on an interpolated crossing or averaging between folder outputs, is not built, and 30.81 mW at tt leaves no current to spend inside the plan's 31 mW.
+   The row is therefore recorded as out of reach for this design, with a record of each of the four attempts above named by the row's ``out_of_reach``, and it stays printed and unmet in the pending list with its best figure, 30.18 dB on seed 1 at fast_hot (run C11). Meeting it needs both shares to shrink. The front end's offsets are those that set the midscale spread, mostly from the folder HBTs and PMOS sources ("Mismatch budget"), where three sizings by instance count and device area were tried (pending row midscale_sigma_fast_hot); the plan's other lever, the midscale transition on an interpolated crossing or averaging between folder outputs, is not built, and 30.81 mW at tt leaves no current to spend inside the plan's 31 mW.
    On this design the correction bench first stopped at tt (run C10). The in-range comparator's slow-ramp delays scattered by 15 ps and their mean stood 1.3 ps above the fast-ramp ones, just over the 1 ps below which the fit takes no pole, and no pole can explain that spread at its +400 mV threshold, which the fast ramp passes 0.36 ns before it stops, so the search ran to the longest pole whose crossing still lay within 1.5 ns and the fit's last evaluation fell outside. A spread within the standard error of the delays now counts as no slope dependence, and thresholds within 1 ns of the slow ramp from the ramps' peak are left out before the search, as their crossings were afterwards.
 
 Power on mismatch seeds
