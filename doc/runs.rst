@@ -208,6 +208,12 @@ The README and the documents name the run behind each figure, and the table belo
    * - N2
      - a deck of the bias cell alone, REF at 1.35 V and a matched NU copy (``mm_ok=0``) with its drain at 0.9 V, one ``op`` at tt on seeds 1 to 24 with the kit's mismatch, then with mismatch on one device group at a time (``mm_ok=0`` on the others), and with 2 and 16 or 4 and 32 HBT instances in the PTAT core (outside CI; the deck was not kept)
      - the bias cell of commit "Datasheet: the input-frequency sentence holds without mismatch ...", unchanged since
+   * - C13
+     - ``.ci/run`` with an empty HOME on a clean clone beside the shared lock, stopped during the planted faults: the spec check gave "there is no file attempt 1, ..." for the texts that row sndr_mismatch's out_of_reach then held, where signoff reads each entry as a file
+     - commit "Power on mismatch seeds traced to the bias cell's PTAT core"
+   * - C14
+     - ``.ci/run`` under ``/usr/bin/time`` with an empty HOME on a clean clone beside the shared lock, on an 8-core 2.0 GHz Xeon; verdicts SIGNOFF PASS (core) and SIGNOFF OPEN (pigeon_gray: 44 of 46 spec items passed, the two failing ones, midscale_sigma_fast_hot and sndr_mismatch, in the pending list, and 3 of 3 planted faults caught), exit 0, 5673 s and 581 CPU-minutes, spec check 4523 s and faults 888 s, with every converter figure of run C11; its mismatch samples at tt read 32.02 and 31.44 mW
+     - commit "Row sndr_mismatch: out_of_reach names a record file for each attempt"; the commit after it changes the list of runs and the pending list's reasons only
 
 The whole CI run C4 took 3867 s (64 minutes) on this 8-core machine: 3030 s in the pigeon_gray spec check, whose eleven converter transients on the extracted core (the agreement bench's among them) ran side by side with the model's block runs and the flow, and 729 s in its planted faults, of which the g4 fault reruns the correction bench at every corner.
 Run C5, on the final code, took 3865 s with the same figures. Run C3 took 2385 s before the model, the flow and the faults were added.
