@@ -78,6 +78,7 @@ The design notes give the error budget behind the sizes, the fold levels over th
 Run C12, the whole of `.ci/run` on a clean clone with an empty HOME on this design, took 2728 s (45 minutes) of wall time and 280 CPU-minutes on this 8-core machine (`/usr/bin/time` around `.ci/run`), and ended with exit 0 (SIGNOFF PASS on core, SIGNOFF OPEN on pigeon_gray) with every figure of run C11.
 Its spec check took 2154 s and the planted faults 471 s.
 The plan's budget is 60 minutes and 240 CPU-minutes, so that a 2-core machine lands within 120 minutes; run C12 meets the wall time and misses the CPU time by 40 CPU-minutes.
+Run C14, the same on a slower 8-core machine (2.0 GHz Xeon) with every converter figure unchanged, took 5673 s (95 minutes) and 581 CPU-minutes, and misses both.
 Run C8, on the design before the larger regenerative pairs and with the supply bench still apart, took 79 minutes and 490 CPU-minutes.
 Benches whose decks are identical share one run, so the converter and agreement benches make three clean transients between them, and the agreement bench takes the correction bench's block runs at tt.
 Each converter run at a corner without mismatch also makes the disturbed-supply transient beside the clean one, and each mismatch sample makes the clean one alone.
